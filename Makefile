@@ -1,0 +1,77 @@
+# TOWCAP: size, schematics, benches, layout, own checks, then sign-off.
+#   make            everything, ending in `signoff run signoff/towcap.toml`
+#   make test       the tool's tests, the own checks' tests, the fit check
+# Each step is a target of its own; build/ holds everything made here.
+
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON_EXE ?= python3
+TCLSH ?= tclsh
+TOWCAP := $(TCLSH) tool/towcap.tcl
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# xschem in batch: its own rc (the kit's plus the project's folders), and an
+# undo store in memory so that several can start at once.
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+CELLS := tc_div
+BENCHES := tb_div
+
+.PHONY: all sizes schematics netlists benches layout centroid opcheck signoff test fit check-fit clean
+
+all: signoff
+
+# The tool writes sizes into xschem/*.sch by instance name and build/sizes.tcl.
+sizes schematics: build/sizes.tcl
+build/sizes.tcl: tool/*.tcl tool/data/subvt_fit.tcl signoff/towcap.toml signoff/towcap.limits.toml
+	$(TOWCAP) schematics
+
+# Cell netlists for LVS and simulation: xschem writes the top level with its
+# .subckt line commented out; the cell is wanted as a subcircuit.
+netlists: $(CELLS:%=build/spice/%.spice)
+build/spice/%.spice: xschem/%.sch build/sizes.tcl
+	@mkdir -p build/spice $(HOME)/.xschem
+	$(XSCHEM) -o build/spice -N $*.spice.raw $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' \
+	    -e 's|^\*\* sch_path: .*|** netlisted by xschem from xschem/$*.sch (make netlists)|' \
+	    build/spice/$*.spice.raw > $@
+	rm -f build/spice/$*.spice.raw
+
+# Bench decks are committed (signoff reads them); the absolute schematic path
+# xschem writes is replaced so that the committed file is the same anywhere.
+benches: $(BENCHES:%=benches/%.spice)
+benches/%.spice: benches/%.sch xschem/*.sch xschem/*.sym build/sizes.tcl
+	@mkdir -p build/benches $(HOME)/.xschem
+	$(XSCHEM) -o build/benches -N $*.spice $<
+	sed -e '1s|.*|* $*: netlisted by xschem from benches/$*.sch (make benches); do not edit|' \
+	    -e 's|^\*\* s[cy][hm]_path: .*/\([a-z]*/[A-Za-z0-9_]*\.s[cy][hm]\)$$|** from \1|' \
+	    build/benches/$*.spice > $@
+
+# Magic draws each cell from build/sizes.tcl with the kit's device generators.
+layout: $(CELLS:%=build/mag/%.mag)
+build/mag/%.mag: layout/%.tcl build/sizes.tcl
+	@mkdir -p build/mag build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+
+# Own layout check: the divider's units in common centroid.
+centroid: build/mag/tc_div.mag
+	$(PYTHON_EXE) checks/centroid.py build/gds/tc_div.gds tc_div M1 M2 M3 M4 M5 M6
+
+# The tool's predicted operating points against .op of the schematic.
+opcheck: build/spice/tc_div.spice
+	$(TOWCAP) opcheck --netlist build/spice/tc_div.spice --corner all
+
+signoff: sizes netlists benches layout centroid opcheck
+	signoff run signoff/towcap.toml
+
+# Refit the subthreshold parameters (commits tool/data/subvt_fit.tcl).
+fit:
+	$(TOWCAP) fit
+
+check-fit:
+	$(TOWCAP) check-fit
+
+test:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,248 @@
+# Fits the subthreshold parameters of tool/subvt.tcl (I0, Vth, n) per locked
+# corner from ngspice operating points of one diode-connected finger, the
+# finger the divider uses, and writes them to tool/data/subvt_fit.tcl. The
+# sweep is diode-connected (Vds = Vgs) because that is how the divider runs,
+# so any drain-induced lowering is folded into n where it is used.
+
+namespace eval ::towcap::fit {
+    # Vsg from 140 to 260 mV: the divider sits at 200 mV a unit and moves by
+    # tens of mV under mismatch or a missized unit (design review R9); a
+    # wider range reaches moderate inversion at ff_hot and bends the line.
+    variable vgs_points {0.14 0.15 0.16 0.17 0.18 0.19 0.20
+                         0.21 0.22 0.23 0.24 0.25 0.26}
+    variable vth_bias_v 0.2
+}
+
+# The PSP instance inside the kit's subcircuit, for operating-point probes.
+proc ::towcap::fit::psp_name {device} {
+    return "n.xm1.n$device"
+}
+
+# One finger, diode-connected, source at Vsg; prints its current at each
+# point and the model's threshold at the divider's bias.
+proc ::towcap::fit::sweep_deck {device corner w_um l_um} {
+    variable vgs_points
+    variable vth_bias_v
+    if {$device ni {sg13_lv_pmos sg13_hv_pmos}} {
+        error "fit sweeps are written for PMOS only, not '$device'"
+    }
+    set lines [list "* subthreshold fit sweep: $device $w_um/$l_um um, one finger, diode-connected" \
+        [::towcap::spice::corner_header $corner] \
+        "vsd s 0 $vth_bias_v" \
+        "xm1 0 0 s s $device w=${w_um}u l=${l_um}u ng=1 m=1" \
+        ".control" "set num_threads=1" \
+        "alter vsd dc = $vth_bias_v" "op" \
+        "let vth = abs(@[psp_name $device]\[vth\])" {echo "vth_v = $&vth"}]
+    set k 0
+    foreach v $vgs_points {
+        lappend lines "alter vsd dc = $v" "op" "let id = -i(vsd)" "echo \"id_$k = \$&id\""
+        incr k
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Least-squares line through (x, y): returns {slope intercept}.
+proc ::towcap::fit::line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "a line fit needs two or more points of equal count, not [llength $xs] and [llength $ys]"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set den [expr {$n * $sxx - $sx * $sx}]
+    if {$den == 0} {
+        error "a line fit through points of one x has no slope"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $den}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# From currents at the sweep points and the model's Vth, the parameters of
+# I = I0 W/L exp((V - Vth)/(n Vt)) (1 - exp(-V/Vt)) with Vds = Vgs = V.
+proc ::towcap::fit::parameters {vgs_list id_list vth_v temp_c w_um l_um} {
+    set vt [::towcap::subvt::thermal_voltage $temp_c]
+    set ys [list]
+    foreach v $vgs_list i $id_list {
+        if {$i <= 0} {
+            error "the sweep gave a current of $i A at $v V, not positive"
+        }
+        lappend ys [expr {log($i / (double($w_um) / $l_um * (1.0 - exp(-$v / $vt))))}]
+    }
+    lassign [line $vgs_list $ys] slope intercept
+    if {$slope <= 0} {
+        error "the sweep's current does not rise with Vgs (slope $slope)"
+    }
+    set n [expr {1.0 / ($slope * $vt)}]
+    set i0 [expr {exp($intercept + $vth_v * $slope)}]
+    set worst 0.0
+    foreach v $vgs_list i $id_list {
+        set model [expr {$i0 * double($w_um) / $l_um * exp(($v - $vth_v) / ($n * $vt)) * (1.0 - exp(-$v / $vt))}]
+        set err [expr {abs($model / double($i) - 1.0) * 100.0}]
+        if {$err > $worst} { set worst $err }
+    }
+    return [dict create temp_c $temp_c i0_a $i0 vth_v $vth_v n $n resid_pct $worst]
+}
+
+# Runs the sweep at every corner and returns the fit entry of DEVICE.
+proc ::towcap::fit::device {device w_um l_um corners rundir} {
+    variable vgs_points
+    ::towcap::subvt::check_finger $device "fit finger" $w_um $l_um
+    set expect [list vth_v]
+    for {set k 0} {$k < [llength $vgs_points]} {incr k} { lappend expect id_$k }
+    set fitted [dict create]
+    dict for {name corner} $corners {
+        set deck [sweep_deck $device $corner $w_um $l_um]
+        set f [::towcap::spice::run [file join $rundir fit_$name] fit $deck $expect]
+        set ids [list]
+        for {set k 0} {$k < [llength $vgs_points]} {incr k} { lappend ids [dict get $f id_$k] }
+        dict set fitted $name [parameters $vgs_points $ids [dict get $f vth_v] \
+            [dict get $corner temp_c] $w_um $l_um]
+    }
+    return [dict create w_um $w_um l_um $l_um corners $fitted]
+}
+
+# The fit file's text: a header naming its generator and run, then `fit`.
+proc ::towcap::fit::file_text {fit command} {
+    if {![regexp {ngspice-[0-9A-Za-z.+]+} [exec ngspice -v] ng]} {
+        error "ngspice -v does not name its version"
+    }
+    set lines [list \
+        "# Generated by tool/fit.tcl ($command) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." \
+        "# Run: ngspice operating points of one diode-connected finger per device and" \
+        "# length, at every corner of signoff/towcap.limits.toml, with" \
+        "# $ng and the kit ihp-sg13g2 under PDK_ROOT." \
+        "# Do not edit: rerun the command. Read by tool/subvt.tcl." \
+        "set fit \{"]
+    dict for {device fingers} $fit {
+        lappend lines "    $device \{"
+        dict for {key entry} $fingers {
+            lappend lines "        $key \{" \
+                "            w_um [dict get $entry w_um] l_um [dict get $entry l_um]" \
+                "            corners \{"
+            dict for {name p} [dict get $entry corners] {
+                lappend lines [format "                %-8s {temp_c %s i0_a %.6e vth_v %.6f n %.6f resid_pct %.3f}" \
+                    $name [dict get $p temp_c] [dict get $p i0_a] [dict get $p vth_v] \
+                    [dict get $p n] [dict get $p resid_pct]]
+            }
+            lappend lines "            \}" "        \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]
+}
+
+# Fits every finger of DEVICES ({device {{w l} ...} ...}) and writes PATH
+# only once every corner of every finger has succeeded.
+proc ::towcap::fit::write {devices corners rundir path command} {
+    set fit [dict create]
+    foreach {device fingers} $devices {
+        foreach finger $fingers {
+            lassign $finger w_um l_um
+            dict set fit $device [::towcap::subvt::finger_key $w_um $l_um] \
+                [device $device $w_um $l_um $corners [file join $rundir [::towcap::subvt::finger_key $w_um $l_um]]]
+        }
+    }
+    set text [file_text $fit $command]
+    file mkdir [file dirname $path]
+    set fh [open $path.tmp w]
+    puts $fh $text
+    close $fh
+    file rename -force $path.tmp $path
+    return $fit
+}
+
+# Each fitted figure against a second simulation, at one corner, tightly
+# enough to catch a factor of 2 or a swapped sign:
+# - n: the log slope of the diode current, d ln I / dV = (gm + gds) / I from
+#   the model's own derivatives at 250 mV, against the fitted expression;
+# - I0: the current of four fingers at 150 and 250 mV against the fit's
+#   prediction (the fit ran one finger), which also checks the W scaling;
+# - Vth: against the classic maximum-gm linear extrapolation at |Vds| =
+#   50 mV, a different definition that lands within tens of mV.
+namespace eval ::towcap::fit {
+    variable check_tolerances {slope_pct 10 current_pct 10 vth_pct 20}
+}
+
+proc ::towcap::fit::second_deck {device corner w_um l_um} {
+    set psp [psp_name $device]
+    set lines [list "* second simulation of the subthreshold fit: $device" \
+        [::towcap::spice::corner_header $corner] \
+        "vsd s 0 0.25" \
+        "xm1 0 0 s s $device w=${w_um}u l=${l_um}u ng=1 m=1" \
+        "vs4 s4 0 0.15" \
+        "xm4 0 0 s4 s4 $device w=[expr {4 * $w_um}]u l=${l_um}u ng=4 m=1" \
+        "vsl sl 0 0" \
+        "vdl dl 0 0" \
+        "xml dl gl sl sl $device w=${w_um}u l=${l_um}u ng=1 m=1" \
+        "vgl gl 0 0" \
+        ".control" "set num_threads=1" "op" \
+        "let id = -i(vsd)" \
+        "let slope = (abs(@$psp\[gm\]) + abs(@$psp\[gds\])) / id" \
+        {echo "slope_per_v = $&slope"} \
+        "let i4a = -i(vs4)" {echo "i4_150_a = $&i4a"} \
+        "alter vs4 dc = 0.25" "op" \
+        "let i4b = -i(vs4)" {echo "i4_250_a = $&i4b"} \
+        "alter vsl dc = 1.2" "alter vdl dc = 1.15" \
+        "dc vgl 1.2 0 -0.005" \
+        "let idl = -i(vsl)" \
+        "let gm = -deriv(idl)" \
+        "meas dc gmmax max gm" \
+        "meas dc vg_at when gm=gmmax*0.99999 rise=1" \
+        "meas dc id_at find idl when gm=gmmax*0.99999 rise=1" \
+        "let vth_elr = 1.2 - vg_at - id_at / gmmax - 0.05 / 2" \
+        {echo "vth_elr_v = $&vth_elr"} \
+        ".endc" ".end"]
+    return [join $lines \n]
+}
+
+proc ::towcap::fit::second_simulation {fit device w_um l_um corner_name corner rundir} {
+    variable check_tolerances
+    set deck [second_deck $device $corner $w_um $l_um]
+    set s [::towcap::spice::run [file join $rundir check_fit_$corner_name] check $deck \
+        {slope_per_v i4_150_a i4_250_a vth_elr_v}]
+    set p [::towcap::subvt::params $fit $device $corner_name $w_um $l_um]
+    set vt [::towcap::subvt::thermal_voltage [dict get $p temp_c]]
+    set v 0.25
+    set slope_fit [expr {1.0 / ([dict get $p n] * $vt) + exp(-$v / $vt) / ($vt * (1.0 - exp(-$v / $vt)))}]
+    set i150 [::towcap::subvt::current $fit $device $corner_name $w_um $l_um 4 0.15 0.15 0]
+    set i250 [::towcap::subvt::current $fit $device $corner_name $w_um $l_um 4 0.25 0.25 0]
+    set out [dict create \
+        slope_fit_per_v $slope_fit slope_sim_per_v [dict get $s slope_per_v] \
+        i4_150_fit_a $i150 i4_150_sim_a [dict get $s i4_150_a] \
+        i4_250_fit_a $i250 i4_250_sim_a [dict get $s i4_250_a] \
+        vth_fit_v [dict get $p vth_v] vth_elr_v [dict get $s vth_elr_v]]
+    set misses [list]
+    foreach {what fitv simv tol} [list \
+            slope $slope_fit [dict get $s slope_per_v] [dict get $check_tolerances slope_pct] \
+            "current at 150 mV" $i150 [dict get $s i4_150_a] [dict get $check_tolerances current_pct] \
+            "current at 250 mV" $i250 [dict get $s i4_250_a] [dict get $check_tolerances current_pct] \
+            vth [dict get $p vth_v] [dict get $s vth_elr_v] [dict get $check_tolerances vth_pct]] {
+        set miss [judge "$device at $corner_name: $what" $fitv $simv $tol]
+        if {$miss ne ""} { lappend misses $miss }
+    }
+    dict set out misses $misses
+    return $out
+}
+
+# One fitted figure against its second simulation: "" within TOL_PCT, else
+# a sentence. A second value that is zero or not a number is a miss too.
+proc ::towcap::fit::judge {what fitv simv tol_pct} {
+    foreach v [list $fitv $simv] {
+        if {![string is double -strict $v] || [string match -nocase *nan* $v]} {
+            return "$what: '$v' is not a number"
+        }
+    }
+    if {$simv == 0} {
+        return "$what: the second simulation gave zero"
+    }
+    set err [expr {abs(double($fitv) / $simv - 1.0) * 100.0}]
+    if {$err <= $tol_pct} { return "" }
+    return "$what fitted $fitv, second simulation $simv ([format %.2f $err]% > $tol_pct%)"
+}

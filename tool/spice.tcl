@@ -1,0 +1,108 @@
+# Runs ngspice in batch mode, one deck in its own run folder, one thread, and
+# reads back the figures the deck prints as "name = value". An ngspice error,
+# a missing figure or one that is not a number is an error naming the deck:
+# a simulation that did not give its figure never reads as a zero.
+
+namespace eval ::towcap::spice {
+    variable kit_root ""
+}
+
+proc ::towcap::spice::kit_root {} {
+    variable kit_root
+    if {$kit_root ne ""} { return $kit_root }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set: the kit's models cannot be found"
+    }
+    set root [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $root]} {
+        error "the kit ihp-sg13g2 is not under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    set kit_root $root
+    return $root
+}
+
+# The model lines of one corner (a dict from limits::corners): MOS of both
+# oxides (design review R5: a deck with only the hv library has no lv model),
+# MIM and resistors, and the temperature.
+proc ::towcap::spice::corner_header {corner {mismatch 0}} {
+    set p [dict get $corner process]
+    set suffix [expr {$mismatch ? "_mismatch" : ""}]
+    set cap [dict get $corner cap]
+    set res [dict get $corner res]
+    return [join [list \
+        ".lib cornerMOSlv.lib mos_$p$suffix" \
+        ".lib cornerMOShv.lib mos_$p$suffix" \
+        ".lib cornerCAP.lib cap_$cap" \
+        ".lib cornerRES.lib res_$res" \
+        ".temp [dict get $corner temp_c]"] \n]
+}
+
+# Writes DECK (text) as DIR/NAME.sp beside the kit's .spiceinit, runs
+# ngspice -b there and returns a dict of the figures named in EXPECT, each a
+# number; any of them missing or garbled is an error.
+proc ::towcap::spice::run {dir name deck expect} {
+    set root [kit_root]
+    file mkdir $dir
+    file copy -force [file join $root libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set path [file join $dir $name.sp]
+    set fh [open $path w]
+    puts $fh $deck
+    close $fh
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
+    cd $here
+    set fh [open [file join $dir $name.out] w]
+    puts $fh $out
+    close $fh
+    if {$rc} {
+        error "ngspice failed on deck $path (see $name.out): [FirstError $out]"
+    }
+    set err [FirstError $out]
+    if {$err ne ""} {
+        error "ngspice reported an error on deck $path: $err"
+    }
+    set printed [parse $out]
+    set figures [dict create]
+    foreach want $expect {
+        dict set figures $want [number $printed $want $path]
+    }
+    return $figures
+}
+
+# ngspice goes on after some errors; any of these lines voids the run.
+proc ::towcap::spice::FirstError {out} {
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|could not find|no such|singular matrix|timestep too small|simulation interrupted|failed} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Every "name = value" line, values as printed; run judges the ones it
+# expects, so a garbled expected value (nan, inf, text) is an error there.
+proc ::towcap::spice::parse {out} {
+    set figures [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# An expected figure as a number, or an error naming the deck.
+proc ::towcap::spice::number {figures key deck} {
+    if {![dict exists $figures $key]} {
+        error "deck $deck printed no figure '$key'"
+    }
+    set value [dict get $figures $key]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
+            || [string match -nocase *inf* $value]} {
+        error "deck $deck printed '$key = $value', which is not a number"
+    }
+    return [expr {double($value)}]
+}

@@ -1,0 +1,48 @@
+# TOWCAP
+
+TOWCAP sizes a capacitively coupled supply interface on the IHP SG13G2 kit
+and proves the sizing on a laid-out block: a 5 V peak, 1 MHz source feeds an
+on-chip series MIM capacitor, a rectifier, a shunt clamp and a nanowatt LDO
+that gives 1.2 V, for a sensor node on an isolated die. A Tcl tool
+(`tool/towcap.tcl`) turns the specification into device sizes, writes them
+into xschem schematics and Magic layout generators, drives ngspice, and
+compares what it predicted with what ngspice and the extracted layout give.
+
+## The two commands
+
+    make test    the tool's tests, the own checks' tests (tests/all.tcl, "N passed, N failed")
+    make         size, schematics, benches, layout, own checks, then signoff run signoff/towcap.toml
+
+Both do all their own set-up on a fresh machine of this project's kind;
+`.ci/run` installs the Debian packages the project calls and runs both.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (`signoff help`), which is
+installed on the machine and is not part of this repository. `make` ends in
+`signoff run signoff/towcap.toml`; only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the open list, signoff/pending, which CI prints: every row there
+is a part, view, figure or fault of the specification that is not built or
+not met yet. signoff/towcap.limits.toml is the locked specification.
+
+## What is built
+
+| part | where | state |
+|---|---|---|
+| subthreshold fit of sg13_lv_pmos per corner | tool/fit.tcl, tool/data/subvt_fit.tcl (generated) | built |
+| divider tc_div: sizing, schematic, layout, benches | tool/size.tcl, xschem/tc_div.sch, layout/tc_div.tcl, benches/tb_div.sch | built |
+| everything else of the specification | signoff/pending | not yet |
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| tool/ | the Tcl tool, one namespace a file |
+| xschem/ | cell schematics and symbols; xschem/xschemrc adds the project to the kit's set-up |
+| benches/ | xschem benches and the decks netlisted from them (committed; signoff reads them) |
+| layout/ | Magic Tcl generators, one per cell |
+| checks/ | the project's own layout checks (KLayout Python) |
+| signoff/ | the sign-off configuration, the locked specification, the open list |
+| tests/ | tcltest files, cases the project writes (tests/cases/), fixtures from elsewhere (tests/fixtures/), planted faults (tests/faults/) |
+| docs/ | the review table, reports, probe decks |

@@ -1,0 +1,44 @@
+# TOWCAP review table
+
+Each finding of the design review of the plan (R1 to R15), and each case of
+the second review of the plan, with the test or run that shows it handled,
+or the part and issue that will. "Open" means nothing here shows it yet.
+
+## Design review of the plan
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| R1 | The fully cross-coupled bridge conducts backwards behind Cin | the rectifier comparison (pending row unbuilt:study:rectifier), with tc_rect | open: rectifier not built |
+| R2 | Nothing pulls VREG down at zero load or at start-up | locked rows vreg_peak, cold_start and the bleed in tc_ldo (pending rows towcap:spec:vreg_peak, towcap:spec:cold_start) | open: LDO not built |
+| R3 | lv fingers outside the model's range | tests/subvt.test, subvt-range-1 to -8 (just inside and just outside each W and L bound of sg13_lv_pmos, the error names the instance) and subvt-range-hv; the fit runs at the finger the divider uses (subvt-unfitted refuses any other); the schematic's ng and m are the layout's fingers and units (xschem-committed) | shown for tc_div |
+| R4 | .op cannot give VDC, and a latch sits at its unstable point | tool/opcheck.tcl refuses to compare a node the bench forces (tests/opcheck.test, opcheck-forced); the divider's opcheck holds VSENSE and compares only the tap and the current; VDC against the reg transient comes with tc_top (pending row unbuilt:checks:vdc_prediction) | shown for tc_div; VDC open |
+| R5 | A divider in one shared n-well regulates at 0.84 V | each unit drawn in its own n-well with bulk on its own source (layout/tc_div.tcl, LVS in signoff); subvt.tcl errors on nonzero Vsb (tests/subvt.test, subvt-vsb, subvt-vsb-neg); every deck the tool writes loads cornerMOSlv and cornerMOShv (tests/fit.test, fit-deck-models); the tap ratio bench on the extracted divider at every corner (signoff row div_tap) | shown for tc_div |
+| R6 | VPRO sized at the wrong corner | the shunt sweep at every corner, with tc_shunt | open: shunt not built |
+| R7 | Only the end loads are checked | locked rows vreg_dc_low/high and pm at six loads (pending rows towcap:spec:vreg_dc_*, towcap:spec:pm) | open: LDO not built |
+| R8 | The zero-load clamp stresses hv devices beyond the kit's rating | stretch row stress_hv and pending row unmet:stretch:stress_hv; a device-stress measure in the reg bench | open: reg bench not built |
+| R9 | The divider fault as written cannot be caught | divider half: the tool predicts the VREG shift for the bottom unit's W times 8 at every corner (`tclsh tool/towcap.tcl size`, div.CORNER.vreg_shift_x8_mv) and tests/size.test, size-r9-CORNER, asserts each exceeds 60 mV; size-r9-hand checks it against 2 n Vt ln 8. The fault itself (fails = spec:vreg_high) comes with tc_ldo (pending row unbuilt:faults:divider_tap_missized) | divider half shown |
+| R10 | lv MOS capacitors leak through the gate | only MIM and hv MOS capacitors in the block: with tc_ldo and tc_top, whose capacitors are not drawn yet | open |
+| R11 | Ripple uses most of the +-60 mV window | compensation referenced to VDC and CDC from a ripple budget, with tc_ldo (stretch row ripple) | open |
+| R12 | The divider's speed-up capacitors set a ratio error | the capacitors come with tc_ldo (issue 2 leaves them out of tc_div); see also the second review's case 2 below | open |
+| R13 | signoff run may not fit CI | timings below | recorded for tc_div |
+| R14 | iq measured where the EA's supply is lowest | locked row iq at VDC 1.6 and 3.6 V (pending row towcap:spec:iq) | open: LDO not built |
+| R15 | Cin and shunt fault depend on the rectifier | follows R1, with tc_rect and tc_shunt (pending row unbuilt:faults:shunt_width_cut) | open |
+
+### R13: run times on this machine
+
+Filled from the runs named here; CI has 2 cores and allows 120 minutes.
+
+| run | cores | time |
+|---|---|---|
+| `tclsh tool/towcap.tcl fit` (7 lengths x 7 corners x 14 operating points) | 1 | 10 s |
+
+## Second review of the plan
+
+Cases found by reading the plan; each was run in the shortest form that
+shows it, at one corner, with the deck committed under docs/probes/.
+
+| case | what | run and figure | state |
+|---|---|---|---|
+| 1 | VPRO and VREF have no source on an isolated die, so the block can lock up at start | docs/probes/case1_shunt_vpro0.sp (tt): an sg13_hv_pmos shunt of 20/1 um with its gate still at 0 V holds VDC at 1.044 V when the rectifier gives 50 uA and 0.887 V at 20 uA, below the LDO's 1.6 V, so a VPRO made from VDC or VREG may never rise. The case holds. | not built yet: the rule (a bias cell powered from VDC drives VPRO and VREF and holds the shunt off until VPRO is valid; the reg cold start runs with that cell in place of bench sources, and its current is reported) is in the reason of pending row unbuilt:cells:tc_top |
+| 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | docs/probes/case2_tap_settling.sp (tt): the divider as sized here with its two bottom units 0.7 times as wide, under 1 pF and 2 pF: tap error +3.24% at DC, but the transient reads 0.4090 V (+2.25%) at 200 us and 0.4108 V (+2.69%) at 300 us. A sample out of the window at DC can pass inside 300 us. The case holds; at ss_cold the divider's current is 140 times lower and the drift far slower. | partly handled: the divider's own DC mismatch row div_tap_mc (40 samples at tt, DC, on the extracted cell) reads the divider's ratio with no capacitor; the regdc mismatch run of the LDO at loads 0 and 30 uA (40 samples at tt, 1.14 to 1.26 V) is not built yet and stands in the reason of pending row unbuilt:cells:tc_ldo |
+| 3 | The ADC can meet its whole specification and still misread VDC by 10% or more | arithmetic, no simulation: a ramp sized for 1.2 V in 256 clocks with the MIM capacitor 10% high reaches 1.2/1.1 = 1.09 V, so every VDC above 3 x 1.09 = 3.27 V reads 255; 10% low reads 3.0 V as 2.7 V. INL and DNL against a fitted line do not see gain. The case holds. | not built yet: the rule (a total error limit in LSB over all corners and the full 0 to 1.2 V range, met by calibrating the ramp against VREF with spare counts) is in the reason of pending row unbuilt:adc:cells |
