@@ -17,7 +17,8 @@ set fh [open [file join $here misses] r]
 foreach line [split [read $fh] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} { continue }
-    dict set ::towcap_misses [lindex $line 0] [lrange $line 1 end]
+    regexp {^(\S+)\s*(.*)$} $line -> name reason
+    dict set ::towcap_misses $name $reason
 }
 close $fh
 
@@ -59,8 +60,9 @@ dict for {name outcome} $::towcap_outcome {
         incr failed
     }
 }
+# A listed miss that no test ran is a stale list, unless a filter was given.
 dict for {name reason} $::towcap_misses {
-    if {![dict exists $::towcap_outcome $name]} {
+    if {![llength $argv] && ![dict exists $::towcap_outcome $name]} {
         puts "tests/misses names $name, which no test file ran"
         incr failed
     }

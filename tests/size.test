@@ -1,5 +1,6 @@
 # tool/size.tcl: the divider against its budget, its worst corner picked in
-# either order, its mismatch by hand, and design review R9's VREG shift.
+# either order, its mismatch against a hand calculation, and design review
+# R9's VREG shift.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -27,7 +28,7 @@ foreach c [dict keys $corners] {
     } -result 1
 }
 
-# By hand at tt: 2 n Vt ln 8 with the fitted n. The solver includes the
+# Hand calculation at tt: 2 n Vt ln 8 with the fitted n. The solver includes the
 # (1 - exp(-Vds/Vt)) factor, so agreement within 3% is expected.
 test size-r9-hand {R9 shift against 2 n Vt ln 8 at tt} -body {
     set p [::towcap::subvt::params $fit sg13_lv_pmos tt [dict get $div w_um] [dict get $div l_um]]
@@ -35,7 +36,35 @@ test size-r9-hand {R9 shift against 2 n Vt ln 8 at tt} -body {
     expr {abs([dict get $div predictions tt vreg_shift_x8_mv] / $hand - 1) < 0.03}
 } -result 1
 
-# By hand: two units below a tap of six, sigma_tap = sqrt(12/9) sigma_vt;
+# A second simulation at tt: the sized stack with the bottom unit's fingers
+# times 8, VSENSE driven by a high-gain source that holds the tap at 0.4 V,
+# against the same stack unscaled. Catches a factor of 2 or a wrong sign.
+test size-r9-sim {R9 shift against ngspice at tt} -body {
+    set w [dict get $div w_um]
+    set l [dict get $div l_um]
+    set ng [dict get $div ng]
+    set m [dict get $div units]
+    set vs {}
+    foreach k {1 8} {
+        set nb [expr {$ng * $k}]
+        set lines [list "* R9 second simulation: bottom unit x$k" \
+            [::towcap::spice::corner_header [dict get $corners tt]]]
+        set nets {vs n1 n2 n3 tap n5 0}
+        for {set i 0} {$i < 6} {incr i} {
+            set f [expr {$i == 5 ? $nb : $ng}]
+            lappend lines "xm$i [lindex $nets [expr {$i + 1}]] [lindex $nets [expr {$i + 1}]] [lindex $nets $i] [lindex $nets $i] sg13_lv_pmos w=[expr {$w * $f}]u l=${l}u ng=$f m=$m"
+        }
+        lappend lines "vr ref 0 0.4" "e1 vs 0 ref tap 1e4" ".control" "op" \
+            {echo "vsense_v = $&v(vs)"} ".endc" ".end"
+        set r [::towcap::spice::run [file join [scratch r9_x$k]] r9 [join $lines \n] {vsense_v}]
+        lappend vs [dict get $r vsense_v]
+    }
+    set sim_mv [expr {([lindex $vs 1] - [lindex $vs 0]) * 1000}]
+    set pred_mv [dict get $div predictions tt vreg_shift_x8_mv]
+    list [expr {$sim_mv > 60}] [expr {abs($pred_mv / $sim_mv - 1) < 0.10}] [format %.0f $sim_mv]
+} -match glob -result {1 1 *}
+
+# Hand calculation: two units below a tap of six, sigma_tap = sqrt(12/9) sigma_vt;
 # with the kit's 2.2 mV um and 2 x 1 x 3.5 um2, sigma_vt = 0.8315 mV and the
 # tap's sigma is 0.9601 mV, 0.240% of 0.4 V.
 test size-mismatch-hand {tap mismatch against a hand calculation} -body {

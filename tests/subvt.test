@@ -1,5 +1,6 @@
 # tool/subvt.tcl: finger ranges (design review R3), no body term (R5), the
-# current equation at one point by hand, and bad fit files.
+# current equation at one point against a hand calculation, and bad fit
+# files.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -34,7 +35,7 @@ test subvt-vsb-neg {a negative Vsb is refused too} -body {
     ::towcap::subvt::current $fit sg13_lv_pmos tt 1.0 3.5 1 0.2 0.2 -0.001
 } -returnCodes error -match glob -result {*no body term*}
 
-# By hand: I0 = 1e-7 A, W/L = 1/3.5, Vth = 0.35 V, n = 1.25 at 27 C
+# Hand calculation: I0 = 1e-7 A, W/L = 1/3.5, Vth = 0.35 V, n = 1.25 at 27 C
 # (Vt = 25.865 mV): I(0.2, 0.2) = 1e-7 / 3.5 * exp(-0.15 / 0.032332)
 # * (1 - exp(-7.7325)) = 2.8571e-8 * 9.6618e-3 * 0.99956 = 2.7593e-10 A.
 test subvt-hand {the equation at one point against a hand calculation} -body {

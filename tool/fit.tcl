@@ -235,7 +235,7 @@ proc ::towcap::fit::second_simulation {fit device w_um l_um corner_name corner r
 # a sentence. A second value that is zero or not a number is a miss too.
 proc ::towcap::fit::judge {what fitv simv tol_pct} {
     foreach v [list $fitv $simv] {
-        if {![string is double -strict $v] || [string match -nocase *nan* $v]} {
+        if {![::towcap::spice::finite $v]} {
             return "$what: '$v' is not a number"
         }
     }

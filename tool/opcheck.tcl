@@ -20,9 +20,7 @@ proc ::towcap::opcheck::compare {predicted simulated keys} {
             if {![dict exists $d $k]} {
                 error "opcheck: the $side operating point has no '$k'"
             }
-            set v [dict get $d $k]
-            if {![string is double -strict $v] || [string match -nocase *nan* $v] \
-                    || [string match -nocase *inf* $v]} {
+            if {![::towcap::spice::finite [dict get $d $k]]} {
                 error "opcheck: the $side '$k' is '[dict get $d $k]', not a number"
             }
         }
@@ -101,7 +99,7 @@ proc ::towcap::opcheck::worst_of {results} {
 # The verdict on a worst error against the row's limit: 1 inside, 0 past it.
 proc ::towcap::opcheck::within {worst_pct limit_pct} {
     foreach v [list $worst_pct $limit_pct] {
-        if {![string is double -strict $v]} {
+        if {![::towcap::spice::finite $v]} {
             error "opcheck: '$v' is not a number to judge"
         }
     }

@@ -94,14 +94,19 @@ proc ::towcap::spice::parse {out} {
     return $figures
 }
 
+# A finite number: Tcl takes "nan" and "inf" as doubles, a figure must not.
+proc ::towcap::spice::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+                  && ![string match -nocase *inf* $value]}]
+}
+
 # An expected figure as a number, or an error naming the deck.
 proc ::towcap::spice::number {figures key deck} {
     if {![dict exists $figures $key]} {
         error "deck $deck printed no figure '$key'"
     }
     set value [dict get $figures $key]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-            || [string match -nocase *inf* $value]} {
+    if {![finite $value]} {
         error "deck $deck printed '$key = $value', which is not a number"
     }
     return [expr {double($value)}]

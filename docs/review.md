@@ -28,9 +28,19 @@ or the part and issue that will. "Open" means nothing here shows it yet.
 
 Filled from the runs named here; CI has 2 cores and allows 120 minutes.
 
+Runs of 2026-12-20 on this machine; "2 cores" means the run was held to two
+of the machine's eight cores with `taskset -c 0,1`, as CI has.
+
 | run | cores | time |
 |---|---|---|
-| `tclsh tool/towcap.tcl fit` (7 lengths x 7 corners x 14 operating points) | 1 | 10 s |
+| `tclsh tool/towcap.tcl fit` (7 lengths x 7 corners x 14 operating points) | 1 (one ngspice at a time) | 10 s |
+| `signoff run signoff/towcap.toml` with tc_div laid out (drc 14 s and spec 23 s of it; spec is 7 corners of tb_div and divop plus 40 mismatch samples) | 2 | 25 s |
+| `make test` | 2 | 13 s |
+| `.ci/run` on a clean clone with an empty HOME (make test, then make through signoff) | 2 | 43 s |
+| the same | 8 | 30 s |
+
+No transient runs yet: the reg transient, which sets most of the R13 budget,
+comes with tc_top and is to be timed on its extracted netlist first.
 
 ## Second review of the plan
 
