@@ -9,8 +9,8 @@ set here [file dirname [file normalize [info script]]]
 ::tcltest::configure -testdir $here -singleproc 1 -verbose {}
 if {[llength $argv]} { ::tcltest::configure {*}$argv }
 
-# Totals are collected from each file's cleanupTests, which tcltest reports
-# through these counters; a file that cannot be sourced counts as a failure.
+# Totals are counted per test name (below); a file that cannot be sourced
+# counts as a failure.
 # The listed misses: one test name a line, then its reason.
 set ::towcap_misses [dict create]
 set fh [open [file join $here misses] r]

@@ -125,14 +125,7 @@ test centroid-tc-div {the generated tc_div passes with every device of the sizes
     file copy [file join $::root xschem tc_div.sch] $d/tc_div.sch
     lassign [towcap_cli schematics --sch $d/tc_div.sch --sizes $d/sizes.tcl] rc out
     if {$rc} { error "the tool wrote no sizes: $out" }
-    set env_sizes [array get ::env TOWCAP_*]
-    set ::env(TOWCAP_SIZES) $d/sizes.tcl
-    set ::env(TOWCAP_BUILD) $d
-    set rc [catch {exec magic -dnull -noconsole \
-        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
-        [file join $::root layout tc_div.tcl] < /dev/null 2>@1} mout]
-    unset ::env(TOWCAP_SIZES) ::env(TOWCAP_BUILD)
-    array set ::env $env_sizes
+    lassign [run_generator $d/sizes.tcl $d] rc mout
     if {$rc} { error "the generator failed: $mout" }
     set i [interp create]
     $i eval [list source $d/sizes.tcl]

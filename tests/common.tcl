@@ -39,3 +39,18 @@ proc towcap_cli {args} {
 set ::limits_file [file join $::root signoff towcap.limits.toml]
 set ::config_file [file join $::root signoff towcap.toml]
 set ::fit_file [file join $::root tool data subvt_fit.tcl]
+
+# Runs layout/tc_div.tcl on the sizes file SIZES, writing under BUILD;
+# returns {exit_code output}. The generator reads both paths from the
+# environment, which is restored afterwards.
+proc run_generator {sizes build} {
+    set saved [array get ::env TOWCAP_*]
+    set ::env(TOWCAP_SIZES) $sizes
+    set ::env(TOWCAP_BUILD) $build
+    set rc [catch {exec magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+        [file join $::root layout tc_div.tcl] < /dev/null 2>@1} out]
+    unset ::env(TOWCAP_SIZES) ::env(TOWCAP_BUILD)
+    array set ::env $saved
+    return [list $rc $out]
+}

@@ -11,12 +11,7 @@ proc draw_divider {name sizes} {
     set lines [list "set sizes \[dict create\]"]
     dict for {k v} $sizes { lappend lines [list dict set sizes tc_div $k $v] }
     write_file $d/sizes.tcl [join $lines \n]\n
-    set ::env(TOWCAP_SIZES) $d/sizes.tcl
-    set ::env(TOWCAP_BUILD) $d
-    set rc [catch {exec magic -dnull -noconsole \
-        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
-        [file join $::root layout tc_div.tcl] < /dev/null 2>@1} out]
-    unset ::env(TOWCAP_SIZES) ::env(TOWCAP_BUILD)
+    lassign [run_generator $d/sizes.tcl $d] rc out
     return [list $rc [file exists $d/gds/tc_div.gds] $out]
 }
 

@@ -56,7 +56,7 @@ test size-r9-sim {R9 shift against ngspice at tt} -body {
         }
         lappend lines "vr ref 0 0.4" "e1 vs 0 ref tap 1e4" ".control" "op" \
             {echo "vsense_v = $&v(vs)"} ".endc" ".end"
-        set r [::towcap::spice::run [file join [scratch r9_x$k]] r9 [join $lines \n] {vsense_v}]
+        set r [::towcap::spice::run [scratch r9_x$k] r9 [join $lines \n] {vsense_v}]
         lappend vs [dict get $r vsense_v]
     }
     set sim_mv [expr {([lindex $vs 1] - [lindex $vs 0]) * 1000}]
