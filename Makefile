@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CELLS := tc_div
 BENCHES := tb_div
 
-.PHONY: all sizes schematics netlists benches layout centroid opcheck signoff test fit check-fit clean
+.PHONY: all sizes schematics netlists benches layout centroid opcheck signoff test fit check-fit check-model study clean
 
 all: signoff
 
@@ -69,6 +69,22 @@ fit:
 
 check-fit:
 	$(TOWCAP) check-fit
+
+# The step-down model against ideal-diode ngspice transients at the mains
+# (exit 1 on any miss); also signoff's [[fault]] model_whole_half_period.
+check-model:
+	$(TOWCAP) check-model
+
+# The model study (docs/model-study.md): its table is printed, its rows go
+# to build/model_study.csv, and docs/model_study_plot.py draws
+# docs/model-study.png with matplotlib from a venv under build/ (PyPI).
+STUDY_PY := build/venv/bin/python
+$(STUDY_PY):
+	$(PYTHON_EXE) -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+study: $(STUDY_PY)
+	$(TOWCAP) study --csv build/model_study.csv
+	$(STUDY_PY) docs/model_study_plot.py build/model_study.csv docs/model-study.png
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -74,7 +74,7 @@ test fit-check-doubled {check-fit fails a fit whose n is doubled} -body {
     set t [regsub -all {n (1\.[0-9]+) } $t {n 2\1 }]
     write_file $d/doubled.tcl [string map {{n 21.} {n 2.}} $t]
     lassign [towcap_cli check-fit --fit $d/doubled.tcl --rundir build/tests/fit/doubled] rc out
-    list $rc [string match "*MISS: sg13_lv_pmos at tt: slope*check-fit FAIL" $out]
+    list $rc [string match "*MISS: sg13_lv_pmos at tt: slope*check-fit FAIL*" $out]
 } -result {1 1}
 
 cleanupTests

@@ -52,13 +52,18 @@ proc ::towcap::spice::run {dir name deck expect} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
+    set rc [catch {exec ngspice -b $name.sp 2>@1} out rc_opts]
     cd $here
     set fh [open [file join $dir $name.out] w]
     puts $fh $out
     close $fh
     if {$rc} {
-        error "ngspice failed on deck $path (see $name.out): [FirstError $out]"
+        set why [FirstError $out]
+        if {$why eq ""} {
+            # A killed or crashed ngspice prints no error line of its own.
+            set why "it exited with [lrange [dict get $rc_opts -errorcode] 0 2] and printed no error line"
+        }
+        error "ngspice failed on deck $path (see $name.out): $why"
     }
     set err [FirstError $out]
     if {$err ne ""} {

@@ -6,19 +6,26 @@
 #   tclsh tool/towcap.tcl check-fit    each fitted figure against a second simulation
 #   tclsh tool/towcap.tcl schematics   writes sizes into xschem/*.sch and build/sizes.tcl
 #   tclsh tool/towcap.tcl opcheck      predicted against ngspice .op of a netlist
+#   tclsh tool/towcap.tcl model        the step-down model at one point
+#   tclsh tool/towcap.tcl sweep        the model over lists of Cin and Vout
+#   tclsh tool/towcap.tcl check-model  the model against ideal-diode transients (ngspice)
+#   tclsh tool/towcap.tcl study        the model's domain at the mains and on chip (ngspice)
 #
-# Options (all commands): --limits FILE (the locked specification),
+# Options of the sizing commands: --limits FILE (the locked specification),
 # --config FILE (the project's configuration with its own rows), --fit FILE,
 # --rundir DIR. schematics: --sch FILE --sizes FILE. opcheck: --netlist FILE
 # --corner NAME|all, or --signoff to run as a signoff bench command.
+# model: --vrms V --f HZ --cin F --vout V (plain numbers). sweep: the same
+# with lists for --cin and --vout, and --csv FILE. check-model: --rundir.
+# study: --rundir --csv FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size xschem opcheck} {
+foreach f {limits spice subvt fit size xschem opcheck model modelcheck} {
     source [file join $towcap_dir $f.tcl]
 }
 
 namespace eval ::towcap::cli {
-    variable defaults {
+    variable sizing_defaults {
         --limits signoff/towcap.limits.toml
         --config signoff/towcap.toml
         --fit tool/data/subvt_fit.tcl
@@ -28,12 +35,35 @@ namespace eval ::towcap::cli {
         --netlist build/spice/tc_div.spice
         --corner all
     }
-    variable flags {--signoff}
+    # A chosen point at the mains: 3.3 V is the paper's regulated output
+    # (Section IV), taken here as Vout, and 1 nF gives 64 uA there by Eq. 6,
+    # the order of the 208 uW the paper measured at 3.3 V (Section V). The
+    # paper's text gives no value of Cin.
+    variable model_defaults {--vrms 230 --f 50 --cin 1e-9 --vout 3.3}
+    # The paper's text does not give the axes of its Fig. 3; Vout up to 50 V
+    # covers its sentence on VDC below 50 V (Section III), and Cin spans the
+    # chosen 1 nF by a factor of 10 down and 2 up.
+    variable sweep_defaults {
+        --vrms 230 --f 50
+        --cin {0.1e-9 0.2e-9 0.5e-9 1e-9 2e-9}
+        --vout {1 2 3.3 5 10 20 30 50}
+        --csv build/model_sweep.csv
+    }
+    variable command_defaults
+    set command_defaults [dict create \
+        size $sizing_defaults fit $sizing_defaults check-fit $sizing_defaults \
+        schematics $sizing_defaults opcheck $sizing_defaults \
+        model $model_defaults sweep $sweep_defaults \
+        check-model {--rundir build/runs} \
+        study {--rundir build/runs --csv build/model_study.csv}]
+    variable command_flags {opcheck {--signoff}}
 }
 
-proc ::towcap::cli::options {argv} {
-    variable defaults
-    variable flags
+proc ::towcap::cli::options {cmd argv} {
+    variable command_defaults
+    variable command_flags
+    set defaults [dict get $command_defaults $cmd]
+    set flags [expr {[dict exists $command_flags $cmd] ? [dict get $command_flags $cmd] : {}}]
     set opts $defaults
     foreach f $flags { dict set opts $f 0 }
     while {[llength $argv]} {
@@ -43,7 +73,7 @@ proc ::towcap::cli::options {argv} {
             continue
         }
         if {![dict exists $defaults $key]} {
-            error "unknown option '$key'; options are [dict keys $defaults] $flags"
+            error "unknown option '$key' for $cmd; options are [dict keys $defaults] $flags"
         }
         if {![llength $argv]} {
             error "option $key needs a value"
@@ -113,12 +143,17 @@ proc ::towcap::cli::cmd_check_fit {opts} {
     dict for {k v} $r {
         if {$k ne "misses"} { emit check_fit.$device.$k $v }
     }
-    foreach miss [dict get $r misses] { puts "MISS: $miss" }
-    if {[llength [dict get $r misses]]} {
-        puts "check-fit FAIL"
+    Verdict check-fit [dict get $r misses]
+}
+
+# Each miss on a line of its own, then the verdict; exit 1 on any miss.
+proc ::towcap::cli::Verdict {check misses} {
+    foreach miss $misses { puts "MISS: $miss" }
+    if {[llength $misses]} {
+        puts "$check FAIL: [llength $misses] miss(es)"
         exit 1
     }
-    puts "check-fit PASS"
+    puts "$check PASS"
 }
 
 proc ::towcap::cli::cmd_schematics {opts} {
@@ -189,13 +224,93 @@ proc ::towcap::cli::Report {name r} {
     }
 }
 
+# The model at one point: everything is computed before the first line, so
+# an input out of the domain gives an error and no output.
+proc ::towcap::cli::cmd_model {opts} {
+    set p [::towcap::model::point [dict get $opts --vrms] [dict get $opts --f] \
+        [dict get $opts --cin] [dict get $opts --vout]]
+    foreach k {vod_v icin_a pout_w iout_bridge_a} {
+        emit $k [dict get $p $k] %.8g
+    }
+}
+
+proc ::towcap::cli::cmd_sweep {opts} {
+    set points [::towcap::model::sweep [dict get $opts --vrms] [dict get $opts --f] \
+        [dict get $opts --cin] [dict get $opts --vout]]
+    set cols {cin_f vout_v vod_v icin_a pout_w iout_bridge_a}
+    set rows [list]
+    foreach p $points {
+        lappend rows [list [dict get $p cin] [dict get $p vout] [dict get $p vod_v] \
+            [dict get $p icin_a] [dict get $p pout_w] [dict get $p iout_bridge_a]]
+    }
+    set csv [dict get $opts --csv]
+    file mkdir [file dirname $csv]
+    set fh [open $csv w]
+    puts $fh "# written by tclsh tool/towcap.tcl sweep: the paper's model (Eqs. 2-7) and the ideal bridge's charge balance"
+    puts $fh [join $cols ,]
+    foreach r $rows { puts $fh [join [lmap v $r {format %.8g $v}] ,] }
+    close $fh
+    set p0 [lindex $points 0]
+    puts "# [format %g [dict get $p0 vrms]] V RMS (Vp [format %.4g [dict get $p0 vp]] V), [format %g [dict get $p0 f]] Hz: the paper's model (VOD, ICin, Pout) and the ideal bridge's charge balance (iout_bridge_a); also in $csv"
+    puts [format "%-10s %-8s %-12s %-12s %-12s %-12s" {*}$cols]
+    foreach r $rows {
+        puts [format "%-10.4g %-8.4g %-12.6g %-12.6g %-12.6g %-12.6g" {*}$r]
+    }
+}
+
+# check-model: every line, then each miss; exit 1 on any miss or on a run
+# that could not be made (an ngspice failure is never a pass).
+proc ::towcap::cli::cmd_check_model {opts} {
+    set rundir [file join [dict get $opts --rundir] model]
+    if {[catch {::towcap::modelcheck::check $rundir} r]} {
+        puts "MISS: check-model could not run: $r"
+        puts "check-model FAIL"
+        exit 1
+    }
+    foreach line [dict get $r lines] { puts $line }
+    Verdict check-model [dict get $r misses]
+}
+
+# study: the rows as a CSV (for docs/model_study_plot.py) and a Markdown
+# table for docs/model-study.md.
+proc ::towcap::cli::cmd_study {opts} {
+    set rows [::towcap::modelcheck::study [file join [dict get $opts --rundir] model]]
+    set cols {setting vrms f_hz cin_f ratio vout_v iout_paper_a iout_bridge_a iout_tran_a
+              paper_norm bridge_norm tran_norm paper_dev_pct bridge_dev_pct settle_dev_pct vdrop_v}
+    set csv [dict get $opts --csv]
+    file mkdir [file dirname $csv]
+    set fh [open $csv w]
+    puts $fh [join $cols ,]
+    foreach r $rows {
+        puts $fh [join [lmap c $cols {
+            expr {$c eq "setting" ? [dict get $r $c] : [format %.8g [dict get $r $c]]}
+        }] ,]
+    }
+    close $fh
+    puts "| setting | Vout/Vp | Vout (V) | paper (uA) | charge balance (uA) | transient (uA) | paper against transient | charge balance against transient |"
+    puts "|---|---|---|---|---|---|---|---|"
+    foreach r $rows {
+        puts [format "| %s | %.2f | %.4g | %.5g | %.5g | %.5g | %+.2f%% | %+.3f%% |" \
+            [dict get $r setting] [dict get $r ratio] [dict get $r vout_v] \
+            [expr {[dict get $r iout_paper_a] * 1e6}] [expr {[dict get $r iout_bridge_a] * 1e6}] \
+            [expr {[dict get $r iout_tran_a] * 1e6}] [dict get $r paper_dev_pct] [dict get $r bridge_dev_pct]]
+    }
+    foreach setting {mains chip} {
+        emit study.$setting.paper_within_3pct_to_ratio \
+            [::towcap::modelcheck::study_reach $rows $setting 3.0] %.2f
+    }
+    emit study.closed_form_3pct_ratio [::towcap::model::domain_limit 3.0] %.4f
+    puts "# wrote $csv"
+}
+
 proc ::towcap::cli::main {argv} {
     set argv [lassign $argv cmd]
-    set commands {size fit check-fit schematics opcheck}
+    variable command_defaults
+    set commands [dict keys $command_defaults]
     if {$cmd ni $commands} {
         error "unknown command '$cmd'; commands are $commands"
     }
-    set opts [options $argv]
+    set opts [options $cmd $argv]
     cmd_[string map {- _} $cmd] $opts
 }
 

@@ -10,7 +10,8 @@ compares what it predicted with what ngspice and the extracted layout give.
 
 ## The two commands
 
-    make test    the tool's tests, the own checks' tests (tests/all.tcl, "N passed, N failed")
+    make test    the tool's tests, the own checks' tests, check-model on the tree
+                 and under its planted fault (tests/all.tcl, "N passed, N failed")
     make         size, schematics, benches, layout, own checks, then signoff run signoff/towcap.toml
 
 Both do all their own set-up on a fresh machine of this project's kind;
@@ -32,6 +33,9 @@ not met yet. signoff/towcap.limits.toml is the locked specification.
 |---|---|---|
 | subthreshold fit of sg13_lv_pmos per corner | tool/fit.tcl, tool/data/subvt_fit.tcl (generated) | built |
 | divider tc_div: sizing, schematic, layout, benches | tool/size.tcl, xschem/tc_div.sch, layout/tc_div.tcl, benches/tb_div.sch | built |
+| the capacitive step-down model (the mains paper, Section III) and the ideal bridge's charge balance: `model`, `sweep` | tool/model.tcl | built |
+| the model against ideal-diode ngspice transients at the mains: `make check-model`, with its planted fault | tool/modelcheck.tcl, tests/faults/model_whole_half_period.patch | built |
+| the model study at the mains and on chip: `make study` | docs/model-study.md, docs/model_study_plot.py, docs/model-study.png (generated) | built |
 | everything else of the specification | signoff/pending | not yet |
 
 ## Layout of the repository

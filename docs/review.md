@@ -1,8 +1,9 @@
 # TOWCAP review table
 
-Each finding of the design review of the plan (R1 to R15), and each case of
-the second review of the plan, with the test or run that shows it handled,
-or the part and issue that will. "Open" means nothing here shows it yet.
+Each finding of the design review of the plan (R1 to R15 and the second
+round), each case of the second review, and each part built so far, with
+the test or run that shows it handled, or the part and issue that will.
+"Open" means nothing here shows it yet.
 
 ## Design review of the plan
 
@@ -52,3 +53,43 @@ shows it, at one corner, with the deck committed under docs/probes/.
 | 1 | VPRO and VREF have no source on an isolated die, so the block can lock up at start | docs/probes/case1_shunt_vpro0.sp (tt): an sg13_hv_pmos shunt of 20/1 um with its gate still at 0 V holds VDC at 1.044 V when the rectifier gives 50 uA and 0.887 V at 20 uA, below the LDO's 1.6 V, so a VPRO made from VDC or VREG may never rise. The case holds. | not built yet: the rule (a bias cell powered from VDC drives VPRO and VREF and holds the shunt off until VPRO is valid; the reg cold start runs with that cell in place of bench sources, and its current is reported) is in the reason of pending row unbuilt:cells:tc_top |
 | 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | docs/probes/case2_tap_settling.sp (tt): the divider as sized here with its two bottom units 0.7 times as wide, under 1 pF and 2 pF: tap error +3.24% at DC, but the transient reads 0.4090 V (+2.25%) at 200 us and 0.4108 V (+2.69%) at 300 us. A sample out of the window at DC can pass inside 300 us. The case holds; at ss_cold the divider's current is 140 times lower and the drift far slower. | partly handled: the divider's own DC mismatch row div_tap_mc (40 samples at tt, DC, on the extracted cell) reads the divider's ratio with no capacitor; the regdc mismatch run of the LDO at loads 0 and 30 uA (40 samples at tt, 1.14 to 1.26 V) is not built yet and stands in the reason of pending row unbuilt:cells:tc_ldo |
 | 3 | The ADC can meet its whole specification and still misread VDC by 10% or more | arithmetic, no simulation: a ramp sized for 1.2 V in 256 clocks with the MIM capacitor 10% high reaches 1.2/1.1 = 1.09 V, so every VDC above 3 x 1.09 = 3.27 V reads 255; 10% low reads 3.0 V as 2.7 V. INL and DNL against a fitted line do not see gain. The case holds. | not built yet: the rule (a total error limit in LSB over all corners and the full 0 to 1.2 V range, met by calibrating the ramp against VREF with spare counts) is in the reason of pending row unbuilt:adc:cells |
+
+## Parts, by issue
+
+### The capacitive step-down model (issue 3)
+
+The model of *A fully integrated mains AC-DC interface with capacitive
+step-down*, Section III (tool/model.tcl), its check against ideal-diode
+ngspice transients (tool/modelcheck.tcl, `make check-model`), its study
+(docs/model-study.md) and its planted fault. Figures are from runs of
+2026-12-20.
+
+| item | shown by | state |
+|---|---|---|
+| the model at one point against a hand calculation (230 V RMS, 50 Hz, 1 nF, 3.3 V: VOD 203.783 V, ICin 64.020 uA, Pout 211.27 uW, charge balance 64.394 uA; a swapped Vout sign moves VOD by 3.2%) | tests/model.test, model-hand and model-hand-cli, to 0.1%; the drop form by model-drop-hand (56 uA) | shown |
+| the numeric integral and the closed form agree | tests/model.test, model-closed (Vout/Vp 0 to 0.99, within 1e-9); check-model (c) at 0.3, 0.6, 0.9 to nine digits | shown |
+| inputs out of the domain give an error and no output | tests/model.test: Vout at Vp and just below, just below 0 V and at 0 V, Cin at 0 and at 1 aF, f at 0 and below, Vrms at 0, garbled, octal-looking, hex, out-of-range numbers; the command line prints nothing on stdout (model-cli-*, sweep-cli-bad-entry) | shown |
+| the paper's model within 3% of the transient where it applies | check-model (a): worst -2.64% at 2 nF, 15 V inside Vout/Vp <= 0.0522; the domain is set by construction from the closed forms, so (a) follows from the charge balance's agreement (+0.021% worst, limit 0.5%) | shown |
+| Pout linear in Cin at fixed Vout | check-model (b), at 3.3 V over 0.25 to 2 nF: intercept 0.0015%, residual 0.00005% of the largest Pout, bounds 0.1% each; each bound just inside and just past in tests/model.test (linear-*) | shown |
+| the transient's settling | the window is periods 3 to 5, after the first negative peak at 0.75 period, printed by check-model; the first and last period agree within 0.1% at every point (judged); tests/model.test, window-after-settling, deck-window | shown |
+| an ngspice failure is a failure | tests/model.test: an ngspice that exits 1, one that prints nothing, one that prints nan, each fails check-model with exit 1 | shown |
+| the planted fault (VOD over the whole half period) | tests/model.test, check-model-fault (3 misses, exit 1); signoff's [[fault]] model_whole_half_period (faults: 1 of 1 passed in `signoff run`) | shown |
+| the issue's claim that the whole half period differs by more than 40% at Vout/Vp = 0.3, 0.6 and 0.9 | by the closed forms and check-model's own lines: -7.9% at 0.3, -76% at 0.6, -1481% at 0.9. The claim holds at 0.6 and 0.9 only; the check's tolerance of 1e-4% catches all three | noted |
+| the plan's "low by 30 to 60%" for the paper's model on chip | the study: low by 19% at VDC 1.6 V to 49% at 3.6 V (Vout/Vp 0.32 to 0.72), transients -17.9% at 0.3 and -47.4% at 0.7. The plan's figure is not what these runs give; the plan is outside this repository | noted |
+
+### Review of the model code
+
+One helper read tool/model.tcl, tool/modelcheck.tcl and the new commands
+and ran them on copies, hunting for errors the check would not catch. Its
+findings and what was done:
+
+| finding | done |
+|---|---|
+| the transient took its peak from the model, so a wrong sqrt(2) passed check-model | the deck makes its own peak, `.param vpeak = {sqrt(2) * VRMS}`; tests/model.test, deck-peak; the model's peak is also held by model-hand |
+| 010 was read as octal 8 V, 0x10 as 16 F, " 3" accepted | inputs are plain decimal numbers only, a leading zero is decimal; model-leading-zero and model-not-decimal-* |
+| 1e400 or overflowing figures printed inf with exit 0 | inputs outside 1e-30 to 1e30 and figures that are not finite are errors naming the input; model-huge, model-just-in-range, model-just-past-range |
+| comments said 3.3 V was the paper's output voltage and 1 nF its design point | reworded: 3.3 V is the paper's regulated output taken as Vout, and the paper gives no Cin |
+| the charge balance's deviation had one sign in check-model and the other in the study | both are now figure / transient - 1, stated in check-model's output |
+| the worst in-domain deviation was printed under a name that did not say so | model.worst_in_domain_dev_pct |
+| the drop term of the charge balance was never simulated | check-model (d): a fixed 0.3 V in series with each diode on chip, 56.00 uA against 55.91 uA (+0.15%, limit 0.5%); deck-drop |
+| a killed ngspice failed with an empty reason | tool/spice.tcl names the exit status when ngspice prints no error line |
