@@ -36,9 +36,13 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 |---|---|---|
 | `tclsh tool/towcap.tcl fit` (7 lengths x 7 corners x 14 operating points) | 1 (one ngspice at a time) | 10 s |
 | `signoff run signoff/towcap.toml` with tc_div laid out (drc 14 s and spec 23 s of it; spec is 7 corners of tb_div and divop plus 40 mismatch samples) | 2 | 25 s |
-| `make test` | 2 | 13 s |
-| `.ci/run` on a clean clone with an empty HOME (make test, then make through signoff) | 2 | 43 s |
+| `make check-model` (24 transients at the mains and one on chip) | 1 (one ngspice at a time) | 5 s |
+| `tclsh tool/towcap.tcl study` (24 transients) | 1 | 4 s |
+| `make test` before the model (issue 2's tree) | 2 | 13 s |
+| `make test` with tests/model.test (check-model on the tree and under its fault) | 2 | 39 s |
+| `.ci/run` on a clean clone with an empty HOME, issue 2's tree | 2 | 43 s |
 | the same | 8 | 30 s |
+| `.ci/run` on a clean clone with an empty HOME, with the model (spec 47 s and faults 10 s of the signoff run) | 2 | 109 s |
 
 No transient runs yet: the reg transient, which sets most of the R13 budget,
 comes with tc_top and is to be timed on its extracted netlist first.
