@@ -306,15 +306,15 @@ proc with_fake_ngspice {body_text} {
 }
 test check-model-ngspice-fails {an ngspice that exits 1 fails check-model} -body {
     lassign [with_fake_ngspice "echo 'stand-in'; exit 1"] rc out err
-    list $rc [string match "*could not run: ngspice failed*check-model FAIL" $out]
+    list $rc [string match "*could not run: ngspice failed*check-model FAIL: 1 miss(es)" $out]
 } -result {1 1}
 test check-model-ngspice-silent {an ngspice that prints no figure fails check-model} -body {
     lassign [with_fake_ngspice "exit 0"] rc out err
-    list $rc [string match "*printed no figure 'iout_a'*check-model FAIL" $out]
+    list $rc [string match "*printed no figure 'iout_a'*check-model FAIL: 1 miss(es)" $out]
 } -result {1 1}
 test check-model-ngspice-nan {an ngspice that prints nan fails check-model} -body {
     lassign [with_fake_ngspice "printf 'iout_a = nan\\nifirst_a = 1\\nilast_a = 1\\nvdrop_v = 0\\n'"] rc out err
-    list $rc [string match "*'iout_a = nan', which is not a number*check-model FAIL" $out]
+    list $rc [string match "*'iout_a = nan', which is not a number*check-model FAIL: 1 miss(es)" $out]
 } -result {1 1}
 
 cleanupTests

@@ -44,6 +44,13 @@ namespace eval ::towcap::modelcheck {
     # forward at these currents, 1 nA backwards. A steeper one (n = 0.001)
     # stalled ngspice's step control for over ten minutes at 2 nF and 16 V.
     variable diode_model ".model dideal d(is=1e-9 n=0.01)"
+    # The study's two settings (the mains, and 5 V peak at 1 MHz on chip)
+    # and its values of Vout/Vp.
+    variable study_settings {
+        mains {vrms 230.0 f_hz 50.0 cin_f 1e-9}
+        chip {vrms 3.5355339059327378 f_hz 1e6 cin_f 5e-12}
+    }
+    variable study_ratios {0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
 }
 
 # The measuring window. The sink is a fixed voltage, so Cin's swing is
@@ -196,14 +203,14 @@ proc ::towcap::modelcheck::linearity {cins pouts residual_max_pct intercept_max_
         intercept_pct $icpt misses $misses]
 }
 
-# (c) at one Vout/Vp: the integral against the closed form.
+# (c) at one Vout/Vp: the VOD the model prints (its integral) against the
+# closed form. VOD does not depend on Cin; the point takes 1 nF.
 proc ::towcap::modelcheck::closed_form {vrms f_hz ratio tol_pct} {
     set vp [::towcap::model::peak $vrms]
-    set vout [expr {$ratio * $vp}]
-    ::towcap::model::inputs $vrms $f_hz 1e-9 $vout
-    set integral [::towcap::model::vod_integral $vp $vout $f_hz]
-    set closed [::towcap::model::vod_closed $vp $vout]
-    set whole [::towcap::model::vod_whole_half_period $vp $vout]
+    set p [::towcap::model::point $vrms $f_hz 1e-9 [expr {$ratio * $vp}]]
+    set integral [dict get $p vod_v]
+    set closed [dict get $p vod_closed_v]
+    set whole [::towcap::model::vod_whole_half_period $vp [dict get $p vout]]
     set miss [judge "vod_integral_vs_closed at Vout/Vp = $ratio" $integral $closed $tol_pct]
     return [dict create ratio $ratio vod_integral_v $integral vod_closed_v $closed \
         vod_whole_v $whole whole_dev_pct [deviation_pct $whole $closed] miss $miss]
@@ -314,16 +321,8 @@ proc ::towcap::modelcheck::check {rundir} {
 # The study (docs/model-study.md): the paper's model, the charge balance and
 # the ideal-diode transient side by side over Vout/Vp, at the mains and in
 # the on-chip form. Both models scale with f Cin Vp, so each setting's
-# currents are also given over 4 f Cin Vp.
-namespace eval ::towcap::modelcheck {
-    variable study_settings {
-        mains {vrms 230.0 f_hz 50.0 cin_f 1e-9}
-        chip {vrms 3.5355339059327378 f_hz 1e6 cin_f 5e-12}
-    }
-    variable study_ratios {0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
-}
-
-# Returns a list of row dicts, one per setting and Vout/Vp.
+# currents are also given over 4 f Cin Vp. Returns a list of row dicts, one
+# per setting and Vout/Vp.
 proc ::towcap::modelcheck::study {rundir} {
     variable study_settings
     variable study_ratios

@@ -263,9 +263,7 @@ proc ::towcap::cli::cmd_sweep {opts} {
 proc ::towcap::cli::cmd_check_model {opts} {
     set rundir [file join [dict get $opts --rundir] model]
     if {[catch {::towcap::modelcheck::check $rundir} r]} {
-        puts "MISS: check-model could not run: $r"
-        puts "check-model FAIL"
-        exit 1
+        Verdict check-model [list "check-model could not run: $r"]
     }
     foreach line [dict get $r lines] { puts $line }
     Verdict check-model [dict get $r misses]
