@@ -13,16 +13,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem in batch: its own rc (the kit's plus the project's folders), and an
 # undo store in memory so that several can start at once.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-CELLS := tc_div
-BENCHES := tb_div
+CELLS := tc_div tc_cin tc_rect
+BENCHES := tb_div tb_rect
 
-.PHONY: all sizes schematics netlists benches layout centroid opcheck signoff test fit check-fit check-model study clean
+.PHONY: all sizes schematics netlists benches layout centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study clean
 
 all: signoff
 
 # The tool writes sizes into xschem/*.sch by instance name and build/sizes.tcl.
 sizes schematics: build/sizes.tcl
-build/sizes.tcl: tool/*.tcl tool/data/subvt_fit.tcl signoff/towcap.toml signoff/towcap.limits.toml
+build/sizes.tcl: tool/*.tcl tool/data/subvt_fit.tcl tool/data/rect_study.tcl signoff/towcap.toml signoff/towcap.limits.toml
 	$(TOWCAP) schematics
 
 # Cell netlists for LVS and simulation: xschem writes the top level with its
@@ -48,13 +48,18 @@ benches/%.spice: benches/%.sch xschem/*.sch xschem/*.sym build/sizes.tcl
 
 # Magic draws each cell from build/sizes.tcl with the kit's device generators.
 layout: $(CELLS:%=build/mag/%.mag)
-build/mag/%.mag: layout/%.tcl build/sizes.tcl
+build/mag/%.mag: layout/%.tcl layout/lib.tcl build/sizes.tcl
 	@mkdir -p build/mag build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
 # Own layout check: the divider's units in common centroid.
 centroid: build/mag/tc_div.mag
 	$(PYTHON_EXE) checks/centroid.py build/gds/tc_div.gds tc_div M1 M2 M3 M4 M5 M6
+
+# Own layout check: a closed p+ ring on Metal1, tied to VSS, round all of the
+# rectifier (architecture sections 1 and 6).
+guard-ring: build/mag/tc_rect.mag
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/tc_rect.gds tc_rect
 
 # The tool's predicted operating points against .op of the schematic.
 opcheck: build/spice/tc_div.spice
@@ -85,6 +90,14 @@ $(STUDY_PY):
 study: $(STUDY_PY)
 	$(TOWCAP) study --csv build/model_study.csv
 	$(STUDY_PY) docs/model_study_plot.py build/model_study.csv docs/model-study.png
+
+# The rectifier study (docs/rectifier-study.md): every variant at every
+# corner; writes its record tool/data/rect_study.tcl (committed, read by the
+# sizing), build/rect_study.csv, and docs/rectifier-study.png through
+# docs/rect_study_plot.py (matplotlib from the venv under build/).
+rect-study: $(STUDY_PY)
+	$(TOWCAP) rect-study --jobs 2
+	$(STUDY_PY) docs/rect_study_plot.py build/rect_study.csv docs/rectifier-study.png
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -23,17 +23,21 @@
 # TOWCAP_SIZES names the sizes file (default build/sizes.tcl) and
 # TOWCAP_BUILD the build folder (default build); the script writes
 # <build>/mag/tc_div.mag with its subcells and <build>/gds/tc_div.gds.
-# Coordinates are microns, snapped to the kit's 5 nm grid.
+# Coordinates are microns, snapped to the kit's 5 nm grid; the primitives
+# (boxes, vias, the ring, ports, the sizes file, the final write) are
+# layout/lib.tcl's.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 namespace eval tc_div {
+    namespace import ::towcap_layout::*
     variable cell tc_div
-    variable grid_um 0.005
 
     # Rules of the IHP SG13G2 layout rules that set the frame.
     variable nwell_gap_um 1.80    ;# NW.b1: PWell between NWells of different nets
     variable m2_space_um 0.21     ;# M2.b, M3.b
-    variable via_um 0.20          ;# Magic's via box: 0.19 cut and 0.005 enclosure
-    variable pad_um 0.30          ;# metal around a via: 0.05 on every side (V1.c1, V2.c1 kind)
+    variable via_um [via_box_um via1]
+    variable pad_um [via_pad_um via1]  ;# metal around a via: 0.05 on every side (V1.c1, V2.c1 kind)
     variable riser_um 0.20        ;# M2.a
     variable m1_strap_um 0.16     ;# M1.a; straps from contact stripes
     variable m1_space_um 0.18     ;# M1.b
@@ -54,139 +58,21 @@ namespace eval tc_div {
     variable tap_above_vss 2
 }
 
-# --- numbers and boxes ------------------------------------------------------
-
-# A length snapped to the 5 nm grid, as Magic reads it.
-proc tc_div::um {x_um} {
-    variable grid_um
-    set n [expr {round($x_um / $grid_um)}]
-    return [format %.3fum [expr {$n * $grid_um}]]
-}
-
-proc tc_div::snap {x_um} {
-    variable grid_um
-    return [expr {round($x_um / $grid_um) * $grid_um}]
-}
-
-# A length rounded up to the grid: for clearances.
-proc tc_div::snap_up {x_um} {
-    variable grid_um
-    return [expr {ceil($x_um / $grid_um - 1e-6) * $grid_um}]
-}
-
-proc tc_div::set_box {x0 y0 x1 y1} {
-    set xa [expr {min($x0, $x1)}]
-    set xb [expr {max($x0, $x1)}]
-    set ya [expr {min($y0, $y1)}]
-    set yb [expr {max($y0, $y1)}]
-    box values [um $xa] [um $ya] [um $xb] [um $yb]
-}
-
-proc tc_div::paint_um {layer x0 y0 x1 y1} {
-    set_box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# A square of side size_um centred on (x, y).
-proc tc_div::paint_sq {layer x_um y_um size_um} {
-    set h [expr {$size_um / 2.0}]
-    paint_um $layer [expr {$x_um - $h}] [expr {$y_um - $h}] \
-        [expr {$x_um + $h}] [expr {$y_um + $h}]
-}
-
-# Metal1 pad, via1 and Metal2 pad on one point.
-proc tc_div::via1_at {x_um y_um} {
-    variable pad_um
-    variable via_um
-    paint_sq m1 $x_um $y_um $pad_um
-    paint_sq m2 $x_um $y_um $pad_um
-    paint_sq via1 $x_um $y_um $via_um
-}
-
-# Metal2 pad, via2 and Metal3 pad on one point.
-proc tc_div::via2_at {x_um y_um} {
-    variable pad_um
-    variable via_um
-    paint_sq m2 $x_um $y_um $pad_um
-    paint_sq m3 $x_um $y_um $pad_um
-    paint_sq via2 $x_um $y_um $via_um
-}
-
-# Bounding box of the given type under a window, snapped to the grid, from
-# the edit cell and its subcells; an error when the window holds none.
-proc tc_div::measure {type x0 y0 x1 y1 what} {
-    set_box $x0 $y0 $x1 $y1
-    select clear
-    select area $type
-    if {[llength [lindex [what -list] 0]] == 0} {
-        select clear
-        error "the generated unit has no $type where its $what should be"
-    }
-    set bb [lmap v [select bbox] {snap $v}]
-    select clear
-    return $bb
-}
-
 # --- the sizes --------------------------------------------------------------
 
-proc tc_div::sizes_path {} {
-    if {[info exists ::env(TOWCAP_SIZES)] && $::env(TOWCAP_SIZES) ne ""} {
-        return $::env(TOWCAP_SIZES)
-    }
-    return build/sizes.tcl
-}
-
-proc tc_div::build_dir {} {
-    if {[info exists ::env(TOWCAP_BUILD)] && $::env(TOWCAP_BUILD) ne ""} {
-        return $::env(TOWCAP_BUILD)
-    }
-    return build
-}
-
-# The tc_div record of the sizes file, read in an interpreter of its own so
-# that the file can set nothing here; every field checked.
+# The tc_div record of the sizes file, every field checked.
 proc tc_div::read_sizes {path} {
     variable cell
-    variable grid_um
     variable tap_above_vss
-    if {![file readable $path]} {
-        error "sizes file $path does not exist or cannot be read"
-    }
-    set interp [interp create]
-    set failed [catch {
-        $interp eval [list source $path]
-        $interp eval {set sizes}
-    } sizes]
-    interp delete $interp
-    if {$failed} {
-        error "sizes file $path could not be read: $sizes"
-    }
-    if {[catch {dict exists $sizes $cell} has] || !$has} {
-        error "sizes file $path has no $cell record in its dict sizes"
-    }
-    set rec [dict get $sizes $cell]
-    foreach key {w_um l_um ng units devices} {
-        if {![dict exists $rec $key]} {
-            error "sizes file $path gives no $key for $cell"
-        }
-    }
+    set rec [towcap_layout::read_sizes $path $cell {w_um l_um ng units devices}]
     set w [dict get $rec w_um]
     set l [dict get $rec l_um]
     set ng [dict get $rec ng]
     set units [dict get $rec units]
     set devices [dict get $rec devices]
-    foreach {key v min_um} [list w_um $w 0.15 l_um $l 0.13] {
-        if {![string is double -strict $v] || $v < $min_um} {
-            error "$key of $cell in $path is '$v'; sg13_lv_pmos needs a number of at least $min_um um"
-        }
-        set steps [expr {$v / $grid_um}]
-        if {abs($steps - round($steps)) > 1e-6} {
-            error "$key of $cell in $path is $v um, which is off the 5 nm grid"
-        }
-    }
-    if {![string is integer -strict $ng] || $ng < 1} {
-        error "ng of $cell in $path is '$ng'; it must be a whole number of fingers, 1 or more"
-    }
+    towcap_layout::check_length $path $cell w_um $w sg13_lv_pmos 0.15
+    towcap_layout::check_length $path $cell l_um $l sg13_lv_pmos 0.13
+    towcap_layout::check_whole $path $cell ng $ng fingers 1
     if {![string is integer -strict $units] || $units < 2 || $units % 2} {
         error "units of $cell in $path is '$units'; common centroid needs an even count, 2 or more"
     }
@@ -221,7 +107,7 @@ proc tc_div::pcell_params {sizes} {
 proc tc_div::widen_sources {stripes ring_in_x1} {
     variable m1_area_um2
     variable m1_space_um
-    variable grid_um
+    set grid_um [grid_um]
     set last [expr {[llength $stripes] - 1}]
     for {set j 1} {$j <= $last} {incr j 2} {
         set s [lindex $stripes $j]
@@ -504,30 +390,6 @@ proc tc_div::draw_tracks {ntracks fr x_right_of} {
     return $left
 }
 
-# The closed p+ substrate tap ring around a box; returns its outer box.
-proc tc_div::draw_sub_ring {x0 y0 x1 y1} {
-    variable ring_psd_um
-    variable ring_psc_um
-    variable ring_m1_um
-    set outer [list [expr {$x0 - $ring_psd_um}] [expr {$y0 - $ring_psd_um}] \
-        [expr {$x1 + $ring_psd_um}] [expr {$y1 + $ring_psd_um}]]
-    lassign $outer ox0 oy0 ox1 oy1
-    set c [expr {$ring_psd_um / 2.0}]
-    foreach {type width} [list psd $ring_psd_um m1 $ring_m1_um psc $ring_psc_um] {
-        set h [expr {$width / 2.0}]
-        # Centre line of each side, then each side as a strip across it.
-        set lx [expr {$ox0 + $c}]
-        set rx [expr {$ox1 - $c}]
-        set by [expr {$oy0 + $c}]
-        set ty [expr {$oy1 - $c}]
-        paint_um $type [expr {$lx - $h}] [expr {$by - $h}] [expr {$rx + $h}] [expr {$by + $h}]
-        paint_um $type [expr {$lx - $h}] [expr {$ty - $h}] [expr {$rx + $h}] [expr {$ty + $h}]
-        paint_um $type [expr {$lx - $h}] [expr {$by - $h}] [expr {$lx + $h}] [expr {$ty + $h}]
-        paint_um $type [expr {$rx - $h}] [expr {$by - $h}] [expr {$rx + $h}] [expr {$ty + $h}]
-    }
-    return $outer
-}
-
 # VSS track down to the ring's right side: Metal1 from the ring inwards,
 # and a via1 and via2 on it, clear of the ring's contacts.
 proc tc_div::tie_vss {ring_inner_x y_um} {
@@ -546,26 +408,7 @@ proc tc_div::tie_vss {ring_inner_x y_um} {
     via2_at $x $y_um
 }
 
-proc tc_div::label_port {name x_edge y_um} {
-    variable track_um
-    set ht [expr {$track_um / 2.0}]
-    set_box [expr {$x_edge - $track_um}] [expr {$y_um - $ht}] $x_edge [expr {$y_um + $ht}]
-    label $name c metal3
-    select clear
-    select area label
-    port make
-    select clear
-}
-
 # --- the cell ----------------------------------------------------------------
-
-proc tc_div::remove_stale {mag_dir gds_dir} {
-    variable cell
-    foreach f [glob -nocomplain -directory $mag_dir ${cell}.mag ${cell}_unit_*.mag] {
-        file delete $f
-    }
-    file delete [file join $gds_dir $cell.gds]
-}
 
 proc tc_div::generate {sizes_file build} {
     variable cell
@@ -574,17 +417,15 @@ proc tc_div::generate {sizes_file build} {
     variable psd_over_ring_um
     variable stack_inset_um
     variable pad_um
-    set mag_dir [file normalize [file join $build mag]]
-    set gds_dir [file normalize [file join $build gds]]
-    file mkdir $mag_dir $gds_dir
+    variable ring_psc_um
+    variable ring_m1_um
+    variable track_um
     # A run that fails leaves no earlier layout behind to be judged.
-    remove_stale $mag_dir $gds_dir
+    lassign [towcap_layout::start_cell $build $cell [list ${cell}_unit_*.mag]] mag_dir gds_dir
     set sizes [read_sizes $sizes_file]
     set devices [dict get $sizes devices]
     set units [dict get $sizes units]
     set n [llength $devices]
-    # New cells are written where Magic stands.
-    cd $mag_dir
 
     # Every device gets a unit cell of its own, drawn alike: the cell's name
     # is what tells the centroid check which device a unit belongs to.
@@ -620,12 +461,13 @@ proc tc_div::generate {sizes_file build} {
     set left [draw_tracks [llength $nodes] $fr $x_right_of]
 
     set ring [draw_sub_ring [snap [expr {$left - $sub_clear_um}]] \
-        [snap [expr {$y_lo - $sub_clear_um}]] $ring_in_x1 [snap [expr {$y_hi + $sub_clear_um}]]]
+        [snap [expr {$y_lo - $sub_clear_um}]] $ring_in_x1 [snap [expr {$y_hi + $sub_clear_um}]] \
+        $ring_psd_um $ring_psc_um $ring_m1_um]
     foreach ys $tracks_y {
         tie_vss $ring_in_x1 [lindex $ys $vss_t]
     }
     foreach {name t} $ports {
-        label_port $name $edge_x [lindex $tracks_y 0 $t]
+        label_port $name metal3 e $edge_x [lindex $tracks_y 0 $t] $track_um $track_um
     }
     lassign $ring rx0 ry0 rx1 ry1
     set rx0 [expr {$rx0 - $psd_over_ring_um}]
@@ -633,46 +475,9 @@ proc tc_div::generate {sizes_file build} {
     set rx1 [expr {$rx1 + $psd_over_ring_um}]
     set ry1 [expr {$ry1 + $psd_over_ring_um}]
     # The ring's pSD edge is the cell's boundary (prBoundary in the GDS).
-    set_box $rx0 $ry0 $rx1 $ry1
-    set saved_units [units]
-    units internal
-    property FIXED_BBOX [box values]
-    units {*}$saved_units
-
-    # A layout Magic faults is not written, so that make cannot take it
-    # for a finished one.
-    select top cell
-    drc check
-    drc catchup
-    set drc_count [drc list count total]
-    if {$drc_count != 0} {
-        set rules [lsort -unique [dict keys [drc listall why]]]
-        error "Magic finds $drc_count DRC errors in $cell drawn from $sizes_file, nothing written: [join $rules {; }]"
-    }
-
-    catch {cellname delete "(UNNAMED)"}
-    writeall force
-    gds write [file join $gds_dir $cell.gds]
-
-    set w [expr {$rx1 - $rx0}]
-    set h [expr {$ry1 - $ry0}]
-    puts [format "tc_div.width_um = %.3f" $w]
-    puts [format "tc_div.height_um = %.3f" $h]
-    puts [format "tc_div.area_um2 = %.1f" [expr {$w * $h}]]
+    towcap_layout::write_cell $cell [list $rx0 $ry0 $rx1 $ry1] $sizes_file $mag_dir $gds_dir
     puts "tc_div.units = [expr {$n * $units}]"
-    puts "tc_div.magic_drc_errors = $drc_count"
-    puts "tc_div.mag = [file join $mag_dir $cell.mag]"
-    puts "tc_div.gds = [file join $gds_dir $cell.gds]"
 }
 
-# Magic keeps running after an error in a script and then exits with 0;
-# stop it with a status instead.
-proc tc_div::run {} {
-    if {[catch {generate [file normalize [sizes_path]] [file normalize [build_dir]]} err]} {
-        puts stderr "tc_div: $err"
-        exit 1
-    }
-}
-
-tc_div::run
+towcap_layout::run tc_div tc_div::generate
 quit -noprompt

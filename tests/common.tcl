@@ -1,7 +1,7 @@
 # Shared by the tests: loads the tool and gives each test file a scratch
 # folder under build/tests that it empties first.
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {limits spice subvt fit size xschem opcheck model modelcheck} {
+foreach f {limits spice subvt fit size rect xschem opcheck model modelcheck} {
     source [file join $::root tool $f.tcl]
 }
 proc scratch {name} {
@@ -40,16 +40,16 @@ set ::limits_file [file join $::root signoff towcap.limits.toml]
 set ::config_file [file join $::root signoff towcap.toml]
 set ::fit_file [file join $::root tool data subvt_fit.tcl]
 
-# Runs layout/tc_div.tcl on the sizes file SIZES, writing under BUILD;
-# returns {exit_code output}. The generator reads both paths from the
-# environment, which is restored afterwards.
-proc run_generator {sizes build} {
+# Runs layout/GENERATOR.tcl (tc_div unless named) on the sizes file SIZES,
+# writing under BUILD; returns {exit_code output}. The generator reads both
+# paths from the environment, which is restored afterwards.
+proc run_generator {sizes build {generator tc_div}} {
     set saved [array get ::env TOWCAP_*]
     set ::env(TOWCAP_SIZES) $sizes
     set ::env(TOWCAP_BUILD) $build
     set rc [catch {exec magic -dnull -noconsole \
         -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
-        [file join $::root layout tc_div.tcl] < /dev/null 2>@1} out]
+        [file join $::root layout $generator.tcl] < /dev/null 2>@1} out]
     unset ::env(TOWCAP_SIZES) ::env(TOWCAP_BUILD)
     array set ::env $saved
     return [list $rc $out]

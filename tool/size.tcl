@@ -34,14 +34,29 @@ proc ::towcap::size::divider_design {} {
     return $divider
 }
 
-# The fingers each device kind is fitted at: {device {{w_um l_um} ...}}.
+# The fingers each device kind is fitted at: {device {{w_um l_um} ...}},
+# the divider's candidates and the rectifier's fingers (tool/rect.tcl),
+# each finger once (the same key in both lists is fitted once).
 proc ::towcap::size::fit_fingers {} {
     variable divider
-    set fingers [list]
+    set merged [dict create]
+    set seen [dict create]
+    set lv [list]
     foreach l [dict get $divider lengths_um] {
-        lappend fingers [list [dict get $divider finger_w_um] $l]
+        lappend lv [list [dict get $divider finger_w_um] $l]
     }
-    return [list [dict get $divider device] $fingers]
+    foreach {device fingers} [list [dict get $divider device] $lv {*}[::towcap::rect::fit_fingers]] {
+        foreach f $fingers {
+            # R3 before anything else reads the sizes.
+            lassign $f w_um l_um
+            ::towcap::subvt::check_finger $device "fit finger $w_um/$l_um um of $device" $w_um $l_um
+            set key [::towcap::subvt::finger_key $w_um $l_um]
+            if {[dict exists $seen $device $key]} { continue }
+            dict set seen $device $key 1
+            dict lappend merged $device [list $w_um $l_um]
+        }
+    }
+    return $merged
 }
 
 # Current in A of one divider device (all its fingers) at VSENSE/6 a unit.

@@ -116,3 +116,71 @@ proc ::towcap::spice::number {figures key deck} {
     }
     return [expr {double($value)}]
 }
+
+# Runs several decks at once, JOBS at a time, each as `run` would in its own
+# folder with one thread. RUNS is a list of {dir name deck expect}. Returns
+# a list, in the order of RUNS, of {ok figures} or {error message}: one
+# failed deck does not stop the others, and the caller judges each.
+proc ::towcap::spice::run_parallel {runs jobs} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "the number of parallel ngspice runs must be a whole number of 1 or more, not '$jobs'"
+    }
+    set root [kit_root]
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set n [llength $runs]
+    set results [lrepeat $n {}]
+    set next 0
+    set running [dict create]
+    while {$next < $n || [dict size $running]} {
+        while {$next < $n && [dict size $running] < $jobs} {
+            lassign [lindex $runs $next] dir name deck
+            file mkdir $dir
+            file copy -force [file join $root libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+            foreach f [list $name.sp $name.out $name.rc] { file delete [file join $dir $f] }
+            set fh [open [file join $dir $name.sp] w]
+            puts $fh $deck
+            close $fh
+            exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.out 2>&1; echo \$? > $name.rc.tmp && mv $name.rc.tmp $name.rc" &
+            dict set running $next [file join $dir $name.rc]
+            incr next
+        }
+        after 200
+        dict for {k rcfile} $running {
+            if {![file exists $rcfile]} { continue }
+            dict unset running $k
+            lset results $k [Collect [lindex $runs $k] $rcfile]
+        }
+    }
+    return $results
+}
+
+# The figures of one finished parallel run, judged as `run` judges them.
+proc ::towcap::spice::Collect {run rcfile} {
+    lassign $run dir name deck expect
+    set fh [open $rcfile r]
+    set rc [string trim [read $fh]]
+    close $fh
+    set fh [open [file join $dir $name.out] r]
+    set out [read $fh]
+    close $fh
+    set path [file join $dir $name.sp]
+    set why [FirstError $out]
+    if {$rc ne "0"} {
+        if {$why eq ""} { set why "it exited with status $rc and printed no error line" }
+        return [list error "ngspice failed on deck $path (see $name.out): $why"]
+    }
+    if {$why ne ""} {
+        return [list error "ngspice reported an error on deck $path: $why"]
+    }
+    set printed [parse $out]
+    if {[catch {
+        set figures [dict create]
+        foreach want $expect {
+            dict set figures $want [number $printed $want $path]
+        }
+    } msg]} {
+        return [list error $msg]
+    }
+    return [list ok $figures]
+}

@@ -5,6 +5,9 @@
 # no body term: a nonzero Vsb is an error (design review R5), so every device
 # sized here keeps its bulk on its own source. A finger outside the kit's
 # model range is an error naming the instance (design review R3).
+# The hv devices are also the rectifier's switches: their fit carries the
+# on-resistance of one finger in deep triode (ron_ohm, at the gate drive
+# and Vds of tool/fit.tcl's switch_bias), and nf fingers give ron_ohm / nf.
 
 namespace eval ::towcap::subvt {
     # The kit's valid finger ranges in um, from the headers of cornerMOSlv.lib
@@ -16,6 +19,8 @@ namespace eval ::towcap::subvt {
         sg13_hv_nmos {0.30 10 0.45 10}
     }
     variable fields {temp_c i0_a vth_v n resid_pct}
+    # Devices whose fit must carry ron_ohm at every corner.
+    variable switch_devices {sg13_hv_nmos sg13_hv_pmos}
     variable boltzmann_over_q 8.617333262e-5
 }
 
@@ -50,6 +55,13 @@ proc ::towcap::subvt::check_finger {device instance w_um l_um} {
     if {$l_nm < round($lmin * 1000) || $l_nm > round($lmax * 1000)} {
         error "instance $instance: length $l_um um of $device is outside the kit's range $lmin to $lmax um"
     }
+}
+
+# Whether DEVICE is fitted as a switch too (its fit carries ron_ohm).
+proc ::towcap::subvt::is_switch {device} {
+    variable switch_devices
+    known_device $device
+    return [expr {$device in $switch_devices}]
 }
 
 # The key of one fitted finger in the fit file: width x length in um.
@@ -125,6 +137,25 @@ proc ::towcap::subvt::CheckEntry {path device key entry corners} {
         if {abs([dict get $c temp_c] - $t) > 1e-6} {
             error "fit file $path: $device $key at $name was fitted at [dict get $c temp_c] C, the corner is at $t C"
         }
+        CheckRon $path $device $key $name $c
+    }
+}
+
+# A switch device's corner entry must hold a positive on-resistance; any
+# other device's may hold one, which is then checked the same way.
+proc ::towcap::subvt::CheckRon {path device key name c} {
+    if {![dict exists $c ron_ohm]} {
+        if {[is_switch $device]} {
+            error "fit file $path: $device $key at $name has no on-resistance 'ron_ohm'"
+        }
+        return
+    }
+    set r [dict get $c ron_ohm]
+    if {![string is double -strict $r] || [string match -nocase *nan* $r] || [string match -nocase *inf* $r]} {
+        error "fit file $path: $device $key at $name has no number for 'ron_ohm' ('$r')"
+    }
+    if {$r <= 0} {
+        error "fit file $path: $device $key at $name has on-resistance $r ohm, not positive"
     }
 }
 
@@ -171,6 +202,20 @@ proc ::towcap::subvt::current {fit device corner w_um l_um nf vgs vds vsb} {
     return [expr {[dict get $p i0_a] * $nf * double($w_um) / $l_um
                   * exp(($vgs - [dict get $p vth_v]) / ($n * $vt))
                   * (1.0 - exp(-$vds / $vt))}]
+}
+
+# On-resistance in ohm of NF fingers of W_UM/L_UM in deep triode, at the
+# fit's switch bias: the fingers conduct in parallel.
+proc ::towcap::subvt::on_resistance {fit device corner w_um l_um nf} {
+    check_finger $device "$device finger" $w_um $l_um
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "$device at $corner: finger count '$nf' is not a whole number of one or more"
+    }
+    set p [params $fit $device $corner $w_um $l_um]
+    if {![dict exists $p ron_ohm]} {
+        error "the fit of $device [finger_key $w_um $l_um] at $corner holds no on-resistance: refit (tclsh tool/towcap.tcl fit)"
+    }
+    return [expr {double([dict get $p ron_ohm]) / $nf}]
 }
 
 # Vgs in V of a diode-connected device (Vds = Vgs) carrying CURRENT_A: the

@@ -10,6 +10,7 @@
 #   tclsh tool/towcap.tcl sweep        the model over lists of Cin and Vout
 #   tclsh tool/towcap.tcl check-model  the model against ideal-diode transients (ngspice)
 #   tclsh tool/towcap.tcl study        the model's domain at the mains and on chip (ngspice)
+#   tclsh tool/towcap.tcl rect-study   rectifier variants at every corner (ngspice)
 #
 # Options of the sizing commands: --limits FILE (the locked specification),
 # --config FILE (the project's configuration with its own rows), --fit FILE,
@@ -20,7 +21,7 @@
 # study: --rundir --csv FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size xschem opcheck model modelcheck} {
+foreach f {limits spice subvt fit size rect xschem opcheck model modelcheck} {
     source [file join $towcap_dir $f.tcl]
 }
 
@@ -34,6 +35,9 @@ namespace eval ::towcap::cli {
         --sizes build/sizes.tcl
         --netlist build/spice/tc_div.spice
         --corner all
+        --study tool/data/rect_study.tcl
+        --cin-sch xschem/tc_cin.sch
+        --rect-sch xschem/tc_rect.sch
     }
     # A chosen point at the mains: 3.3 V is the paper's regulated output
     # (Section IV), taken here as Vout, and 1 nF gives 64 uA there by Eq. 6,
@@ -55,7 +59,10 @@ namespace eval ::towcap::cli {
         schematics $sizing_defaults opcheck $sizing_defaults \
         model $model_defaults sweep $sweep_defaults \
         check-model {--rundir build/runs} \
-        study {--rundir build/runs --csv build/model_study.csv}]
+        study {--rundir build/runs --csv build/model_study.csv} \
+        rect-study {--limits signoff/towcap.limits.toml --fit tool/data/subvt_fit.tcl
+                    --rundir build/runs --jobs 2 --record tool/data/rect_study.tcl
+                    --csv build/rect_study.csv}]
     variable command_flags {opcheck {--signoff}}
 }
 
@@ -97,6 +104,13 @@ proc ::towcap::cli::inputs {opts} {
     return [dict create corners $corners fit $fit budget_na $budget mc_pct $mc]
 }
 
+# Cin and the rectifier, sized from the fit and the study's record.
+proc ::towcap::cli::sized_front {opts} {
+    set in [inputs $opts]
+    set rows [::towcap::rect::load_record [dict get $opts --study] [dict get $in corners]]
+    return [::towcap::rect::size [dict get $in fit] [dict get $in corners] $rows]
+}
+
 proc ::towcap::cli::sized_divider {opts} {
     set in [inputs $opts]
     return [::towcap::size::divider [dict get $in fit] [dict get $in corners] \
@@ -105,6 +119,7 @@ proc ::towcap::cli::sized_divider {opts} {
 
 proc ::towcap::cli::cmd_size {opts} {
     set div [sized_divider $opts]
+    set front [sized_front $opts]
     puts "# tc_div: [llength [dict get $div instances]] x [dict get $div device], [dict get $div units] units x [dict get $div ng] finger(s) of [dict get $div w_um]/[dict get $div l_um] um, VSENSE [dict get $div vsense_v] V"
     emit div.ng [dict get $div ng]
     emit div.units [dict get $div units]
@@ -115,6 +130,67 @@ proc ::towcap::cli::cmd_size {opts} {
         emit div.$name.vtap_v [dict get $p vtap_v] %.6f
         emit div.$name.vreg_shift_x8_mv [dict get $p vreg_shift_x8_mv] %.2f
     }
+    ReportFront $front
+}
+
+proc ::towcap::cli::ReportFront {front} {
+    set cin [dict get $front cin]
+    puts "# tc_cin: [dict get $cin units] cap_cmim of [dict get $cin unit_w_um] x [dict get $cin unit_l_um] um, sized at [dict get $cin worst_corner]; tc_rect variant $::towcap::rect::chosen"
+    emit cin.units [dict get $cin units]
+    emit cin.area_um2 [dict get $cin area_um2] %.1f
+    puts "cin.worst_corner = [dict get $cin worst_corner]"
+    dict for {g p} [dict get $front groups] {
+        if {$g ni [dict values [dict get $front instances]]} { continue }
+        emit rect.$g.ng [dict get $p ng]
+    }
+    dict for {name p} [dict get $front predictions] {
+        emit cin.$name.cin_pf [dict get $p cin_pf] %.4f
+        emit rect.$name.ratio [dict get $p ratio] %.4f
+        emit rect.$name.units_needed [dict get $p units_needed] %.3f
+        emit rect.$name.idc_pred_ua [dict get $p idc_pred_ua] %.3f
+    }
+}
+
+# The rectifier study: every variant at every corner, its record for the
+# sizing (committed, with its generator named), a CSV for the plot, and a
+# Markdown table for docs/rectifier-study.md.
+proc ::towcap::cli::cmd_rect_study {opts} {
+    set corners [::towcap::limits::corners [dict get $opts --limits]]
+    set fit [::towcap::subvt::load [dict get $opts --fit] $corners]
+    set groups [::towcap::rect::sized_groups $fit $corners]
+    set rows [::towcap::rect::study $corners [file join [dict get $opts --rundir] rect] \
+        [dict get $opts --jobs] $groups]
+    set record [dict get $opts --record]
+    set text [::towcap::rect::record_text $rows "tclsh tool/towcap.tcl rect-study"]
+    set fh [open $record.tmp w]
+    puts $fh $text
+    close $fh
+    file rename -force $record.tmp $record
+    set fields $::towcap::rect::row_fields
+    set csv [dict get $opts --csv]
+    file mkdir [file dirname $csv]
+    set fh [open $csv w]
+    puts $fh [join [list variant corner {*}$fields] ,]
+    foreach r $rows {
+        if {[dict exists $r error]} { continue }
+        puts $fh [join [list [dict get $r variant] [dict get $r corner] {*}[lmap k $fields {format %.6g [dict get $r $k]}]] ,]
+    }
+    close $fh
+    puts "| variant | corner | Cin (pF) | I at 1.6 V (uA) | I at 2.5 V (uA) | delivered/ideal at 1.6 V | zero-load VDC (V) | VDC at 30 uA (V) | efficiency at 30 uA (%) | largest hv Vds (V) | bias (uA) |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    set failed 0
+    foreach r $rows {
+        if {[dict exists $r error]} {
+            puts "| [dict get $r variant] | [dict get $r corner] | run failed: [dict get $r error] |||||||||"
+            incr failed
+            continue
+        }
+        puts [format "| %s | %s | %.2f | %.1f | %.1f | %.3f | %.2f | %.2f | %.1f | %.2f | %.2f |" \
+            [dict get $r variant] [dict get $r corner] [dict get $r cin_pf] [dict get $r idc_low_ua] \
+            [dict get $r idc_high_ua] [dict get $r ratio_low] [dict get $r vdc_open_v] \
+            [dict get $r vdc_load_v] [dict get $r eff_pct] [dict get $r hv_vds_max_v] [dict get $r bias_ua]]
+    }
+    puts "# wrote $record and $csv; $failed run(s) failed"
 }
 
 proc ::towcap::cli::cmd_fit {opts} {
@@ -124,26 +200,54 @@ proc ::towcap::cli::cmd_fit {opts} {
     dict for {device fingers} $fit {
         dict for {key entry} $fingers {
             dict for {name p} [dict get $entry corners] {
-                foreach k {i0_a vth_v n resid_pct} {
-                    emit fit.$device.$key.$name.$k [dict get $p $k]
+                foreach k {i0_a vth_v n resid_pct ron_ohm} {
+                    if {[dict exists $p $k]} {
+                        emit fit.$device.$key.$name.$k [dict get $p $k]
+                    }
                 }
             }
         }
     }
 }
 
-# The finger the sizing uses, at tt, against a second simulation.
+# At tt against a second simulation: the divider's sized finger, and each
+# rectifier finger's subthreshold figures and on-resistance. A finger that
+# could not be checked (its run failed) is a miss, never a skip.
 proc ::towcap::cli::cmd_check_fit {opts} {
     set in [inputs $opts]
     set div [sized_divider $opts]
-    set device [dict get $div device]
-    set r [::towcap::fit::second_simulation [dict get $in fit] $device [dict get $div w_um] \
-        [dict get $div l_um] tt [dict get $in corners tt] [dict get $opts --rundir]]
-    puts "# finger [dict get $div w_um]/[dict get $div l_um] um of $device at tt"
-    dict for {k v} $r {
-        if {$k ne "misses"} { emit check_fit.$device.$k $v }
+    set fit [dict get $in fit]
+    set tt [dict get $in corners tt]
+    set rundir [dict get $opts --rundir]
+    set checks [list [list [dict get $div device] [dict get $div w_um] [dict get $div l_um]]]
+    dict for {device fingers} [::towcap::rect::fit_fingers] {
+        foreach f $fingers {
+            lassign $f w l
+            ::towcap::subvt::check_finger $device "rectifier finger $w/$l um of $device" $w $l
+            lappend checks [list $device $w $l]
+        }
     }
-    Verdict check-fit [dict get $r misses]
+    set misses [list]
+    foreach c $checks {
+        lassign $c device w l
+        set key [::towcap::subvt::finger_key $w $l]
+        puts "# finger $w/$l um of $device at tt"
+        set steps [list subthreshold [list ::towcap::fit::second_simulation $fit $device $w $l tt $tt $rundir]]
+        if {[::towcap::subvt::is_switch $device]} {
+            lappend steps on-resistance [list ::towcap::fit::switch_second_simulation $fit $device $w $l tt $tt $rundir]
+        }
+        foreach {what step} $steps {
+            if {[catch {{*}$step} r]} {
+                lappend misses "$device $key at tt: the $what check could not run: $r"
+                continue
+            }
+            dict for {k v} $r {
+                if {$k ne "misses"} { emit check_fit.$device.$key.$k $v }
+            }
+            lappend misses {*}[dict get $r misses]
+        }
+    }
+    Verdict check-fit $misses
 }
 
 # Each miss on a line of its own, then the verdict; exit 1 on any miss.
@@ -158,9 +262,17 @@ proc ::towcap::cli::Verdict {check misses} {
 
 proc ::towcap::cli::cmd_schematics {opts} {
     set div [sized_divider $opts]
-    ::towcap::xschem::write_divider $div [dict get $opts --sch] [dict get $opts --sizes] \
-        "tclsh tool/towcap.tcl schematics"
-    puts "wrote [dict get $opts --sch] and [dict get $opts --sizes]"
+    set front [sized_front $opts]
+    set cin [dict get $front cin]
+    set rect [dict create groups [dict get $front groups] instances [dict get $front instances]]
+    set schematics [list \
+        [dict get $opts --sch] [::towcap::xschem::divider_updates $div] \
+        [dict get $opts --cin-sch] [::towcap::xschem::cin_updates $cin] \
+        [dict get $opts --rect-sch] [::towcap::xschem::rect_updates $rect]]
+    ::towcap::xschem::write_views $schematics [dict get $opts --sizes] \
+        [::towcap::xschem::sizes_text $div "tclsh tool/towcap.tcl schematics" \
+            [::towcap::xschem::front_sizes_lines $cin $rect]]
+    puts "wrote [join [dict keys $schematics] {, }] and [dict get $opts --sizes]"
 }
 
 # opcheck on a netlist at one or all corners; under signoff, on the netlist

@@ -1,0 +1,654 @@
+# tc_rect: layout generator for the rectifier of TOWCAP (variant c of
+# tool/rect.tcl): cross-coupled sg13_hv_nmos on the low side, cross-coupled
+# sg13_hv_pmos on the high side meeting at H, the diode-connected
+# sg13_hv_pmos MD from H to VDC that blocks reverse current (design review
+# R1), and a body-bias pair for each switched n-well W1, W2, WD.
+#
+# One row, west to east: XMN1, the n-well W1 (XMB1A, XMB1B, XMP1), the
+# n-well WD (XMBDA, XMBDB, XMD), the n-well W2 (XMP2, XMB2B, XMB2A), XMN2.
+# The PMOS of one bulk net share an n-well with one closed n+ ring, tied to
+# that net; wells of different nets stand NW.b1 apart. The devices of a
+# size group are copies of one kit PCell drawn without its own guard ring:
+# the kit's ring sits too close to the gate contacts to take a gate out on
+# Metal2 at narrow fingers, so the rings are drawn here with room for it.
+# A closed p+ ring round all of it ties the substrate to VSS (architecture
+# sections 1 and 6; checks/guard_ring.py).
+#
+# Wiring: every source and drain stripe and every gate climbs on a Metal2
+# riser to a Metal3 track of its net; the tracks run east-west over the
+# devices, nets whose spans do not overlap share one track. Ports leave on
+# their tracks: RIN and VSS at the west edge, ACM and VDC at the east.
+#
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tc_rect.tcl
+# TOWCAP_SIZES names the sizes file (default build/sizes.tcl) and
+# TOWCAP_BUILD the build folder (default build); the script writes
+# <build>/mag/tc_rect.mag with the kit's PCells and <build>/gds/tc_rect.gds.
+# Coordinates are microns on the kit's 5 nm grid; the primitives are
+# layout/lib.tcl's.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+namespace eval tc_rect {
+    namespace import ::towcap_layout::*
+    variable cell tc_rect
+
+    # Device groups of the sizes file and the kit device each draws.
+    variable group_device [dict create mn sg13_hv_nmos mp sg13_hv_pmos \
+        mb sg13_hv_pmos md sg13_hv_pmos]
+    # The kit's ranges for one finger of each device, um.
+    variable device_range [dict create \
+        sg13_hv_nmos {w_min 0.30 w_max 10.0 l_min 0.45 l_max 10.0} \
+        sg13_hv_pmos {w_min 0.30 w_max 10.0 l_min 0.40 l_max 10.0}]
+    variable ng_max 16
+
+    # The circuit: instance, group, drain, gate, source, bulk (the order of
+    # xschem/tc_rect.sch and of tool/rect.tcl's subckt c).
+    variable circuit {
+        XMN1  mn RIN ACM VSS VSS
+        XMN2  mn ACM RIN VSS VSS
+        XMP1  mp H   ACM RIN W1
+        XMP2  mp H   RIN ACM W2
+        XMB1A mb W1  VDC RIN W1
+        XMB1B mb W1  RIN VDC W1
+        XMB2A mb W2  VDC ACM W2
+        XMB2B mb W2  ACM VDC W2
+        XMD   md VDC VDC H   WD
+        XMBDA mb WD  VDC H   WD
+        XMBDB mb WD  H   VDC WD
+    }
+    # The floorplan, west to east: an NMOS on the substrate, or an n-well
+    # (its bulk net) with its PMOS.
+    variable blocks {
+        {sub XMN1}
+        {well W1 {XMB1A XMB1B XMP1}}
+        {well WD {XMBDA XMBDB XMD}}
+        {well W2 {XMP2 XMB2B XMB2A}}
+        {sub XMN2}
+    }
+    # Ports and the edge (w or e) each leaves by.
+    variable ports {RIN w VSS w ACM e VDC e}
+
+    # IHP SG13G2 layout rules that set the frame (Magic's tech names them).
+    variable m1_space_um 0.18     ;# M1.b
+    variable m2_space_um 0.21     ;# M2.b
+    variable nwell_gap_um 1.80    ;# NW.b1: PWell between NWells of different nets
+    variable ndiff_nwell_um 0.62  ;# NW.d1: HV N-diffusion to NWell
+    variable nwell_over_tap_um 0.62 ;# NW.e1: NWell round an HV n+ tap
+
+    # Wires. Peak currents are near 0.2 mA: 0.3 um of Metal2 and 0.4 um of
+    # Metal3 carry that with margin. Tracks 0.4 wide take M3.e's 0.24.
+    variable riser_um 0.30
+    variable riser_min_um 0.50    ;# M2.d 0.144 um2 at 0.3 wide
+    variable track_um 0.40
+    variable track_pitch_um 0.70
+    variable track_gap_um 0.30    ;# between two nets' spans on one track
+    variable pad_um [via_pad_um via1]
+    variable via_um [via_box_um via1]
+
+    # Rings. The n+ ring of a well and the p+ ring round the cell are drawn
+    # alike: 0.5 um of diffusion, one column of contacts, 0.4 um of Metal1.
+    variable ring_diff_um 0.50
+    variable ring_cont_um 0.20
+    variable ring_m1_um 0.40
+    # Devices to the inner edge of their n+ ring: HV pFET to tap 0.43
+    # (pSD.i1 + pSD.d1) and Metal1 to the ring's wide Metal1 (M1.e) with
+    # room to spare.
+    variable ring_clear_um 0.45
+    variable dev_gap_um 0.30      ;# devices side by side in one well
+    variable sub_clear_um 0.70    ;# NWell and HV diffusion to the p+ ring
+    variable psd_over_ring_um 0.03 ;# Magic's GDS grows pSD this far past a p+ tap
+    # Contacts of one column leave a finger narrower than this under M1.d;
+    # two columns give the stripe Metal1 enough area.
+    variable two_columns_below_um 0.45
+
+    # Where PCells are drawn and measured before they are placed: far from
+    # the cell, so that a measuring window holds one device only.
+    variable stage_x_um -2000.0
+}
+
+# --- the sizes --------------------------------------------------------------
+
+# The tc_rect record of the sizes file: per group w_um (one finger), l_um
+# and ng, each checked against the kit's range of the group's device.
+proc tc_rect::read_sizes {path} {
+    variable cell
+    variable group_device
+    variable device_range
+    variable ng_max
+    set rec [towcap_layout::read_sizes $path $cell [dict keys $group_device]]
+    set out [dict create]
+    dict for {g device} $group_device {
+        set s [dict get $rec $g]
+        if {[catch {dict size $s}] || ![dict exists $s w_um] || ![dict exists $s l_um] \
+                || ![dict exists $s ng]} {
+            error "group $g of $cell in $path is '$s'; it needs w_um, l_um and ng"
+        }
+        set r [dict get $device_range $device]
+        towcap_layout::check_length $path $cell "$g w_um" [dict get $s w_um] $device \
+            [dict get $r w_min] [dict get $r w_max]
+        towcap_layout::check_length $path $cell "$g l_um" [dict get $s l_um] $device \
+            [dict get $r l_min] [dict get $r l_max]
+        set ng [dict get $s ng]
+        towcap_layout::check_whole $path $cell "$g ng" $ng fingers 1
+        if {$ng > $ng_max} {
+            error "$g ng of $cell in $path is $ng; the rectifier's generator draws 1 to $ng_max fingers"
+        }
+        dict set out $g [dict create w_um [snap [dict get $s w_um]] \
+            l_um [snap [dict get $s l_um]] ng $ng device $device]
+    }
+    return $out
+}
+
+# --- one device -------------------------------------------------------------
+
+# PCell parameters of a group. No guard ring (the wells' rings are drawn
+# here); both gate contact rows, joined on Metal1, the top row's west end
+# being the gate's way out; vias on every source and drain stripe; no gate
+# vias (the kit's gate Metal2 breaks M2.b at several sizes, among them
+# sg13_hv_nmos 1.0/0.45 um x 1 finger and sg13_hv_pmos 10/10 um x 3). Fingers under two_columns_below_um take two contact
+# columns: one leaves their stripes' Metal1 under M1.d.
+proc tc_rect::pcell_params {g} {
+    variable two_columns_below_um
+    set ccols [expr {[dict get $g w_um] < $two_columns_below_um - 1e-9 ? 2 : 1}]
+    return [list w [dict get $g w_um] l [dict get $g l_um] nf [dict get $g ng] m 1 \
+        guard 0 topc 1 botc 1 conn_gates 1 ccols $ccols \
+        viasrc 100 viadrn 100 viagate 0 doports 0 full_metal 1]
+}
+
+# The cell name Magic's gencell gives DEVICE with PARAMS: the kit's
+# defaults merged and checked as gencell_create does, hashed by the
+# toolkit's own function.
+proc tc_rect::pcell_name {device params} {
+    set p [dict merge [sg13g2::${device}_defaults] $params]
+    catch {set p [sg13g2::${device}_check $p]}
+    return [list ${device}_[magic::get_gencell_hash $p] $p]
+}
+
+# Adds group GRP's PCell to MADE (group -> record) and returns MADE. The
+# PCell is drawn once with the kit's generator, at the stage, and measured
+# there; an earlier group's PCell of the same parameters is taken as it
+# is. The toolkit names a PCell by a 30-bit hash of its parameters and
+# draws into a cell of that name if one exists: 1.0 um x 1 finger and
+# 5.0 um x 2 fingers of sg13_hv_pmos (l 0.4) hash alike, and the second
+# would be drawn over the first. An earlier PCell of other parameters
+# under the name is therefore renamed first.
+# A group's record: its cell, and relative to the cell's bounding box's
+# lower left, its core box (diffusion, poly, Metal1, Metal2), its stripes
+# (x, Metal2 y0 y1, Metal1 x0 x1; even ones drains, the kit draws the
+# first drain on the west), its top gate row's Metal1 and the gate pad's
+# place west of the stripes.
+proc tc_rect::add_pcell {made grp g} {
+    variable stage_x_um
+    set device [dict get $g device]
+    set params [pcell_params $g]
+    lassign [pcell_name $device $params] name merged
+    dict for {other rec} $made {
+        if {[dict get $rec merged] eq $merged} {
+            dict set made $grp [dict replace $rec group $grp]
+            return $made
+        }
+    }
+    dict for {other rec} $made {
+        if {[dict get $rec cell] eq $name} {
+            cellname rename $name ${name}_$other
+            dict set made $other cell ${name}_$other
+        }
+    }
+    set stage [expr {$stage_x_um * ([dict size $made] + 1)}]
+    set_box $stage 0 $stage 0
+    magic::gencell sg13g2::$device stage_$grp {*}$params
+    set cellname [instance list celldef stage_$grp]
+    if {$cellname eq ""} {
+        error "the kit's $device generator drew nothing for group $grp ([dict get $g w_um]/[dict get $g l_um] um, ng [dict get $g ng])"
+    }
+    set rec [measure_pcell stage_$grp $device [dict get $g ng]]
+    select cell stage_$grp
+    delete
+    select clear
+    dict set made $grp [dict merge $rec [dict create group $grp cell $cellname merged $merged]]
+    return $made
+}
+
+# Measures the PCell instance INST (a DEVICE of NG fingers, alone under a
+# wide window); see add_pcell for the record.
+proc tc_rect::measure_pcell {inst device ng} {
+    variable riser_um
+    variable pad_um
+    variable m1_space_um
+    variable m2_space_um
+    select cell $inst
+    set saved [units]
+    units microns
+    lassign [lmap v [box values] {snap $v}] rx ry rx1 ry1
+    units {*}$saved
+    select clear
+
+    set diff [expr {$device eq "sg13_hv_nmos" ? "hvndiff" : "hvpdiff"}]
+    set dc [expr {$device eq "sg13_hv_nmos" ? "hvndc" : "hvpdc"}]
+    set w0 [expr {$rx - 1}]
+    set w1 [expr {$rx1 + 1}]
+    set h0 [expr {$ry - 1}]
+    set h1 [expr {$ry1 + 1}]
+    set core [measure $diff $w0 $h0 $w1 $h1 "diffusion of $inst"]
+    foreach t {poly m1 m2} {
+        lassign [measure $t $w0 $h0 $w1 $h1 "$t of $inst"] a b c d
+        set core [list [expr {min([lindex $core 0], $a)}] [expr {min([lindex $core 1], $b)}] \
+            [expr {max([lindex $core 2], $c)}] [expr {max([lindex $core 3], $d)}]]
+    }
+    lassign [measure $dc $w0 $h0 $w1 $h1 "source and drain contacts of $inst"] cx0 cy0 cx1 cy1
+
+    # Stripe 0 alone lies in the first 1/(2 ng) of the contacts' span (its
+    # width is less than half the pitch); the pitch follows from its width.
+    lassign [measure $dc $cx0 $cy0 [expr {$cx0 + ($cx1 - $cx0) / (2.0 * $ng)}] $cy1 \
+        "first contact stripe of $inst"] - - s0x1 -
+    set s_um [expr {$s0x1 - $cx0}]
+    set pitch [expr {($cx1 - $cx0 - $s_um) / double($ng)}]
+    set ymid [expr {($cy0 + $cy1) / 2.0}]
+    set stripes {}
+    for {set j 0} {$j <= $ng} {incr j} {
+        set x [snap [expr {$cx0 + $s_um / 2.0 + $j * $pitch}]]
+        lassign [measure m2,via1 [expr {$x - 0.05}] [expr {$cy0 - 0.5}] [expr {$x + 0.05}] \
+            [expr {$cy1 + 0.5}] "Metal2 on stripe $j of $inst"] - my0 - my1
+        lassign [measure m1,$dc,via1 [expr {$x - $pitch / 2.0 + 0.01}] [expr {$ymid - 0.01}] \
+            [expr {$x + $pitch / 2.0 - 0.01}] [expr {$ymid + 0.01}] \
+            "Metal1 on stripe $j of $inst"] lx0 - lx1 -
+        lappend stripes [dict create x_um [expr {$x - $rx}] m2_y0_um [expr {$my0 - $ry}] \
+            m2_y1_um [expr {$my1 - $ry}] m1_x0_um [expr {$lx0 - $rx}] m1_x1_um [expr {$lx1 - $rx}]]
+    }
+
+    # The top row of gate contacts and the Metal1 that joins it.
+    lassign [measure pc $w0 $cy1 $w1 $h1 "top gate contacts of $inst"] px0 py0 px1 py1
+    lassign [measure m1,pc $w0 [expr {$py0 - 0.1}] $w1 [expr {$py1 + 0.1}] \
+        "Metal1 on the top gate contacts of $inst"] gx0 gy0 gx1 gy1
+
+    # The gate pad: west of stripe 0, Metal1 and Metal2 clear of the
+    # stripe's Metal1 and of its riser.
+    set s0 [lindex $stripes 0]
+    set hp [expr {$pad_um / 2.0}]
+    set xg [expr {min([dict get $s0 m1_x0_um] - $m1_space_um - $hp, \
+        [dict get $s0 x_um] - $riser_um / 2.0 - $m2_space_um - $hp)}]
+    set xg [expr {floor($xg / [towcap_layout::grid_um] + 1e-6) * [towcap_layout::grid_um]}]
+
+    lassign $core kx0 ky0 kx1 ky1
+    return [dict create \
+        core [list [expr {$kx0 - $rx}] [expr {$ky0 - $ry}] [expr {$kx1 - $rx}] [expr {$ky1 - $ry}]] \
+        stripes $stripes \
+        gate_row [list [expr {$gx0 - $rx}] [expr {$gy0 - $ry}] [expr {$gx1 - $rx}] [expr {$gy1 - $ry}]] \
+        gate_x_um $xg gate_y_um [snap [expr {($gy0 + $gy1) / 2.0 - $ry}]]]
+}
+
+# West and east extents of a device record, relative to its reference:
+# the gate pad and the core.
+proc tc_rect::extent {dev} {
+    variable pad_um
+    lassign [dict get $dev core] x0 - x1 -
+    return [list [expr {min($x0, [dict get $dev gate_x_um] - $pad_um / 2.0)}] $x1]
+}
+
+# Places instance INST of the group's PCell (record PC) so that its west
+# extent lies at x_um and its core's bottom at y_um; returns the device
+# record: the group's with the instance and its place (dx, dy: add them to
+# a relative coordinate).
+proc tc_rect::place_device {inst pc x_um y_um} {
+    lassign [extent $pc] west -
+    set ref_x [snap [expr {$x_um - $west}]]
+    set ref_y [snap [expr {$y_um - [lindex [dict get $pc core] 1]}]]
+    # Magic refuses a cell placed on a copy of itself, so the box stands
+    # at the place before the cell is got.
+    set_box $ref_x $ref_y $ref_x $ref_y
+    set id [getcell [dict get $pc cell]]
+    if {$id eq ""} {
+        error "Magic placed no $inst of [dict get $pc cell]"
+    }
+    select cell $id
+    move to [um $ref_x] [um $ref_y]
+    identify $inst
+    select clear
+    return [dict merge $pc [dict create inst $inst dx_um $ref_x dy_um $ref_y]]
+}
+
+# The gate's Metal1 from the top row west to the pad, and the pad's via1.
+proc tc_rect::draw_gate_pad {dev} {
+    set dx [dict get $dev dx_um]
+    set dy [dict get $dev dy_um]
+    lassign [dict get $dev gate_row] gx0 gy0 - gy1
+    set xg [expr {[dict get $dev gate_x_um] + $dx}]
+    set yg [expr {[dict get $dev gate_y_um] + $dy}]
+    paint_um m1 $xg [expr {$gy0 + $dy}] [expr {$gx0 + $dx + 0.05}] [expr {$gy1 + $dy}]
+    via1_at $xg $yg
+}
+
+# The points of one device where its nets leave on Metal2: one per stripe
+# (drain or source), one for the gate pad. Each is {net x y0 y1}, y0..y1
+# the Metal2 already there, absolute.
+proc tc_rect::device_points {dev d g s} {
+    variable pad_um
+    set dx [dict get $dev dx_um]
+    set dy [dict get $dev dy_um]
+    set out {}
+    set j 0
+    foreach st [dict get $dev stripes] {
+        set net [expr {$j % 2 ? $s : $d}]
+        lappend out [list $net [expr {[dict get $st x_um] + $dx}] \
+            [expr {[dict get $st m2_y0_um] + $dy}] [expr {[dict get $st m2_y1_um] + $dy}]]
+        incr j
+    }
+    set yg [expr {[dict get $dev gate_y_um] + $dy}]
+    lappend out [list $g [expr {[dict get $dev gate_x_um] + $dx}] \
+        [expr {$yg - $pad_um / 2.0}] [expr {$yg + $pad_um / 2.0}]]
+    return $out
+}
+
+# --- the row ----------------------------------------------------------------
+
+# Instance -> {group drain gate source bulk}, from the circuit.
+proc tc_rect::connections {} {
+    variable circuit
+    set conn [dict create]
+    foreach {inst grp d g s b} $circuit {
+        dict set conn $inst [list $grp $d $g $s $b]
+    }
+    return $conn
+}
+
+# Places INSTS side by side from x_um, cores on y_um, with their gate
+# pads. Returns {devices points x_east_um top_um}: device records by
+# instance, their Metal2 points, the east edge and the highest core top.
+proc tc_rect::place_devices {pcells insts x_um y_um} {
+    variable dev_gap_um
+    set conn [connections]
+    set devices [dict create]
+    set points {}
+    set x $x_um
+    set top $y_um
+    foreach inst $insts {
+        if {[dict size $devices]} { set x [expr {$x + $dev_gap_um}] }
+        lassign [dict get $conn $inst] grp d g s b
+        set dev [place_device $inst [dict get $pcells $grp] $x $y_um]
+        draw_gate_pad $dev
+        lappend points {*}[device_points $dev $d $g $s]
+        dict set devices $inst $dev
+        lassign [extent $dev] w e
+        set x [expr {$x + $e - $w}]
+        set top [expr {max($top, [lindex [dict get $dev core] 3] + [dict get $dev dy_um])}]
+    }
+    return [list $devices $points $x $top]
+}
+
+# An n-well of bulk net NET from x_um holding INSTS, inside one closed n+
+# ring. Returns {devices points ring}; the ring's record holds its net,
+# its outer box and the n-well's box.
+proc tc_rect::draw_well {pcells net insts x_um y_um} {
+    variable ring_clear_um
+    variable ring_diff_um
+    variable ring_cont_um
+    variable ring_m1_um
+    variable nwell_over_tap_um
+    set conn [connections]
+    foreach inst $insts {
+        set b [lindex [dict get $conn $inst] 4]
+        if {$b ne $net} {
+            error "$inst has its bulk on $b but stands in the n-well of $net"
+        }
+    }
+    set x_in0 [expr {$x_um + $nwell_over_tap_um + $ring_diff_um}]
+    lassign [place_devices $pcells $insts [expr {$x_in0 + $ring_clear_um}] $y_um] \
+        devices points x_east top
+    set inner [list [snap $x_in0] [snap [expr {$y_um - $ring_clear_um}]] \
+        [snap [expr {$x_east + $ring_clear_um}]] [snap [expr {$top + $ring_clear_um}]]]
+    set outer [towcap_layout::draw_tap_ring {*}$inner hvnsd hvnsc \
+        $ring_diff_um $ring_cont_um $ring_m1_um]
+    lassign $outer ox0 oy0 ox1 oy1
+    set nw [list [expr {$ox0 - $nwell_over_tap_um}] [expr {$oy0 - $nwell_over_tap_um}] \
+        [expr {$ox1 + $nwell_over_tap_um}] [expr {$oy1 + $nwell_over_tap_um}]]
+    paint_um nwell {*}$nw
+    return [list $devices $points [dict create net $net outer $outer nwell $nw]]
+}
+
+# Places the blocks west to east from x_um, cores on y_um. Returns
+# {devices points rings x_east_um}: device records by instance, the
+# Metal2 points of every net, the wells' ring records and the east edge
+# of what was drawn.
+proc tc_rect::draw_row {pcells x_um y_um} {
+    variable blocks
+    variable nwell_gap_um
+    variable ndiff_nwell_um
+    set devices [dict create]
+    set points {}
+    set rings {}
+    set x $x_um
+    set prev ""
+    foreach block $blocks {
+        set kind [lindex $block 0]
+        if {$prev ne ""} {
+            # NWells of different nets stand NW.b1 apart; HV N-diffusion
+            # stands NW.d1 from an NWell.
+            set x [expr {$x + ($kind eq "well" && $prev eq "well" ? $nwell_gap_um : $ndiff_nwell_um)}]
+        }
+        if {$kind eq "sub"} {
+            lassign [place_devices $pcells [lrange $block 1 end] $x $y_um] devs pts x
+        } else {
+            lassign [draw_well $pcells [lindex $block 1] [lindex $block 2] $x $y_um] devs pts ring
+            lappend rings $ring
+            set x [lindex [dict get $ring nwell] 2]
+        }
+        set devices [dict merge $devices $devs]
+        lappend points {*}$pts
+        set prev $kind
+    }
+    return [list $devices $points $rings $x]
+}
+
+# --- tracks -----------------------------------------------------------------
+
+# Each net's span of x, from its points (and a well's tie on its ring's
+# east side), reaching the cell's edge for a port. Returns net -> {x0 x1}.
+proc tc_rect::net_spans {points ties edge_w edge_e} {
+    variable ports
+    variable pad_um
+    set spans [dict create]
+    foreach p [list {*}$points {*}$ties] {
+        lassign $p net x
+        set a [expr {$x - $pad_um / 2.0}]
+        set b [expr {$x + $pad_um / 2.0}]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a0 b0
+            set a [expr {min($a, $a0)}]
+            set b [expr {max($b, $b0)}]
+        }
+        dict set spans $net [list $a $b]
+    }
+    foreach {net side} $ports {
+        if {![dict exists $spans $net]} {
+            error "port $net meets no device of the rectifier"
+        }
+        lassign [dict get $spans $net] a b
+        dict set spans $net [expr {$side eq "w" ? [list $edge_w $b] : [list $a $edge_e]}]
+    }
+    return $spans
+}
+
+# Tracks by the left-edge rule: nets taken west to east by the start of
+# their span, each on the lowest track whose last span ends a gap before
+# it. Returns net -> track index, and the track count as "count".
+proc tc_rect::pack_tracks {spans} {
+    variable track_gap_um
+    set order [lsort -index 1 -real [lmap net [dict keys $spans] {
+        list $net [lindex [dict get $spans $net] 0]
+    }]]
+    set ends {}
+    set out [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] a b
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $track_gap_um > $a} {
+            incr t
+        }
+        if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
+        dict set out $net $t
+    }
+    dict set out count [llength $ends]
+    return $out
+}
+
+# A Metal2 riser at x_um over y0..y1 (Metal2 already there) down or up to
+# the track at y_track_um, with its via2; at least riser_min_um long for
+# M2.d.
+proc tc_rect::riser {x_um y0_um y1_um y_track_um} {
+    variable riser_um
+    variable riser_min_um
+    variable pad_um
+    variable via_um
+    set hp [expr {$pad_um / 2.0}]
+    set a [expr {min($y0_um, $y_track_um - $hp)}]
+    set b [expr {max($y1_um, $y_track_um + $hp)}]
+    if {$b - $a < $riser_min_um} {
+        set grow [expr {($riser_min_um - ($b - $a)) / 2.0}]
+        set a [expr {$a - $grow}]
+        set b [expr {$b + $grow}]
+    }
+    paint_um m2 [expr {$x_um - $riser_um / 2.0}] $a [expr {$x_um + $riser_um / 2.0}] $b
+    paint_sq via2 $x_um $y_track_um $via_um
+}
+
+# Draws the tracks and, for every point, its riser to its track.
+proc tc_rect::draw_wires {points spans tracks track_y} {
+    variable track_um
+    set ht [expr {$track_um / 2.0}]
+    dict for {net span} $spans {
+        set y [lindex $track_y [dict get $tracks $net]]
+        paint_um m3 [lindex $span 0] [expr {$y - $ht}] [lindex $span 1] [expr {$y + $ht}]
+    }
+    foreach p $points {
+        lassign $p net x y0 y1
+        riser $x $y0 $y1 [lindex $track_y [dict get $tracks $net]]
+    }
+}
+
+# A tie from a ring's Metal1 at (x, y_ring) to the track at y_track: a
+# via1 on the ring (contacts and vias stack in this kit) and a riser.
+proc tc_rect::tie {x_um y_ring_um y_track_um} {
+    variable pad_um
+    variable via_um
+    paint_sq m1 $x_um $y_ring_um $pad_um
+    paint_sq via1 $x_um $y_ring_um $via_um
+    set hp [expr {$pad_um / 2.0}]
+    riser $x_um [expr {$y_ring_um - $hp}] [expr {$y_ring_um + $hp}] $y_track_um
+}
+
+# The height on a ring's side (y0..y1, its outer edges) nearest to Y,
+# clear of its corners.
+proc tc_rect::on_side {y_um y0_um y1_um} {
+    variable ring_diff_um
+    set lo [expr {$y0_um + $ring_diff_um}]
+    set hi [expr {$y1_um - $ring_diff_um}]
+    return [expr {min(max($y_um, $lo), $hi)}]
+}
+
+# Heights of N tracks: over the middle of the cores (y_dev_um to top_um),
+# the lowest clear of the p+ ring's Metal1.
+proc tc_rect::track_heights {n y_dev_um top_um} {
+    variable track_um
+    variable track_pitch_um
+    variable ring_m1_um
+    set band_um [expr {($n - 1) * $track_pitch_um}]
+    set y0 [expr {max(($y_dev_um + $top_um - $band_um) / 2.0, $track_um / 2.0 + $ring_m1_um)}]
+    set out {}
+    for {set t 0} {$t < $n} {incr t} {
+        lappend out [snap [expr {$y0 + $t * $track_pitch_um}]]
+    }
+    return $out
+}
+
+# The p+ ring's inner top edge: over the tracks, and sub_clear_um over the
+# wells and the cores.
+proc tc_rect::ring_top {track_y rings top_um} {
+    variable track_um
+    variable ring_m1_um
+    variable sub_clear_um
+    set y [expr {max([lindex $track_y end] + $track_um / 2.0 + $ring_m1_um, $top_um + $sub_clear_um)}]
+    foreach r $rings {
+        set y [expr {max($y, [lindex [dict get $r nwell] 3] + $sub_clear_um)}]
+    }
+    return [snap_up $y]
+}
+
+# --- the cell ----------------------------------------------------------------
+
+proc tc_rect::generate {sizes_file build} {
+    variable cell
+    variable ports
+    variable track_um
+    variable ring_diff_um
+    variable ring_cont_um
+    variable ring_m1_um
+    variable ring_clear_um
+    variable nwell_over_tap_um
+    variable sub_clear_um
+    variable psd_over_ring_um
+    # A run that fails leaves no earlier layout behind to be judged.
+    lassign [towcap_layout::start_cell $build $cell] mag_dir gds_dir
+    set sizes [read_sizes $sizes_file]
+    load $cell -silent
+    set pcells [dict create]
+    dict for {grp g} $sizes {
+        set pcells [add_pcell $pcells $grp $g]
+    }
+
+    # The p+ ring's inner edge is x = 0 and y = 0. The cores stand on
+    # y_dev, which leaves each well's ring and n-well, and sub_clear_um
+    # below them, room.
+    set y_dev [expr {$sub_clear_um + $nwell_over_tap_um + $ring_diff_um + $ring_clear_um}]
+    lassign [draw_row $pcells $sub_clear_um $y_dev] devices points rings x_east
+    set top $y_dev
+    dict for {inst dev} $devices {
+        set top [expr {max($top, [lindex [dict get $dev core] 3] + [dict get $dev dy_um])}]
+    }
+    set x_in1 [snap [expr {$x_east + $sub_clear_um}]]
+    # The cell's edges are where Magic's pSD ends round the p+ ring.
+    set edge_w [expr {-$ring_diff_um - $psd_over_ring_um}]
+    set edge_e [expr {$x_in1 + $ring_diff_um + $psd_over_ring_um}]
+
+    # Each well's ring is tied to its net on the ring's east side, the p+
+    # ring to VSS on its west side.
+    set ties {}
+    foreach r $rings {
+        lassign [dict get $r outer] - oy0 ox1 oy1
+        lappend ties [list [dict get $r net] [expr {$ox1 - $ring_diff_um / 2.0}] $oy0 $oy1]
+    }
+    set vss_tie [list VSS [expr {-$ring_diff_um / 2.0}]]
+    set spans [net_spans $points [list {*}$ties $vss_tie] $edge_w $edge_e]
+    set tracks [pack_tracks $spans]
+    set track_y [track_heights [dict get $tracks count] $y_dev $top]
+    draw_wires $points $spans $tracks $track_y
+    foreach t $ties {
+        lassign $t net x oy0 oy1
+        set yt [lindex $track_y [dict get $tracks $net]]
+        tie $x [on_side $yt $oy0 $oy1] $yt
+    }
+
+    set y_in1 [ring_top $track_y $rings $top]
+    set ring [draw_sub_ring 0 0 $x_in1 $y_in1 $ring_diff_um $ring_cont_um $ring_m1_um]
+    lassign $ring rx0 ry0 rx1 ry1
+    set yv [lindex $track_y [dict get $tracks VSS]]
+    tie [lindex $vss_tie 1] [on_side $yv $ry0 $ry1] $yv
+
+    foreach {name side} $ports {
+        set edge [expr {$side eq "w" ? $edge_w : $edge_e}]
+        label_port $name metal3 $side $edge [lindex $track_y [dict get $tracks $name]] \
+            $track_um $track_um
+    }
+    set bbox [list $edge_w [expr {$ry0 - $psd_over_ring_um}] $edge_e [expr {$ry1 + $psd_over_ring_um}]]
+    towcap_layout::write_cell $cell $bbox $sizes_file $mag_dir $gds_dir
+    puts "tc_rect.tracks = [dict get $tracks count]"
+    dict for {g s} $sizes {
+        foreach key {w_um l_um ng} {
+            puts "tc_rect.${g}_$key = [dict get $s $key]"
+        }
+    }
+}
+
+towcap_layout::run tc_rect tc_rect::generate
+quit -noprompt

@@ -9,7 +9,7 @@ the test or run that shows it handled, or the part and issue that will.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| R1 | The fully cross-coupled bridge conducts backwards behind Cin | the rectifier comparison (pending row unbuilt:study:rectifier), with tc_rect | open: rectifier not built |
+| R1 | The fully cross-coupled bridge conducts backwards behind Cin | the rectifier study (`tclsh tool/towcap.tcl rect-study`, docs/rectifier-study.md, 2026-12-20): the plain bridge (variant a) delivers -0.1 to 0.0 uA with VDC held at 1.6 V or 2.5 V at every corner and stops at 1.10 to 1.20 V with no load; tc_rect takes variant c (a diode-connected hv PMOS after the high-side switches), which delivers 63.0 to 81.7 uA at 1.6 V; Cin is sized from the study's delivered/ideal ratio (`tclsh tool/towcap.tcl size`, tests/rect.test); on the extracted cells the rect bench's row rect_idc at every corner (signoff) | shown |
 | R2 | Nothing pulls VREG down at zero load or at start-up | locked rows vreg_peak, cold_start and the bleed in tc_ldo (pending rows towcap:spec:vreg_peak, towcap:spec:cold_start) | open: LDO not built |
 | R3 | lv fingers outside the model's range | tests/subvt.test, subvt-range-1 to -8 (just inside and just outside each W and L bound of sg13_lv_pmos, the error names the instance) and subvt-range-hv; the fit runs at the finger the divider uses (subvt-unfitted refuses any other); the schematic's ng and m are the layout's fingers and units (xschem-committed) | shown for tc_div |
 | R4 | .op cannot give VDC, and a latch sits at its unstable point | tool/opcheck.tcl refuses to compare a node the bench forces (tests/opcheck.test, opcheck-forced); the divider's opcheck holds VSENSE and compares only the tap and the current; VDC against the reg transient comes with tc_top (pending row unbuilt:checks:vdc_prediction) | shown for tc_div; VDC open |
@@ -23,7 +23,17 @@ the test or run that shows it handled, or the part and issue that will.
 | R12 | The divider's speed-up capacitors set a ratio error | the capacitors come with tc_ldo (issue 2 leaves them out of tc_div); see also the second review's case 2 below | open |
 | R13 | signoff run may not fit CI | timings below | recorded for tc_div |
 | R14 | iq measured where the EA's supply is lowest | locked row iq at VDC 1.6 and 3.6 V (pending row towcap:spec:iq) | open: LDO not built |
-| R15 | Cin and shunt fault depend on the rectifier | follows R1, with tc_rect and tc_shunt (pending row unbuilt:faults:shunt_width_cut) | open |
+| R15 | Cin and shunt fault depend on the rectifier | the rectifier study: with variant c the zero-load VDC without a shunt is 4.30 to 4.56 V, above 3.6 V at every corner, while the comparator-gated variant b self-limits at 2.98 to 3.27 V (so its shunt would idle and its fault could not fail); the rect bench's vdc_open_v on the extracted cells at every corner (signoff, figure rect.vdc_open_v). The shunt fault itself comes with tc_shunt (pending row unbuilt:faults:shunt_width_cut) | rectifier half shown |
+
+### Second round of the design review (R16 to R20)
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | the adaptive bias comes with tc_ea and tc_ldo; the rectifier's target counts its 1.3 uA (tool/rect.tcl, target) | open: LDO not built |
+| R17 | tc_bias had no share of iq and cannot hold VPRO at start-up | with tc_bias and the fe bench | open: shunt not built |
+| R18 | The shunt width fault may not fail | with tc_shunt | open: shunt not built |
+| R19 | The bench reference chatters at the front end's design point | the rectifier's half: Cin is sized for 30 uA plus the LDO's adaptive bias (about 1.3 uA) plus the soft start's charge of CREG (about 2.4 uA), 34 uA, with VDC's mean set 1.6 V plus half the ripple on CDC (tool/rect.tcl, `size`; tests/rect.test, rect-ripple-hand, rect-size-meets-target); the own row rect_idc (34 uA or more with VDC held at 1.6 V) on the extracted cells at every corner (signoff). The bench VREF with hysteresis and fe_vdc_min come with the fe and reg benches | rectifier half shown |
+| R20 | The CI budget breaks once faults move to the whole block | the front end's faults run on their cheapest checks: cin_spacing_cut on drc and guard_ring_removed on the guard ring check, no transient (signoff/towcap.toml); timings below | shown for the front end's first half |
 
 ### R13: run times on this machine
 
