@@ -28,36 +28,14 @@ import os
 import re
 import sys
 
+from gds_input import Unjudged, read_layout, top_cell
+
 GATPOLY = (5, 0)
 ACTIV = (1, 0)
 LIMIT_UM = 0.005
 # Distances are compared after rounding to this, so that the order in which
 # areas are summed cannot decide a pass or the worst device.
 ROUND_UM = 1e-6
-
-
-class Unjudged(Exception):
-    """The input cannot be judged; the message names it."""
-
-
-def read_layout(gds):
-    import klayout.db as db
-
-    if not os.path.isfile(gds):
-        raise Unjudged(f"GDS file {gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except Exception as err:  # KLayout raises RuntimeError for any bad stream
-        raise Unjudged(f"{gds} cannot be read as GDS: {err}") from None
-    return layout
-
-
-def top_cell(layout, gds, cell):
-    top = layout.cell(cell)
-    if top is None:
-        raise Unjudged(f"cell {cell} is not in {gds}")
-    return top
 
 
 def unit_cells(layout, cell):

@@ -62,6 +62,8 @@ import os
 import sys
 import traceback
 
+from gds_input import Unjudged, read_layout, top_cell
+
 # The kit's GDS numbers, from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 # (layer/datatype of each drawing purpose) and the Magic cifout tech
 # (ihp-sg13g2-cifout.tech: MET1TXT 8/25, MET1PIN 8/2 and so on).
@@ -96,36 +98,7 @@ TEXT_DATATYPES = (25, 2, 1, 0)
 GAP_SEARCH_UM = 2.0
 
 
-class Unjudged(Exception):
-    """The input cannot be judged; the message names it."""
-
-
 # --- reading ----------------------------------------------------------------
-
-def read_layout(gds):
-    import klayout.db as db
-
-    if not os.path.isfile(gds):
-        raise Unjudged(f"GDS file {gds} does not exist")
-    # KLayout guesses the format, and would take some text files for CIF or
-    # DXF; a GDS stream opens with a HEADER record (length 6, type 0x0002).
-    with open(gds, "rb") as fh:
-        head = fh.read(4)
-    if len(head) < 4 or head[2:4] != b"\x00\x02":
-        raise Unjudged(f"{gds} cannot be read as GDS: it does not start with a GDS header record")
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except Exception as err:  # KLayout raises RuntimeError for any bad stream
-        raise Unjudged(f"{gds} cannot be read as GDS: {err}") from None
-    return layout
-
-
-def top_cell(layout, gds, cell):
-    top = layout.cell(cell)
-    if top is None:
-        raise Unjudged(f"cell {cell} is not in {gds}")
-    return top
 
 
 def flat_region(layout, top, name):
@@ -423,25 +396,26 @@ def judge(gds, cell, net):
 USAGE = "usage: guard_ring.py GDS CELL [--net NAME] [--netlist SPICE] [--bench]"
 
 
+def take_option(words, name, what, default):
+    """The value after NAME, removed from WORDS with it; DEFAULT without
+    NAME; Unjudged when NAME has no value."""
+    if name not in words:
+        return default
+    i = words.index(name)
+    if i + 1 >= len(words) or words[i + 1].startswith("-"):
+        raise Unjudged(f"{name} needs {what} ({USAGE})")
+    value = words[i + 1]
+    del words[i:i + 2]
+    return value
+
+
 def parse_args(argv):
     """GDS, CELL and the net name; Unjudged naming what is missing or wrong."""
     words = list(argv[1:])
-    net = "VSS"
+    net = take_option(words, "--net", "a net name", "VSS")
+    netlist = take_option(words, "--netlist", "a file", None)
     bench = "--bench" in words
     words = [w for w in words if w != "--bench"]
-    netlist = None
-    if "--netlist" in words:
-        i = words.index("--netlist")
-        if i + 1 >= len(words) or words[i + 1].startswith("-"):
-            raise Unjudged(f"--netlist needs a file ({USAGE})")
-        netlist = words[i + 1]
-        del words[i:i + 2]
-    if "--net" in words:
-        i = words.index("--net")
-        if i + 1 >= len(words) or words[i + 1].startswith("-"):
-            raise Unjudged(f"--net needs a net name ({USAGE})")
-        net = words[i + 1]
-        del words[i:i + 2]
     unknown = [w for w in words if w.startswith("-")]
     if unknown:
         raise Unjudged(f"unknown option {unknown[0]} ({USAGE})")

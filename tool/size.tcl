@@ -100,16 +100,10 @@ proc ::towcap::size::divider_fingers {fit corners budget_na} {
 # The kit's Pelgrom coefficient for the threshold of DEVICE, in V um, read
 # from its mismatch library so that a new kit release is followed.
 proc ::towcap::size::pelgrom_vt {device} {
-    set lib [file join [::towcap::spice::kit_root] libs.tech ngspice models sg13g2_moslv_mismatch.lib]
-    if {![file readable $lib]} {
-        error "the kit's mismatch library $lib cannot be read"
-    }
-    set fh [open $lib r]
-    set text [read $fh]
-    close $fh
+    set text [::towcap::spice::kit_model_text sg13g2_moslv_mismatch.lib "mismatch library"]
     set key [string map {sg13_ sg13g2_} $device]_delvto_mm
     if {![regexp "\\.param\\s+$key\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
-        error "the kit's mismatch library $lib has no number for $key"
+        error "the kit's mismatch library sg13g2_moslv_mismatch.lib has no number for $key"
     }
     return $v
 }

@@ -184,3 +184,45 @@ proc ::towcap::spice::Collect {run rcfile} {
     }
     return [list ok $figures]
 }
+
+# The version ngspice names, for the headers of generated files.
+proc ::towcap::spice::version {} {
+    if {![regexp {ngspice-[0-9A-Za-z.+]+} [exec ngspice -v] ng]} {
+        error "ngspice -v does not name its version"
+    }
+    return $ng
+}
+
+# The text of one of the kit's ngspice model files, so that the tool reads
+# its figures from the kit in use, never from a copy.
+proc ::towcap::spice::kit_model_text {file what} {
+    set lib [file join [kit_root] libs.tech ngspice models $file]
+    if {![file readable $lib]} {
+        error "the kit's $what $lib cannot be read"
+    }
+    set fh [open $lib r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# A data file the tool generated (a Tcl script that sets VAR), read in a
+# safe interpreter so that it can set nothing else; WHAT names it in errors.
+proc ::towcap::spice::generated_data {path var what} {
+    if {![file readable $path]} {
+        error "$what $path cannot be read"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set safe [interp create -safe]
+    set rc [catch {
+        $safe eval $text
+        $safe eval [list set $var]
+    } value]
+    interp delete $safe
+    if {$rc} {
+        error "$what $path is garbled: $value"
+    }
+    return $value
+}

@@ -73,21 +73,7 @@ proc ::towcap::subvt::finger_key {w_um l_um} {
 # it: every corner named in CORNERS, every field a number in a sane range.
 # Returns the dict device -> finger key -> {w_um l_um corners {name {fields}}}.
 proc ::towcap::subvt::load {path corners} {
-    if {![file readable $path]} {
-        error "fit file $path cannot be read"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set safe [interp create -safe]
-    set rc [catch {
-        $safe eval $text
-        $safe eval {set fit}
-    } fit]
-    interp delete $safe
-    if {$rc} {
-        error "fit file $path is garbled: $fit"
-    }
+    set fit [::towcap::spice::generated_data $path fit "fit file"]
     if {[catch {dict size $fit}] || [dict size $fit] == 0} {
         error "fit file $path is garbled: 'fit' is not a dict of devices"
     }

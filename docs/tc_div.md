@@ -13,9 +13,11 @@ sizes the tool chose then; each names its run.
 ## Sizing
 
 `tclsh tool/towcap.tcl size` fits nothing itself: it reads
-tool/data/subvt_fit.tcl (from `tclsh tool/towcap.tcl fit`: one
-diode-connected finger 1 um wide at each of seven lengths from 2 to 6 um,
-13 operating points from 140 to 260 mV at each locked corner). It takes the
+tool/data/subvt_fit.tcl (from `tclsh tool/towcap.tcl fit`; for the divider,
+one diode-connected finger 1 um wide at each of seven lengths from 2 to 6 um,
+13 operating points from 140 to 260 mV at each locked corner; the same file
+holds the rectifier's hv fingers and their on-resistance, described in
+docs/rectifier-study.md and docs/review.md, issue 7). It takes the
 finger and count whose current at its worst corner is the highest inside
 the own row div_current (25 nA) divided by a margin of 1.2, since more
 current settles the tap faster. Result: one 1.0/3.5 um finger a unit, two
