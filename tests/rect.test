@@ -228,4 +228,53 @@ test rect-efficiency-hand {variant c's efficiency at tt against a hand calculati
     expr {abs([dict get $r eff_pct] / $hand - 1.0) < 0.05}
 } -result 1
 
+# --- rect-pred: the prediction against a rect bench's log ---------------------
+
+proc rect_test::pred {args} {
+    return [towcap_cli rect-pred {*}$args]
+}
+
+test rect-pred-tt {a bench log of 43.7067 uA at tt: the prediction is 0.59% high} -body {
+    set log [write_file $rect_test::dir/tt.log "idc_ua = 43.7067\nvdc_open_v = 4.33\n"]
+    lassign [rect_test::pred --log $log --corner tt] code out
+    list $code [regexp -line {^idc_pred_err_pct = 0\.58} $out]
+} -result {0 1}
+
+test rect-pred-no-log {a missing log is an error} -body {
+    lassign [rect_test::pred --log $rect_test::dir/absent.log --corner tt] code out
+    list $code [string match "*cannot be read*" $out]
+} -result {1 1}
+
+test rect-pred-no-figure {a log without idc_ua is an error naming it} -body {
+    set log [write_file $rect_test::dir/nofig.log "vdc_open_v = 4.33\n"]
+    lassign [rect_test::pred --log $log --corner tt] code out
+    list $code [string match "*printed no figure 'idc_ua'*" $out]
+} -result {1 1}
+
+test rect-pred-nan {a garbled idc_ua is an error} -body {
+    set log [write_file $rect_test::dir/nan.log "idc_ua = nan\n"]
+    lassign [rect_test::pred --log $log --corner tt] code out
+    list $code [string match "*not a number*" $out]
+} -result {1 1}
+
+test rect-pred-no-current {a bench that delivered nothing is an error, never a pass} -body {
+    set log [write_file $rect_test::dir/zero.log "idc_ua = 0\n"]
+    lassign [rect_test::pred --log $log --corner tt] code out
+    list $code [string match "*no current to compare with*" $out]
+} -result {1 1}
+
+test rect-pred-corner {an unknown corner is an error} -body {
+    set log [write_file $rect_test::dir/tt2.log "idc_ua = 43.7\n"]
+    lassign [rect_test::pred --log $log --corner nokit_corner] code out
+    list $code [string match "*unknown corner 'nokit_corner'*" $out]
+} -result {1 1}
+
+test rect-pred-signoff-env {--signoff outside signoff is an error naming the variable} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    lassign [rect_test::pred --signoff] code out
+    array set ::env $saved
+    list $code [string match "*SIGNOFF_DIR*not set*" $out]
+} -result {1 1}
+
 cleanupTests

@@ -569,20 +569,44 @@ proc ::towcap::rect::size {fit corners rows} {
         if {$units_need > $need_max} { set need_max $units_need; set worst $name }
     }
     set units [expr {int(ceil($need_max - 1e-9))}]
-    # The current each corner would deliver with VDC held at the target,
-    # with the sized Cin: drops and current solved together.
-    dict for {name corner} $corners {
-        set p [dict get $per $name]
-        set cin [expr {$units * [dict get $p unit_pf] * 1e-12}]
-        set i $idc_t
-        for {set k 0} {$k < 20} {incr k} {
-            set i [predicted_a [dict get $p ratio] $f_hz $cin $vp_v $vdc_t [drops_v $fit $name $g $i]]
-        }
-        dict set per $name idc_pred_ua [expr {$i * 1e6}]
-        dict set per $name cin_pf [expr {$cin * 1e12}]
-    }
-    return [dict create \
+    set sized [dict create \
         cin [dict create unit_w_um $unit_w unit_l_um $unit_l units $units worst_corner $worst \
             area_um2 [expr {$units * $unit_w * $unit_l}]] \
         groups $g instances $cell_instances predictions $per]
+    # The current each corner would deliver with VDC held at the target.
+    dict for {name corner} $corners {
+        dict set sized predictions $name idc_pred_ua [expr {[predicted_idc $fit $sized $name $vdc_t] * 1e6}]
+        dict set sized predictions $name cin_pf [expr {$units * [dict get $per $name unit_pf]}]
+    }
+    return $sized
+}
+
+# The current the sized Cin delivers with VDC held at VDC_V at CORNER, by
+# the charge balance with drops times the study's ratio there, the drops
+# and the current solved together. SIZED is what `size` returned.
+proc ::towcap::rect::predicted_idc {fit sized corner_name vdc_v} {
+    variable setting
+    dict with setting {}
+    if {![dict exists $sized predictions $corner_name]} {
+        error "the sizing has no prediction at corner '$corner_name'"
+    }
+    set p [dict get $sized predictions $corner_name]
+    set cin [expr {[dict get $sized cin units] * [dict get $p unit_pf] * 1e-12}]
+    set i [expr {4.0 * $f_hz * $cin * ($vp_v - $vdc_v) / 2.0}]
+    for {set k 0} {$k < 20} {incr k} {
+        set i [predicted_a [dict get $p ratio] $f_hz $cin $vp_v $vdc_v \
+            [drops_v $fit $corner_name [dict get $sized groups] $i]]
+    }
+    return $i
+}
+
+# The delivered current a rect bench run printed (idc_ua in its log).
+proc ::towcap::rect::bench_idc_ua {log} {
+    if {![file readable $log]} {
+        error "the rect bench's log $log cannot be read"
+    }
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    return [::towcap::spice::number [::towcap::spice::parse $text] idc_ua $log]
 }

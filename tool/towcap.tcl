@@ -60,10 +60,11 @@ namespace eval ::towcap::cli {
         model $model_defaults sweep $sweep_defaults \
         check-model {--rundir build/runs} \
         study {--rundir build/runs --csv build/model_study.csv} \
+        rect-pred [dict merge $sizing_defaults {--log "" --vdcf 1.6}] \
         rect-study {--limits signoff/towcap.limits.toml --fit tool/data/subvt_fit.tcl
                     --rundir build/runs --jobs 2 --record tool/data/rect_study.tcl
                     --csv build/rect_study.csv}]
-    variable command_flags {opcheck {--signoff}}
+    variable command_flags {opcheck {--signoff} rect-pred {--signoff}}
 }
 
 proc ::towcap::cli::options {cmd argv} {
@@ -149,6 +150,50 @@ proc ::towcap::cli::ReportFront {front} {
         emit rect.$name.units_needed [dict get $p units_needed] %.3f
         emit rect.$name.idc_pred_ua [dict get $p idc_pred_ua] %.3f
     }
+}
+
+# The tool's predicted current with VDC held against what the rect bench
+# delivered at that corner (a second simulation of the sizing's model).
+# Under signoff it runs as the rect bench's post script: the log is
+# $SIGNOFF_DIR/run.log, the corner and vdcf are signoff's.
+proc ::towcap::cli::cmd_rect_pred {opts} {
+    set corner [dict get $opts --corner]
+    set vdcf [dict get $opts --vdcf]
+    set log [dict get $opts --log]
+    if {[dict get $opts --signoff]} {
+        foreach v {SIGNOFF_DIR SIGNOFF_CORNER} {
+            if {![info exists ::env($v)] || $::env($v) eq ""} {
+                error "rect-pred --signoff runs under signoff, which sets $v; it is not set"
+            }
+        }
+        set corner $::env(SIGNOFF_CORNER)
+        set log [file join $::env(SIGNOFF_DIR) run.log]
+        set vdcf ""
+        foreach v {SIGNOFF_VDCF SIGNOFF_vdcf} {
+            if {[info exists ::env($v)]} { set vdcf $::env($v) }
+        }
+        if {$vdcf eq ""} {
+            error "rect-pred --signoff needs the bench's parameter vdcf (SIGNOFF_VDCF); it is not set"
+        }
+    }
+    if {$log eq ""} {
+        error "rect-pred needs --log, the rect bench's output"
+    }
+    if {![string is double -strict $vdcf] || $vdcf <= 0} {
+        error "vdcf '$vdcf' is not a positive number of volts"
+    }
+    set in [inputs $opts]
+    if {![dict exists [dict get $in corners] $corner]} {
+        error "unknown corner '$corner'; corners are [dict keys [dict get $in corners]]"
+    }
+    set sim [::towcap::rect::bench_idc_ua $log]
+    set front [sized_front $opts]
+    set pred [expr {[::towcap::rect::predicted_idc [dict get $in fit] $front $corner $vdcf] * 1e6}]
+    if {$sim <= 0} {
+        error "the rect bench delivered $sim uA at $corner: no current to compare with"
+    }
+    emit idc_pred_ua $pred %.4f
+    emit idc_pred_err_pct [expr {($pred / $sim - 1.0) * 100.0}] %.4f
 }
 
 # The rectifier study: every variant at every corner, its record for the

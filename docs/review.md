@@ -53,9 +53,17 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `.ci/run` on a clean clone with an empty HOME, issue 2's tree | 2 | 43 s |
 | the same | 8 | 30 s |
 | `.ci/run` on a clean clone with an empty HOME, with the model (spec 47 s and faults 10 s of the signoff run) | 2 | 109 s |
+| `tclsh tool/towcap.tcl rect-study --jobs 4` (21 decks of four 100 us copies; variant b's stopped runs rerun under the next set of options, up to five sets; not in CI) | 4 | 14 min (18:38 to 18:52) |
+| `signoff run signoff/towcap.toml` with tc_div, tc_cin and tc_rect (spec 111 s: 7 rect transients of three 100 us copies on the extracted cells, the divider's benches and the guard check; faults 35 s) | 8 | 148 s |
+| `.ci/run` on a clean clone with an empty HOME, issue 7's tree before rect_pred_agreement (make test, then make: spec 371 s and faults 35 s of the signoff run) | 2 | 491 s |
+| `make test` with issue 7's tests (334 tests) | 2 | 57 s |
 
-No transient runs yet: the reg transient, which sets most of the R13 budget,
-comes with tc_top and is to be timed on its extracted netlist first.
+The first transients in CI are the rect bench's: 7 runs (one a corner), each
+of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
+each on one core. The faults add none: cin_spacing_cut reruns drc and
+guard_ring_removed the guard check. The reg transient, which sets most of
+the R13 budget, comes with tc_top and is to be timed on its extracted
+netlist first.
 
 ## Second review of the plan
 
@@ -107,3 +115,34 @@ findings and what was done:
 | the worst in-domain deviation was printed under a name that did not say so | model.worst_in_domain_dev_pct |
 | the drop term of the charge balance was never simulated | check-model (d): a fixed 0.3 V in series with each diode on chip, 56.00 uA against 55.91 uA (+0.15%, limit 0.5%); deck-drop |
 | a killed ngspice failed with an empty reason | tool/spice.tcl names the exit status when ngspice prints no error line |
+
+### The rectifier and Cin (issue 7)
+
+The rectifier study (docs/rectifier-study.md), the hv fits, the sizing of
+Cin and the rectifier, the cells tc_cin and tc_rect (schematics, Magic
+generators on layout/lib.tcl), the guard-ring check, the rect bench and
+its own rows, and the two planted faults. Figures are from runs of
+2026-12-20 on this machine; each row names its run.
+
+| item | shown by | state |
+|---|---|---|
+| hv subthreshold and switch fits at every corner | `tclsh tool/towcap.tcl fit` (98 operating points, 36 s): sg13_hv_nmos 5/0.45 um and sg13_hv_pmos 5/0.40 and 1/0.40 um, the fingers of tc_rect, with I0, Vth, n and the on-resistance of one finger at \|Vgs\| 1.6 V, \|Vds\| 50 mV (559 and 1834 ohm at tt for the two switch fingers); worst residual 1.3% | shown |
+| each new fitted figure against a second simulation at tt | `tclsh tool/towcap.tcl check-fit`: log slope 28.14 against 28.29 /V (nmos 5/0.45), 26.07 against 26.13 /V (pmos 5/0.40); four fingers' current within 0.3%; Vth 0.631 against 0.672 V and 0.605 against 0.633 V by the maximum-gm extrapolation (a different definition; tolerance 20%); on-resistance of four fingers 139.7 against 135.2 ohm and 458.5 against 442.5 ohm from the model's 1/gds at Vds = 0 (tolerance 10%); PASS | shown |
+| R3 for every new finger | tests/subvt.test and tests/fit.test (a finger outside the hv range names the instance); tests/rect.test, rect-xschem-finger-range (MD at 0.35 um) | shown |
+| the three variants at every corner | `tclsh tool/towcap.tcl rect-study --jobs 4` (21 decks of four 100 us copies; variant b's stalled runs rerun under up to five option sets; 2 of b's 7 corners never ran through and are reported as failed) | shown; b incomplete |
+| the choice of variant c | docs/rectifier-study.md, "The choice: c": blocks at every corner, zero-load VDC 4.30 to 4.56 V above the clamp (R15), no bias, every run through; it gives up 9 points of efficiency against b | shown |
+| efficiency against a hand calculation | tests/rect.test, rect-efficiency-hand: variant c at tt, VDC / (VDC + MD's square-law drop + the switches' drops) = 80.2% against the study's 77.9% (bound 5%) | shown |
+| Cin sized from the charge balance with drops times the measured ratio, at the worst corner, ripple included | `tclsh tool/towcap.tcl size`: ratio 0.77 (ss_cold) to 0.82 (ff_hot); 2.90 units needed at ss_cold; 3 units of 30 x 30 um, 4.06 pF at tt, 2700 um2 of MIM; tests/rect.test, rect-ripple-hand, rect-predicted-hand, rect-cmim-hand, rect-size-worst-order (both orders), rect-size-meets-target | shown |
+| the switches sized from the on-resistance fit | tests/rect.test, rect-switch-just-past (35.6 mV at 3 fingers against 30 mV: 4 taken), rect-switch-sized (4 and 8), rect-switch-worst-order (ss_hot both ways), rect-drops-hand | shown |
+| the tool's predicted current against the extracted cells | the rect bench's post script `tclsh tool/towcap.tcl rect-pred --signoff` and the own row rect_pred_agreement (within 5%): +0.59% at tt (43.96 uA predicted, 43.71 uA on the extracted cells), +0.15 to +0.88% over the 7 corners (`signoff run --only spec`, 2026-12-20); tests/rect.test, rect-pred-* (a missing, figureless, garbled or zero log fails) | shown |
+| delivered current at VDC 1.6 V, every corner (R19's 34 uA) | own row rect_idc on the extracted tc_cin and tc_rect: 37.63 uA (ss_cold) to 49.22 uA (ff_hot), tt 43.71 uA | met |
+| zero-load VDC without a shunt (R15) | the rect bench's vdc_open_v on the extracted cells: 4.19 (ss_cold) to 4.46 V (ff_hot), tt 4.33 V; printed, judged by no row until the fe bench | shown |
+| efficiency at 30 uA on the extracted cells | the rect bench's eff_rect_pct: 69.2% (ss_cold) to 76.3% (ff_cold), tt 73.9%; printed, judged by no row (the locked efficiency row is the whole block's) | shown |
+| hv stress of the unclamped rectifier | stretch row rect_stress: 4.77 to 4.80 V against 3.3 V, missed at every corner; pending row unmet:stretch:stress_hv carries the analysis | unmet (stretch) |
+| tc_cin | layout/tc_cin.tcl: 3 kit cap_cmim units spaced by MIM.b (0.60 um); drc, lvs (one device of m = 3) and pex pass in `signoff run`; 3819.2 um2; tests/cin_layout.test (16 cases) | shown |
+| tc_rect | layout/tc_rect.tcl: variant c, n+ ring in each of the wells W1, W2 and WD, closed p+ ring on VSS; drc, lvs (11 devices) and pex pass in `signoff run`; 651.7 um2; tests/rect_layout.test (13 cases, other sizes drawn and refused) | shown |
+| layout/lib.tcl | the primitives of tc_div, tc_cin and tc_rect in one namespace; tc_div's GDS equal to the one before the move (flattened XOR, all layers empty); `duplicates --change` lists no block shared by two generators | shown |
+| the guard-ring check | checks/guard_ring.py (KLayout Python, shared GDS reading in checks/gds_input.py), `make guard-ring`, and signoff's own bench guard with row rect_guard_ring (passes on tc_rect); tests/guard_ring.test (31 cases on GDS files tests/cases/guard_ring_cases.py writes: a gap of one grid step, a device outside, one grid step past and inside, no VSS, a short, no Metal1, no Cont, pairs in both orders, missing and garbled inputs, the extracted netlist's ports) | shown |
+| fault cin_spacing_cut | signoff [[fault]] (fails = drc): MIM.b on tc_cin; faults 3 of 3 passed in `signoff run` | shown |
+| fault guard_ring_removed | signoff [[fault]] (fails = spec:rect_guard_ring): the check finds no p+ tap; the same patch in tests/rect_layout.test | shown |
+| CDC in the bench | a cap_cmim of 74 units in the bench deck, not in a cell yet ("decks with kit devices that are in no layout: rect"); CDC is sized and drawn with tc_top | noted |
