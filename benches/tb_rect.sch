@@ -6,7 +6,8 @@ S {}
 E {}
 T {tb_rect: tc_cin and tc_rect from the 5 V peak ({vdd}) 1 MHz source, in three copies: VDC held at {vdcf}}  -300 -420 0 0 0.3 0.3 {}
 T {(delivered current), VDC on CDC with no load and no shunt (zero-load VDC), and VDC on CDC with a 30 uA sink}  -300 -395 0 0 0.3 0.3 {}
-T {(efficiency). CDC is 74 cap_cmim of 30 x 30 um, 100 pF at tt. Stress is read over every hv device of every copy from t = 0.}  -300 -370 0 0 0.3 0.3 {}
+T {(efficiency). CDC is 74 cap_cmim of 30 x 30 um, 100 pF at tt. From t = 0, over every hv device of every copy: the largest drain-source}  -300 -370 0 0 0.3 0.3 {}
+T {voltage (hv_vds_max_v), and beside it the largest gate-source or gate-drain voltage (hv_vg_max_v).}  -300 -345 0 0 0.3 0.3 {}
 C {xschem/tc_cin.sym} 0 0 0 0 {name=xcin_h}
 C {lab_pin.sym} 0 -60 0 0 {name=l1 sig_type=std_logic lab=acp_h}
 C {lab_pin.sym} 0 60 0 0 {name=l2 sig_type=std_logic lab=rin_h}
@@ -79,9 +80,9 @@ let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(acm_h) - 0)))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.h) - v(rin_h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.h) - v(acm_h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w1) - v(rin_h))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w1) - v(vdc_h))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w1) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w2) - v(acm_h))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w2) - v(vdc_h))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w2) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(vdc_h) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.wd) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.wd) - v(vdc_h))))
@@ -90,9 +91,9 @@ let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(acm_op) - 0)))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.h) - v(rin_op))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.h) - v(acm_op))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w1) - v(rin_op))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w1) - v(vdc_op))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w1) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w2) - v(acm_op))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w2) - v(vdc_op))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w2) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(vdc_op) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.wd) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.wd) - v(vdc_op))))
@@ -101,15 +102,53 @@ let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(acm_ld) - 0)))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.h) - v(rin_ld))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.h) - v(acm_ld))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w1) - v(rin_ld))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w1) - v(vdc_ld))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w1) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w2) - v(acm_ld))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w2) - v(vdc_ld))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w2) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(vdc_ld) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.wd) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.wd) - v(vdc_ld))))
+let hv_vg_max_v = 0
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_h) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_h) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_h) - v(rin_h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(rin_h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(acm_h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_h) - v(xr_h.h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(xr_h.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_h) - v(xr_h.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(xr_h.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_h) - v(xr_h.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_h) - v(xr_h.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(xr_h.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_op) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_op) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_op) - v(rin_op))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(rin_op))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(acm_op))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_op) - v(xr_op.h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(xr_op.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_op) - v(xr_op.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(xr_op.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_op) - v(xr_op.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_op) - v(xr_op.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(xr_op.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_ld) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_ld) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_ld) - v(rin_ld))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(rin_ld))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(acm_ld))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_ld) - v(xr_ld.h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(xr_ld.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_ld) - v(xr_ld.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(xr_ld.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_ld) - v(xr_ld.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_ld) - v(xr_ld.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(xr_ld.wd))))
 echo \\"idc_ua = $&idc_ua\\"
 echo \\"vdc_open_v = $&vdc_open_v\\"
 echo \\"eff_rect_pct = $&eff_rect_pct\\"
 echo \\"hv_vds_max_v = $&hv_vds_max_v\\"
+echo \\"hv_vg_max_v = $&hv_vg_max_v\\"
 .endc
 "}

@@ -39,9 +39,9 @@ let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(acm_h) - 0)))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.h) - v(rin_h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.h) - v(acm_h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w1) - v(rin_h))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w1) - v(vdc_h))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w1) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w2) - v(acm_h))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w2) - v(vdc_h))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.w2) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(vdc_h) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.wd) - v(xr_h.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_h.wd) - v(vdc_h))))
@@ -50,9 +50,9 @@ let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(acm_op) - 0)))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.h) - v(rin_op))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.h) - v(acm_op))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w1) - v(rin_op))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w1) - v(vdc_op))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w1) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w2) - v(acm_op))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w2) - v(vdc_op))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.w2) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(vdc_op) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.wd) - v(xr_op.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_op.wd) - v(vdc_op))))
@@ -61,16 +61,54 @@ let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(acm_ld) - 0)))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.h) - v(rin_ld))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.h) - v(acm_ld))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w1) - v(rin_ld))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w1) - v(vdc_ld))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w1) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w2) - v(acm_ld))))
-let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w2) - v(vdc_ld))))
+let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.w2) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(vdc_ld) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.wd) - v(xr_ld.h))))
 let hv_vds_max_v = max(hv_vds_max_v, vecmax(abs(v(xr_ld.wd) - v(vdc_ld))))
+let hv_vg_max_v = 0
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_h) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_h) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_h) - v(rin_h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(rin_h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(acm_h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_h) - v(xr_h.h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(xr_h.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_h) - v(xr_h.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(xr_h.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_h) - v(xr_h.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_h) - v(xr_h.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_h.h) - v(xr_h.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_op) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_op) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_op) - v(rin_op))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(rin_op))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(acm_op))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_op) - v(xr_op.h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(xr_op.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_op) - v(xr_op.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(xr_op.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_op) - v(xr_op.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_op) - v(xr_op.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_op.h) - v(xr_op.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_ld) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_ld) - 0)))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_ld) - v(rin_ld))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(rin_ld))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(acm_ld))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_ld) - v(xr_ld.h))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(xr_ld.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(rin_ld) - v(xr_ld.w1))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(xr_ld.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(acm_ld) - v(xr_ld.w2))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(vdc_ld) - v(xr_ld.wd))))
+let hv_vg_max_v = max(hv_vg_max_v, vecmax(abs(v(xr_ld.h) - v(xr_ld.wd))))
 echo "idc_ua = $&idc_ua"
 echo "vdc_open_v = $&vdc_open_v"
 echo "eff_rect_pct = $&eff_rect_pct"
 echo "hv_vds_max_v = $&hv_vds_max_v"
+echo "hv_vg_max_v = $&hv_vg_max_v"
 .endc
 
 
@@ -99,10 +137,10 @@ XMN1 RIN ACM VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 XMN2 ACM RIN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 XMP1 H ACM RIN W1 sg13_hv_pmos w=40u l=0.4u ng=8 m=1
 XMP2 H RIN ACM W2 sg13_hv_pmos w=40u l=0.4u ng=8 m=1
-XMB1A W1 VDC RIN W1 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMB1B W1 RIN VDC W1 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMB2A W2 VDC ACM W2 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMB2B W2 ACM VDC W2 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMB1A W1 H RIN W1 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMB1B W1 RIN H W1 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMB2A W2 H ACM W2 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMB2B W2 ACM H W2 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMD VDC VDC H WD sg13_hv_pmos w=40u l=0.4u ng=8 m=1
 XMBDA WD VDC H WD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMBDB WD H VDC WD sg13_hv_pmos w=1u l=0.4u ng=1 m=1

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
 VARIANTS = {"a": "a: plain bridge", "b": "b: comparator-gated switch",
-            "c": "c: series diode-connected hv PMOS"}
+            "c": "c: series diode-connected hv PMOS", "d": "d: series Schottky (study only)"}
 PANELS = (("idc_low_ua", "delivered at VDC 1.6 V (uA)", 34.0, "rect_idc 34 uA"),
           ("vdc_open_v", "zero-load VDC, no shunt (V)", 3.6, "clamp 3.6 V"),
           ("eff_pct", "efficiency at 30 uA (%)", None, None),
@@ -50,13 +50,13 @@ def read_rows(path):
 
 def plot(rows, out):
     fig, axes = plt.subplots(2, 2, figsize=(11, 7.5))
-    width = 0.26
+    width = 0.2
     for ax, (key, label, limit, limit_label) in zip(axes.flat, PANELS):
         for k, v in enumerate(VARIANTS):
             xs, ys = [], []
             for i, c in enumerate(CORNERS):
                 if (v, c) in rows:
-                    xs.append(i + (k - 1) * width)
+                    xs.append(i + (k - 1.5) * width)
                     ys.append(rows[(v, c)][key])
             ax.bar(xs, ys, width, label=VARIANTS[v])
         if limit is not None:
@@ -65,10 +65,14 @@ def plot(rows, out):
         ax.set_xticklabels(CORNERS, fontsize=8)
         ax.set_ylabel(label)
         ax.grid(axis="y", alpha=0.3)
-        ax.legend(fontsize=7)
+        if limit is not None:
+            ax.legend(handles=[ax.get_lines()[-1]], fontsize=7, loc="upper right")
+    handles, labels = axes.flat[0].get_legend_handles_labels()
+    bars = [(h, l) for h, l in zip(handles, labels) if l in VARIANTS.values()]
+    fig.legend([h for h, _ in bars], [l for _, l in bars], loc="lower center", ncol=4, fontsize=8)
     fig.suptitle("TOWCAP rectifier study: 5 V peak, 1 MHz, one Cin and CDC for all "
                  "(tclsh tool/towcap.tcl rect-study)", fontsize=10)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=110)
 
 

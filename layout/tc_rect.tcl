@@ -2,7 +2,8 @@
 # tool/rect.tcl): cross-coupled sg13_hv_nmos on the low side, cross-coupled
 # sg13_hv_pmos on the high side meeting at H, the diode-connected
 # sg13_hv_pmos MD from H to VDC that blocks reverse current (design review
-# R1), and a body-bias pair for each switched n-well W1, W2, WD.
+# R1), and a body-bias pair for each switched n-well: W1 takes the higher
+# of RIN and H, W2 of ACM and H, WD of H and VDC.
 #
 # One row, west to east: XMN1, the n-well W1 (XMB1A, XMB1B, XMP1), the
 # n-well WD (XMBDA, XMBDB, XMD), the n-well W2 (XMP2, XMB2B, XMB2A), XMN2.
@@ -49,10 +50,10 @@ namespace eval tc_rect {
         XMN2  mn ACM RIN VSS VSS
         XMP1  mp H   ACM RIN W1
         XMP2  mp H   RIN ACM W2
-        XMB1A mb W1  VDC RIN W1
-        XMB1B mb W1  RIN VDC W1
-        XMB2A mb W2  VDC ACM W2
-        XMB2B mb W2  ACM VDC W2
+        XMB1A mb W1  H   RIN W1
+        XMB1B mb W1  RIN H   W1
+        XMB2A mb W2  H   ACM W2
+        XMB2B mb W2  ACM H   W2
         XMD   md VDC VDC H   WD
         XMBDA mb WD  VDC H   WD
         XMBDB mb WD  H   VDC WD

@@ -95,8 +95,7 @@ proc rect_test::record {path order at ratio_at} {
         foreach k $::towcap::rect::row_fields { lappend row $k 1.0 }
         dict set row cin_pf $cin
         dict set row idc_low_ua [expr {$i * 1e6}]
-        dict set row mn_ng [dict get $g mn ng]
-        dict set row mp_ng [dict get $g mp ng]
+        dict set row design [::towcap::rect::design_key c $g]
         lappend rows $row
     }
     write_file $path "set study [list $rows]\n"
@@ -147,9 +146,36 @@ test rect-record-failed-run {the chosen variant's failed run stops the sizing} -
 
 test rect-record-stale-switches {a study run at other switch sizes stops the sizing} -body {
     set p [rect_test::record $rect_test::dir/stale.tcl [dict keys $rect_test::corners] tt 0.8]
-    set rows [lmap r [::towcap::rect::load_record $p $rect_test::corners] {dict set r mn_ng 3}]
+    set g [::towcap::rect::sized_groups $rect_test::fit $rect_test::corners]
+    dict set g mn ng 3
+    set rows [lmap r [::towcap::rect::load_record $p $rect_test::corners] {dict set r design [::towcap::rect::design_key c $g]}]
     ::towcap::rect::size $rect_test::fit $rect_test::corners $rows
 } -returnCodes error -match glob -result {*rerun tclsh tool/towcap.tcl rect-study}
+
+test rect-record-stale-diode {a study run with another blocking device stops the sizing} -body {
+    set p [rect_test::record $rect_test::dir/stale_md.tcl [dict keys $rect_test::corners] tt 0.8]
+    set g [::towcap::rect::sized_groups $rect_test::fit $rect_test::corners]
+    dict set g md l_um 0.5
+    set rows [lmap r [::towcap::rect::load_record $p $rect_test::corners] {dict set r design [::towcap::rect::design_key c $g]}]
+    ::towcap::rect::size $rect_test::fit $rect_test::corners $rows
+} -returnCodes error -match glob -result {*another design*rerun tclsh tool/towcap.tcl rect-study}
+
+test rect-record-no-design {a row that does not say which design it ran is refused} -body {
+    set p [rect_test::record $rect_test::dir/nodesign.tcl [dict keys $rect_test::corners] tt 0.8]
+    set rows [::towcap::spice::generated_data $p study test]
+    set rows [lmap r $rows {dict unset r design}]
+    ::towcap::rect::load_record [write_file $rect_test::dir/nodesign2.tcl "set study [list $rows]\n"] $rect_test::corners
+} -returnCodes error -match glob -result {*does not say which design*}
+
+test rect-record-twice {a corner written twice is refused, in either order} -body {
+    set p [rect_test::record $rect_test::dir/twice.tcl [concat [dict keys $rect_test::corners] tt] tt 0.8]
+    ::towcap::rect::load_record $p $rect_test::corners
+} -returnCodes error -match glob -result {*holds variant c at tt twice}
+
+test rect-size-negative {a chosen variant that delivered nothing stops the sizing, naming the corner} -body {
+    set p [rect_test::record $rect_test::dir/neg.tcl [dict keys $rect_test::corners] ss_hot -0.01]
+    ::towcap::rect::size $rect_test::fit $rect_test::corners [::towcap::rect::load_record $p $rect_test::corners]
+} -returnCodes error -match glob -result {*delivered -*uA at ss_hot*no ratio*}
 
 # --- the study's figures --------------------------------------------------------
 
@@ -234,11 +260,25 @@ proc rect_test::pred {args} {
     return [towcap_cli rect-pred {*}$args]
 }
 
-test rect-pred-tt {a bench log of 43.7067 uA at tt: the prediction is 0.59% high} -body {
+test rect-pred-tt {a bench log of 43.7067 uA at tt: the error is the prediction over it, less one} -body {
     set log [write_file $rect_test::dir/tt.log "idc_ua = 43.7067\nvdc_open_v = 4.33\n"]
     lassign [rect_test::pred --log $log --corner tt] code out
-    list $code [regexp -line {^idc_pred_err_pct = 0\.58} $out]
-} -result {0 1}
+    regexp -line {^idc_pred_ua = (\S+)$} $out -> pred
+    regexp -line {^idc_pred_err_pct = (\S+)$} $out -> err
+    list $code [expr {$pred > 35 && $pred < 55}] [expr {abs($err - ($pred / 43.7067 - 1) * 100) < 1e-3}]
+} -result {0 1 1}
+
+test rect-pred-vdd {a source peak other than the tool's 5 V is an error under signoff} -body {
+    set d [file join $rect_test::dir signoff_vdd]
+    file mkdir $d
+    write_file $d/run.log "idc_ua = 43.7\n"
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_DIR $d SIGNOFF_CORNER tt SIGNOFF_VDCF 1.6 SIGNOFF_VDD 4.5]
+    lassign [rect_test::pred --signoff] code out
+    foreach k {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDCF SIGNOFF_VDD} { unset -nocomplain ::env($k) }
+    array set ::env $saved
+    list $code [string match "*peak 4.5 V*5.0 V*" $out]
+} -result {1 1}
 
 test rect-pred-no-log {a missing log is an error} -body {
     lassign [rect_test::pred --log $rect_test::dir/absent.log --corner tt] code out
@@ -276,5 +316,19 @@ test rect-pred-signoff-env {--signoff outside signoff is an error naming the var
     array set ::env $saved
     list $code [string match "*SIGNOFF_DIR*not set*" $out]
 } -result {1 1}
+
+test rect-schottky-corners {variant d loads the kit's diode corner of the MOS process, tt for sf and fs} -body {
+    set out {}
+    foreach c {ss_cold ff_hot sf} {
+        set deck [::towcap::rect::study_deck d [dict get $rect_test::corners $c] {30 30 5} {30 30 74}]
+        regexp -line {^\.lib cornerDIO\.lib (\S+)$} $deck -> lib
+        lappend out $lib
+    }
+    set out
+} -result {dio_ss dio_ff dio_tt}
+
+test rect-schottky-only-d {only variant d loads the diode corners} -body {
+    string match "*cornerDIO*" [::towcap::rect::study_deck c [dict get $rect_test::corners tt] {30 30 5} {30 30 74}]
+} -result 0
 
 cleanupTests

@@ -3,20 +3,22 @@
 # low side, cross-coupled sg13_hv_pmos on the high side, each high-side
 # n-well driven by a body-bias pair (two small PMOS selecting the higher of
 # VDC and the side's input node). Behind a series Cin that bridge conducts
-# backwards after each peak (R1), so the study compares three variants:
+# backwards after each peak (R1), so the study compares four variants:
 #   a  the plain bridge;
 #   b  a series PMOS switch on each high side, gated by a common-gate
 #      comparator of the side's input against VDC (after *A single-stage
 #      direct-conversion AC-DC converter for inductively powered
 #      application*, Section III: active diodes with comparators);
 #   c  one diode-connected sg13_hv_pmos in series after both high-side
-#      switches, its n-well driven by a body-bias pair of its own.
+#      switches, its n-well driven by a body-bias pair of its own;
+#   d  the kit's Schottky (schottky_nbl1) in that place, for the study only:
+#      signoff's layout checks need a netlist of the project's own for it.
 # Nets: RIN is Cin's bottom plate (one input), ACM the source's other
 # terminal (the other input); H, H1, H2 the high side's inner nodes; W1, W2,
 # WD the switched n-wells.
 
 namespace eval ::towcap::rect {
-    variable variants {a b c}
+    variable variants {a b c d}
     # Device groups of the rectifier and their fingers. w_um is one
     # finger's width; the subcircuit takes ng fingers as w = ng * w_um.
     # The switches take the kit's shortest length; the comparator's
@@ -37,7 +39,12 @@ namespace eval ::towcap::rect {
         a {mn mp mb}
         b {mn mp mb ms mc mip min mk}
         c {mn mp mb md}
+        d {mn mp mb}
     }
+    # Variant d's Schottky: nx x ny units of the kit's cell, each 0.3 x 1 um
+    # (the model's default) with 1360 ohm of series resistance, so 16 units
+    # give 85 ohm, about 10 mV at the 0.1 mA of a conduction peak.
+    variable schottky {w_um 0.3 l_um 1.0 nx 4 ny 4}
     # The comparator's bias: each of its two branches sinks this current
     # (an ideal sink in the study; it is reported as the variant's bias).
     variable comparator_bias_a 0.25e-6
@@ -69,11 +76,12 @@ proc ::towcap::rect::mos {name d g s b group groups} {
         [dict get $p device] $w [dict get $p l_um] $ng]
 }
 
-# The body-bias pair of well WELL between node X and VDC.
-proc ::towcap::rect::body_pair {tag well x groups} {
+# The body-bias pair of well WELL: it selects the higher of node X and
+# RAIL (VDC unless given).
+proc ::towcap::rect::body_pair {tag well x groups {rail VDC}} {
     return [list \
-        [mos XMB${tag}A $well VDC $x $well mb $groups] \
-        [mos XMB${tag}B $well $x VDC $well mb $groups]]
+        [mos XMB${tag}A $well $rail $x $well mb $groups] \
+        [mos XMB${tag}B $well $x $rail $well mb $groups]]
 }
 
 # The rectifier of VARIANT as a subcircuit rect_VARIANT RIN ACM VDC VSS.
@@ -86,16 +94,28 @@ proc ::towcap::rect::subckt {variant groups {ibias_a 0}} {
     switch $variant {
         a { set h1 VDC; set h2 VDC }
         b { set h1 H1; set h2 H2 }
-        c { set h1 H; set h2 H }
+        c - d { set h1 H; set h2 H }
     }
     set lines [list ".subckt rect_$variant RIN ACM VDC VSS" \
         [mos XMN1 RIN ACM VSS VSS mn $groups] \
         [mos XMN2 ACM RIN VSS VSS mn $groups] \
         [mos XMP1 $h1 ACM RIN W1 mp $groups] \
         [mos XMP2 $h2 RIN ACM W2 mp $groups]]
-    lappend lines {*}[body_pair 1 W1 RIN $groups] {*}[body_pair 2 W2 ACM $groups]
+    # Each switch's well selects the higher of its two terminals: the input
+    # and its drain. With a blocking device after the switches (c, d) the
+    # drain is H, one device drop above VDC while the other side conducts:
+    # a well held at VDC would then forward-bias the off switch's drain
+    # junction every half period (a parallel path round the blocking device
+    # in the model, and a substrate PNP in silicon).
+    set rail [expr {$variant in {c d} ? "H" : "VDC"}]
+    lappend lines {*}[body_pair 1 W1 RIN $groups $rail] {*}[body_pair 2 W2 ACM $groups $rail]
     if {$variant eq "c"} {
         lappend lines [mos XMD VDC VDC H WD md $groups] {*}[body_pair D WD H $groups]
+    }
+    if {$variant eq "d"} {
+        variable schottky
+        lappend lines [format "XDS H VDC VSS schottky_nbl1 w=%gu l=%gu Nx=%d Ny=%d" \
+            [dict get $schottky w_um] [dict get $schottky l_um] [dict get $schottky nx] [dict get $schottky ny]]
     }
     if {$variant eq "b"} {
         # The sinks mirror a reference of IBIAS_A: an ideal source in the
@@ -177,6 +197,12 @@ proc ::towcap::rect::study_deck {variant corner cin cdc {sizes ""} {ibias_a ""} 
     set t0 [expr {$tstop - $window_periods / $f_hz}]
     set lines [list "* rectifier study: variant $variant" \
         [::towcap::spice::corner_header $corner] $sub]
+    if {$variant eq "d"} {
+        # The project takes the kit's diode corner of the MOS process (the
+        # kit ties none): tt for sf and fs.
+        set p [dict get $corner process]
+        lappend lines ".lib cornerDIO.lib dio_[expr {$p in {ss ff} ? $p : "tt"}]"
+    }
     foreach c $copies {
         lappend lines "vs_$c acp_$c acm_$c sin(0 $vp_v $f_hz)" \
             [cmim xcin_$c acp_$c rin_$c {*}$cin] \
@@ -268,6 +294,28 @@ namespace eval ::towcap::rect {
     variable study_cdc {30.0 30.0 74}
 }
 
+# What a study row ran: the variant's device groups, Cin, CDC and the
+# setting, as one string. The sizing refuses a row whose design is not the
+# one it would run today, so a stale record never sizes Cin.
+proc ::towcap::rect::design_key {variant groups} {
+    variable variant_groups
+    variable setting
+    variable study_cin
+    variable study_cdc
+    set parts [list]
+    foreach g [dict get $variant_groups $variant] {
+        set d [dict get $groups $g]
+        lappend parts [format "%s %s %g/%g x%d" $g [dict get $d device] [dict get $d w_um] [dict get $d l_um] [dict get $d ng]]
+    }
+    if {$variant eq "d"} {
+        variable schottky
+        lappend parts "schottky $schottky"
+    }
+    lappend parts "cin $study_cin" "cdc $study_cdc"
+    dict for {k v} $setting { lappend parts "$k $v" }
+    return [join $parts "; "]
+}
+
 # The figures a study deck prints.
 proc ::towcap::rect::study_expect {variant} {
     variable copies
@@ -299,7 +347,7 @@ proc ::towcap::rect::study_row {variant corner_name corner f groups} {
         error "variant $variant at $corner_name: the source gave $pin W at 30 uA, not a positive power"
     }
     set row [dict create variant $variant corner $corner_name cin_pf [expr {$cin_f * 1e12}] \
-        mn_ng [dict get $groups mn ng] mp_ng [dict get $groups mp ng]]
+        design [design_key $variant $groups]]
     foreach {key vdc} [list low $vdc_low_v high $vdc_high_v] {
         set ideal [expr {4.0 * $f_hz * $cin_f * ($vp_v - $vdc)}]
         dict set row idc_${key}_ua [expr {[dict get $f idc_${key}_a] * 1e6}]
@@ -448,7 +496,7 @@ namespace eval ::towcap::rect {
     # The figures of a study row, in the order of the record and the CSV.
     variable row_fields {cin_pf idc_low_ua ideal_low_ua ratio_low idc_high_ua ideal_high_ua
         ratio_high vdc_open_v vdc_open_drift_mv vdc_load_v vdc_load_min_v pin_load_uw eff_pct
-        hv_vds_max_v bias_ua mn_ng mp_ng}
+        hv_vds_max_v bias_ua}
 }
 
 # The text of tool/data/rect_study.tcl: every row, a failed run with its
@@ -458,8 +506,8 @@ proc ::towcap::rect::record_text {rows command} {
     set ng [::towcap::spice::version]
     set lines [list \
         "# Generated by tool/rect.tcl ($command) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." \
-        "# Run: 100 us ngspice transients of rectifier variants a, b and c at every" \
-        "# corner of signoff/towcap.limits.toml, with $ng and the kit ihp-sg13g2." \
+        "# Run: 100 us ngspice transients of rectifier variants [join [lsort -unique [lmap r $rows {dict get $r variant}]] {, }] at" \
+        "# every corner of signoff/towcap.limits.toml, with $ng and the kit ihp-sg13g2." \
         "# Do not edit: rerun the command. Read by tool/rect.tcl (size)." \
         "set study \{"]
     foreach r $rows {
@@ -468,7 +516,8 @@ proc ::towcap::rect::record_text {rows command} {
             lappend body error [dict get $r error]
         } else {
             foreach k $row_fields { lappend body $k [format %.6g [dict get $r $k]] }
-            lappend body hv_vds_at [dict get $r hv_vds_at] options [dict get $r options]
+            lappend body hv_vds_at [dict get $r hv_vds_at] options [dict get $r options] \
+                design [dict get $r design]
         }
         lappend lines "    \{$body\}"
     }
@@ -485,6 +534,7 @@ proc ::towcap::rect::load_record {path corners} {
         error "the rectifier study's record $path cannot be read: run tclsh tool/towcap.tcl rect-study"
     }
     set rows [::towcap::spice::generated_data $path study "the rectifier study's record"]
+    set seen [dict create]
     foreach r $rows {
         if {[catch {dict size $r}] || ![dict exists $r variant] || ![dict exists $r corner]} {
             error "the rectifier study's record $path holds a row that is not a record of a variant and a corner"
@@ -494,11 +544,19 @@ proc ::towcap::rect::load_record {path corners} {
         if {$v ni $variants || ![dict exists $corners $c]} {
             error "the rectifier study's record $path holds a row of unknown variant '$v' or corner '$c'"
         }
+        # Two rows of one run would leave the sizing to their order.
+        if {[dict exists $seen $v,$c]} {
+            error "the rectifier study's record $path holds variant $v at $c twice"
+        }
+        dict set seen $v,$c 1
         if {[dict exists $r error]} { continue }
         foreach k $row_fields {
             if {![dict exists $r $k] || ![::towcap::spice::finite [dict get $r $k]]} {
                 error "the rectifier study's record $path: variant $v at $c has no number for $k"
             }
+        }
+        if {![dict exists $r design]} {
+            error "the rectifier study's record $path: variant $v at $c does not say which design it ran: rerun tclsh tool/towcap.tcl rect-study"
         }
     }
     return $rows
@@ -550,13 +608,14 @@ proc ::towcap::rect::size {fit corners rows} {
     set vdc_t [dict get $target vdc_v]
     dict for {name corner} $corners {
         set r [chosen_row $rows $name]
-        foreach k {mn mp} {
-            if {[dict get $r ${k}_ng] != [dict get $g $k ng]} {
-                error "the study ran $k with [dict get $r ${k}_ng] fingers at $name, the sizing gives [dict get $g $k ng]: rerun tclsh tool/towcap.tcl rect-study"
-            }
+        if {[dict get $r design] ne [design_key $::towcap::rect::chosen $g]} {
+            error "the study ran another design at $name than the sizing would run today ([dict get $r design]): rerun tclsh tool/towcap.tcl rect-study"
         }
         set idc [expr {[dict get $r idc_low_ua] * 1e-6}]
         set cin_study [expr {[dict get $r cin_pf] * 1e-12}]
+        if {$idc <= 0} {
+            error "the study's variant $::towcap::rect::chosen delivered [dict get $r idc_low_ua] uA at $name with VDC held at $vdc_low_v V: no ratio to size Cin with"
+        }
         set ratio [expr {$idc / [predicted_a 1.0 $f_hz $cin_study $vp_v $vdc_low_v [drops_v $fit $name $g $idc]]}]
         set cdc [cmim_farad [dict get $corner cap] {*}$sizing_cdc]
         set veff [expr {$vdc_t + [ripple_v $idc_t $f_hz $cdc] / 2.0}]
@@ -593,9 +652,16 @@ proc ::towcap::rect::predicted_idc {fit sized corner_name vdc_v} {
     set p [dict get $sized predictions $corner_name]
     set cin [expr {[dict get $sized cin units] * [dict get $p unit_pf] * 1e-12}]
     set i [expr {4.0 * $f_hz * $cin * ($vp_v - $vdc_v) / 2.0}]
+    set last 0.0
     for {set k 0} {$k < 20} {incr k} {
+        set last $i
         set i [predicted_a [dict get $p ratio] $f_hz $cin $vp_v $vdc_v \
             [drops_v $fit $corner_name [dict get $sized groups] $i]]
+    }
+    # The drops are tens of mV against volts of headroom, so the loop
+    # settles in a few steps; one that does not is an error, never a figure.
+    if {abs($i - $last) > 1e-9 * abs($i)} {
+        error "the predicted current at $corner_name did not settle in 20 steps ($last A, then $i A)"
     }
     return $i
 }

@@ -175,6 +175,12 @@ proc ::towcap::cli::cmd_rect_pred {opts} {
         if {$vdcf eq ""} {
             error "rect-pred --signoff needs the bench's parameter vdcf (SIGNOFF_VDCF); it is not set"
         }
+        # The prediction is for the tool's source; another peak would read
+        # as a disagreement of the model, not of the source.
+        set vp [dict get $::towcap::rect::setting vp_v]
+        if {[info exists ::env(SIGNOFF_VDD)] && abs($::env(SIGNOFF_VDD) - $vp) > 1e-9} {
+            error "signoff runs the bench at a source peak $::env(SIGNOFF_VDD) V; the tool predicts for $vp V"
+        }
     }
     if {$log eq ""} {
         error "rect-pred needs --log, the rect bench's output"

@@ -6,7 +6,7 @@ S {}
 E {}
 T {tc_rect: the rectifier (variant c of tool/rect.tcl). Cross-coupled sg13_hv_nmos low side, cross-coupled}  -460 -520 0 0 0.3 0.3 {}
 T {sg13_hv_pmos high side meeting at H, MD (diode-connected sg13_hv_pmos) from H to VDC blocks reverse current (R1);}  -460 -495 0 0 0.3 0.3 {}
-T {each switched n-well (W1, W2, WD) takes the higher of VDC and its node through a body-bias pair (MBxA, MBxB).}  -460 -470 0 0 0.3 0.3 {}
+T {each switched n-well takes the higher of its PMOS's two terminals through a body-bias pair: W1 of RIN and H, W2 of ACM and H, WD of H and VDC.}  -460 -470 0 0 0.3 0.3 {}
 T {w is ng fingers of one finger's width; the tool writes w, l, ng, m by instance name (layout: build/sizes.tcl).}  -460 -445 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN1
 l=0.45u
@@ -64,7 +64,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -300 0 0 {name=l_MB1A_G sig_type=std_logic lab=VDC}
+C {lab_pin.sym} -20 -300 0 0 {name=l_MB1A_G sig_type=std_logic lab=H}
 C {lab_pin.sym} 20 -330 2 1 {name=l_MB1A_S sig_type=std_logic lab=RIN}
 C {lab_pin.sym} 20 -270 2 1 {name=l_MB1A_D sig_type=std_logic lab=W1}
 C {lab_pin.sym} 20 -300 2 1 {name=l_MB1A_B sig_type=std_logic lab=W1}
@@ -77,7 +77,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 -300 0 0 {name=l_MB1B_G sig_type=std_logic lab=RIN}
-C {lab_pin.sym} 320 -330 2 1 {name=l_MB1B_S sig_type=std_logic lab=VDC}
+C {lab_pin.sym} 320 -330 2 1 {name=l_MB1B_S sig_type=std_logic lab=H}
 C {lab_pin.sym} 320 -270 2 1 {name=l_MB1B_D sig_type=std_logic lab=W1}
 C {lab_pin.sym} 320 -300 2 1 {name=l_MB1B_B sig_type=std_logic lab=W1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MB2A
@@ -88,7 +88,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -300 0 0 {name=l_MB2A_G sig_type=std_logic lab=VDC}
+C {lab_pin.sym} 580 -300 0 0 {name=l_MB2A_G sig_type=std_logic lab=H}
 C {lab_pin.sym} 620 -330 2 1 {name=l_MB2A_S sig_type=std_logic lab=ACM}
 C {lab_pin.sym} 620 -270 2 1 {name=l_MB2A_D sig_type=std_logic lab=W2}
 C {lab_pin.sym} 620 -300 2 1 {name=l_MB2A_B sig_type=std_logic lab=W2}
@@ -101,7 +101,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 880 -300 0 0 {name=l_MB2B_G sig_type=std_logic lab=ACM}
-C {lab_pin.sym} 920 -330 2 1 {name=l_MB2B_S sig_type=std_logic lab=VDC}
+C {lab_pin.sym} 920 -330 2 1 {name=l_MB2B_S sig_type=std_logic lab=H}
 C {lab_pin.sym} 920 -270 2 1 {name=l_MB2B_D sig_type=std_logic lab=W2}
 C {lab_pin.sym} 920 -300 2 1 {name=l_MB2B_B sig_type=std_logic lab=W2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MD

@@ -36,7 +36,7 @@ not met yet. signoff/towcap.limits.toml is the locked specification.
 | the capacitive step-down model (the mains paper, Section III) and the ideal bridge's charge balance: `model`, `sweep` | tool/model.tcl | built |
 | the model against ideal-diode ngspice transients at the mains: `make check-model`, with its planted fault | tool/modelcheck.tcl, tests/faults/model_whole_half_period.patch | built |
 | the model study at the mains and on chip: `make study` | docs/model-study.md, docs/model_study_plot.py, docs/model-study.png (generated) | built |
-| the rectifier study, three reverse-blocking variants at every corner: `make rect-study` | tool/rect.tcl, tool/data/rect_study.tcl (generated), docs/rectifier-study.md, docs/rect_study_plot.py, docs/rectifier-study.png (generated) | built |
+| the rectifier study, four variants (the plain bridge and three ways of reverse blocking) at every corner: `make rect-study` | tool/rect.tcl, tool/data/rect_study.tcl (generated), docs/rectifier-study.md, docs/rect_study_plot.py, docs/rectifier-study.png (generated) | built |
 | Cin tc_cin and rectifier tc_rect: sizing (`tclsh tool/towcap.tcl size`), schematics, layout, the rect bench | tool/rect.tcl, xschem/tc_cin.sch, xschem/tc_rect.sch, layout/lib.tcl, layout/tc_cin.tcl, layout/tc_rect.tcl, benches/tb_rect.sch | built |
 | the guard-ring check: `make guard-ring`, and signoff's bench guard | checks/guard_ring.py | built |
 | everything else of the specification | signoff/pending | not yet |

@@ -5,6 +5,22 @@ cross-coupled sg13_hv_pmos on the high side. Each high-side n-well is
 driven by a body-bias pair: two small PMOS that select the higher of VDC
 and the side's input node.
 
+With a blocking device after the switches (variants c and d below) the
+switches' drains are no longer VDC but the node H between them and the
+blocking device. H is one device drop above VDC while the other side
+conducts. So in c and d each switch's pair selects the higher of its input
+node and H, the switch's own two terminals.
+
+- With the brief's VDC, the off switch's p+ drain (at H) would sit about
+  0.75 V above its well (at VDC) every half period.
+  - In the model this is a parallel path round the blocking device.
+  - In silicon it is a vertical PNP into the substrate.
+- A read-through of the first study found it. Its runs (18:38 and 19:53)
+  are replaced by the one below.
+- The change moved variant c's current at 1.6 V by 1.2% or less, and its
+  efficiency by 1.3 points or less, except at ff_hot: 3.5% more current and
+  4.3 points more efficiency. The hot, fast junction carried the most.
+
 Behind a series Cin this bridge conducts backwards (design review R1):
 
 - After the peak the high-side PMOS is still on, because its gate is the
@@ -14,7 +30,7 @@ Behind a series Cin this bridge conducts backwards (design review R1):
 - The low-side NMOS on the other input stays on as well, and the latch
   never flips.
 
-This study compares three variants, each with the same devices for the
+This study compares four variants, each with the same devices for the
 parts they share (tool/rect.tcl, `subckt`):
 
 - **a, the plain bridge**, as the brief draws it.
@@ -30,9 +46,15 @@ parts they share (tool/rect.tcl, `subckt`):
   sits after both high-side PMOS, whose drains meet at H. MD's n-well is
   driven by a body-bias pair of its own, so that the well stays at the
   higher of H and VDC.
-  - The kit's Schottky (schottky_nbl1) was not simulated. signoff's layout
-    checks need a netlist of the project's own for a Schottky (`signoff
-    help drawn`), so the diode-connected hv device was taken.
+- **d, the kit's Schottky in the same place.** Variant c's second choice of
+  blocking device (schottky_nbl1, after the mains paper's D1/D2): 4 x 4
+  units of the model's default 0.3 x 1 um, whose 1360 ohm of series
+  resistance a unit make 85 ohm.
+  - Its decks load the kit's diode corners (cornerDIO.lib) of the MOS
+    process: dio_ss at ss, dio_ff at ff, dio_tt at tt, sf and fs.
+  - It is a study variant only: signoff's layout checks take a Schottky
+    only with a netlist of the project's own extraction (`signoff help
+    drawn`).
 
 Every variant uses the same devices: low-side switches of 4 fingers of
 5/0.45 um, high-side switches of 8 fingers of 5/0.40 um, body-bias PMOS of
@@ -49,7 +71,7 @@ one 1/0.40 um finger, and MD (and b's series switches) of 8 fingers of
 ## Runs
 
 All figures come from one run on 2026-12-20 on this machine:
-`tclsh tool/towcap.tcl rect-study --jobs 4`. It wrote
+`tclsh tool/towcap.tcl rect-study --jobs 6` (20:15 to 20:25). It wrote
 tool/data/rect_study.tcl (committed; the sizing reads it) and
 build/rect_study.csv. The plot came from
 `build/venv/bin/python docs/rect_study_plot.py build/rect_study.csv docs/rectifier-study.png`;
@@ -71,7 +93,7 @@ voltages and powers are means over the last five periods, 95 to 100 us.
 The largest hv drain-source voltage is taken over every hv device of every
 copy, over the whole run from t = 0.
 
-- **Settling.** The zero-load VDC moved by 6.6 mV or less between the
+- **Settling.** The zero-load VDC moved by 7.3 mV or less between the
   window 85-90 us and the window 95-100 us in every run (the record's
   vdc_open_drift_mv).
 - **Corners.** The corners are the 7 locked ones. ss pairs slow devices
@@ -83,15 +105,18 @@ copy, over the whole run from t = 0.
     under each set of options. A run that stopped was run again with the
     next set (tool/rect.tcl, option_sets, five sets), and the record names
     the set that ran.
-  - Variants a and c ran under the first set at every corner.
+  - Variants a, c and d ran under the first set at every corner.
   - Variant b did not run through at tt or at ff_cold under any of the five
-    sets. Those two corners are reported as failed runs, not dropped.
+    sets. Those two corners are reported as failed runs, not dropped. Two
+    earlier runs of b's decks, which the body-bias change does not touch
+    (18:38 to 18:52 and 19:53 to 20:01), gave the same figures and the same
+    two failures.
   - An exploratory deck of variant b at tt, written before the study (CDC
     73 units, rshunt alone), did run through: 81.2 uA at 1.6 V, 37.7 uA at
     2.5 V, zero-load VDC 3.10 V, efficiency 86.9%. It is not part of the
     record.
-- **Not run:** mismatch, the Schottky, and any comparator bias other than
-  0.25 uA a branch.
+- **Not run:** mismatch, other Schottky sizes, and any comparator bias other
+  than 0.25 uA a branch.
 
 ## Figures per corner
 
@@ -128,15 +153,27 @@ its use.
 
 | corner | Cin (pF) | at 1.6 V (uA) | at 2.5 V (uA) | zero-load VDC (V) | VDC at 30 uA (V) | source power at 30 uA (uW) | efficiency (%) | largest hv Vds (V) | bias (uA) | ngspice options |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.77 | 72.9 | 48.0 | 4.44 | 3.11 | 119.6 | 77.9 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
-| ss_cold | 6.10 | 63.0 | 40.5 | 4.30 | 2.87 | 114.6 | 75.2 | 4.87 | 0.00 | rshunt=1e12 gmin=1e-15 |
-| ss_hot | 6.10 | 65.6 | 43.2 | 4.44 | 2.98 | 116.6 | 76.7 | 4.87 | 0.00 | rshunt=1e12 gmin=1e-15 |
-| ff_cold | 7.45 | 80.7 | 53.4 | 4.43 | 3.23 | 121.8 | 79.6 | 4.89 | 0.00 | rshunt=1e12 gmin=1e-15 |
-| ff_hot | 7.45 | 81.7 | 54.6 | 4.56 | 3.30 | 127.2 | 77.8 | 4.89 | 0.00 | rshunt=1e12 gmin=1e-15 |
-| sf | 6.77 | 73.6 | 48.7 | 4.46 | 3.14 | 120.0 | 78.4 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
-| fs | 6.77 | 72.1 | 47.2 | 4.41 | 3.08 | 119.4 | 77.3 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| tt | 6.77 | 73.5 | 48.7 | 4.46 | 3.13 | 119.2 | 78.7 | 4.89 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ss_cold | 6.10 | 63.2 | 40.7 | 4.33 | 2.88 | 115.0 | 75.1 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ss_hot | 6.10 | 66.1 | 43.6 | 4.47 | 3.00 | 116.0 | 77.6 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ff_cold | 7.45 | 81.1 | 53.8 | 4.45 | 3.24 | 121.7 | 79.9 | 4.90 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ff_hot | 7.45 | 84.6 | 57.2 | 4.58 | 3.36 | 122.6 | 82.1 | 4.90 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| sf | 6.77 | 74.5 | 49.6 | 4.49 | 3.16 | 119.1 | 79.7 | 4.89 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| fs | 6.77 | 72.6 | 47.7 | 4.43 | 3.09 | 119.3 | 77.8 | 4.89 | 0.00 | rshunt=1e12 gmin=1e-15 |
 
-![Delivered current at 1.6 V, zero-load VDC, efficiency at 30 uA and hv stress for the three variants at every corner](rectifier-study.png)
+### d: a series Schottky (study only)
+
+| corner | Cin (pF) | at 1.6 V (uA) | at 2.5 V (uA) | zero-load VDC (V) | VDC at 30 uA (V) | source power at 30 uA (uW) | efficiency (%) | largest hv Vds (V) | bias (uA) | ngspice options |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.77 | 85.2 | 60.2 | 4.64 | 3.54 | 116.3 | 91.4 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ss_cold | 6.10 | 74.6 | 52.2 | 4.60 | 3.34 | 111.9 | 89.5 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ss_hot | 6.10 | 78.0 | 55.5 | 4.61 | 3.46 | 113.5 | 91.4 | 4.83 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ff_cold | 7.45 | 91.7 | 64.3 | 4.62 | 3.59 | 118.6 | 90.7 | 4.90 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| ff_hot | 7.45 | 96.0 | 68.5 | 4.65 | 3.70 | 121.1 | 91.8 | 4.84 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| sf | 6.77 | 85.2 | 60.2 | 4.64 | 3.54 | 116.3 | 91.4 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+| fs | 6.77 | 85.2 | 60.2 | 4.64 | 3.54 | 116.4 | 91.3 | 4.88 | 0.00 | rshunt=1e12 gmin=1e-15 |
+
+![Delivered current at 1.6 V, zero-load VDC, efficiency at 30 uA and hv stress for the four variants at every corner](rectifier-study.png)
 
 ## What the figures say
 
@@ -157,32 +194,48 @@ its use.
   - It needs 1.25 uA of bias, and a bias cell with its own start-up.
   - It did not run through at two corners.
 - **Variant c blocks at every corner.**
-  - It delivers 63.0 to 81.7 uA at 1.6 V and 40.5 to 54.6 uA at 2.5 V.
-  - With no load and no shunt VDC climbs to 4.30 to 4.56 V, past the
-    3.6 V clamp at every corner.
-  - Its efficiency at 30 uA is 75.2 to 79.6%: MD costs about one
-    threshold plus overdrive, 0.75 V at tt.
+  - It delivers 63.2 to 84.6 uA at 1.6 V and 40.7 to 57.2 uA at 2.5 V.
+  - With no load and no shunt VDC climbs to 4.33 to 4.58 V, past the 3.6 V
+    clamp at every corner.
+  - Its efficiency at 30 uA is 75.1 to 82.1%. MD costs about one threshold
+    plus overdrive: 0.75 V at tt by the hand calculation in tests/rect.test
+    (rect-efficiency-hand).
   - It draws no bias current.
-  - Its hv stress without a shunt is 4.87 to 4.89 V, past the kit's 3.3 V.
+  - Its hv stress without a shunt is 4.88 to 4.90 V, past the kit's 3.3 V.
+- **Variant d blocks at every corner, with less drop than c.**
+  - It delivers 74.6 to 96.0 uA at 1.6 V and 52.2 to 68.5 uA at 2.5 V, 0.90
+    to 0.95 of the ideal charge balance at 1.6 V.
+  - With no load it climbs to 4.60 to 4.65 V.
+  - Its efficiency at 30 uA is 89.5 to 91.8%.
+  - Its hv stress is about that of c, 4.83 to 4.90 V. The Schottky's own
+    reverse voltage is not in that figure: it is no hv MOS.
+  - Its higher efficiency comes more from VDC sitting higher than from
+    source power saved. At 30 uA the source gives 111.9 to 121.1 uW, 1.2
+    to 2.7% less than c's 115.0 to 122.6 uW at each corner. The LDO burns
+    the higher VDC down to 1.2 V, so 36 uW at VREG over those source powers
+    is 29.7 to 32.2% for d against 29.4 to 31.3% for c, at this Cin.
 
 ## The choice: c
 
-| criterion | a | b (5 corners ran) | c |
-|---|---|---|---|
-| delivered at 1.6 V, worst corner | -0.1 uA | 73.0 uA (ss_hot) | 63.0 uA (ss_cold) |
-| delivered at 2.5 V, worst corner | -0.1 uA | 36.3 uA (ss_hot) | 40.5 uA (ss_cold) |
-| zero-load VDC without shunt | 1.10 to 1.20 V | 2.98 to 3.27 V | 4.30 to 4.56 V |
-| efficiency at 30 uA, worst corner | (at 1.1 V) | 84.6% | 75.2% |
-| largest hv Vds without shunt | 2.54 V | 3.40 V | 4.89 V |
-| bias current | 0 | 1.25 uA and a bias cell | 0 |
-| runs that failed | 0 of 7 | 2 of 7 | 0 of 7 |
+| criterion | a | b (5 corners ran) | c | d (study only) |
+|---|---|---|---|---|
+| delivered at 1.6 V, worst corner | -0.1 uA | 73.0 uA (ss_hot) | 63.2 uA (ss_cold) | 74.6 uA (ss_cold) |
+| delivered at 2.5 V, worst corner | -0.1 uA | 36.3 uA (ss_hot) | 40.7 uA (ss_cold) | 52.2 uA (ss_cold) |
+| zero-load VDC without shunt | 1.10 to 1.20 V | 2.98 to 3.27 V | 4.33 to 4.58 V | 4.60 to 4.65 V |
+| efficiency at 30 uA, worst corner | (at 1.1 V) | 84.6% | 75.1% | 89.5% |
+| source power at 30 uA, highest | 48.1 uW (at 1.1 V) | 90.1 uW | 122.6 uW | 121.1 uW |
+| largest hv Vds without shunt | 2.54 V | 3.40 V | 4.90 V | 4.90 V |
+| bias current | 0 | 1.25 uA and a bias cell | 0 | 0 |
+| runs that failed | 0 of 7 | 2 of 7 | 0 of 7 | 0 of 7 |
+| Cin units for 34 uA at ss_cold, ripple included (the sizing's rule) | none | not sized | 2.89, so 3 | 2.45, so 3 (the rule run on d's rows) |
+| signoff's drc, lvs and pex as they stand | yes | yes | yes | no: a Schottky needs a netlist of the project's own extraction |
 
-tc_rect takes variant c, for four reasons:
+tc_rect takes variant c, for five reasons:
 
 1. **It blocks by construction, not by timing.** Its delivered current is
-   0.76 to 0.81 of the ideal charge balance at 1.6 V at every corner, and
-   0.66 to 0.73 at 2.5 V. Variant b falls to 0.49 to 0.63 at 2.5 V.
-2. **Its zero-load VDC exceeds 3.6 V at every corner, by 0.70 to 0.96 V.**
+   0.76 to 0.84 of the ideal charge balance at 1.6 V at every corner, and
+   0.67 to 0.77 at 2.5 V. Variant b falls to 0.49 to 0.63 at 2.5 V.
+2. **Its zero-load VDC exceeds 3.6 V at every corner, by 0.73 to 0.98 V.**
    So the shunt has work to do, and its planted fault, the shunt cut to a
    quarter, can fail the front end's VDC row (design review R15).
    - Variant b self-limits at 2.98 to 3.27 V only through its comparator's
@@ -193,12 +246,27 @@ tc_rect takes variant c, for four reasons:
    starts from the AC source alone, which the block must do (second
    review, case 1).
 4. **It ran at every corner.**
+5. **Against d, it costs nothing that a binding row sees.**
+   - Cin rounds to the same 3 units for either.
+   - d's lower drop raises VDC more than it lowers the source power: 1.2
+     to 2.7% less source power at 30 uA, under one point of the block's
+     AC-to-VREG efficiency.
+   - c keeps the cell inside what `signoff` checks today: kit MOS devices
+     only, extracted by Magic and matched by netgen. d would need an
+     extraction of the project's own for the Schottky before its layout
+     could be signed off.
+   - d stays the first change to try if the efficiency stretch row comes
+     within one or two points.
 
-What variant c costs is efficiency: 75.2 to 79.6% against b's 84.6 to
-88.9% at 30 uA. The AC-to-VREG efficiency is a stretch row of 35%, and the
-LDO's own loss from about 2.9 V to 1.2 V dominates it.
+What variant c costs is rectifier efficiency: 75.1 to 82.1% against b's
+84.6 to 88.9% and d's 89.5 to 91.8% at 30 uA. The AC-to-VREG efficiency is
+a stretch row of 35%. The LDO's own loss from VDC down to 1.2 V dominates
+it, and that loss grows with the VDC a better rectifier reaches.
 
-c's stress past 3.3 V belongs to the unclamped rectifier. With the shunt
+c's stress past 3.3 V belongs to the unclamped rectifier. The rect bench
+also prints the largest gate-source or gate-drain voltage (hv_vg_max_v):
+4.79 to 4.82 V on the extracted cells, the same as the drain-source
+figure. The cross-coupled gates see the other input's full swing. With the shunt
 holding VDC at 3.6 V or less, the largest Vds is about VDC plus the drops.
 That is still above 3.3 V, so the stretch rows rect_stress and stress_hv
 stay unmet (design review R8). The pending row unmet:stretch:stress_hv
@@ -215,7 +283,7 @@ delivered/ideal ratio that the study measured at each corner
    - I(1.6 V) and Cin are the study's figures for variant c.
    - 2 Vdrop is the two switches' on-resistance from the hv fit, times the
      mean conduction current pi/2 x I.
-   - The ratio is 0.77 (ss_cold) to 0.82 (ff_hot). It carries MD's drop and
+   - The ratio is 0.77 (ss_cold) to 0.85 (ff_hot). It carries MD's drop and
      the conduction angle.
 2. **The current Cin must deliver.** 34 uA at VDC 1.6 V, with the ripple
    included: VDC's mean is 1.6 V plus half of 34 uA / (2 f CDC), that is
@@ -224,11 +292,14 @@ delivered/ideal ratio that the study measured at each corner
    Vdrop)). It is counted in 30 x 30 um units at that corner's MIM
    capacitance.
 4. **The largest count, rounded up.** ss_cold, with the MIM 10% low, needs
-   2.90 units. So tc_cin takes **3 units**:
+   2.89 units. So tc_cin takes **3 units**:
    - 4.06 pF at tt and 3.66 pF at ss;
    - 2700 um2 of MIM; tc_cin's cell size comes from its generator.
 
 The tool predicts the current with VDC held at 1.6 V at every corner. It
-gives 37.97 uA at ss_cold and 43.96 uA at tt. The rect bench on the
-extracted cells checks this at tt, as a second simulation; its figures are
-in docs/review.md (issue 7).
+gives 38.06 uA at ss_cold and 44.33 uA at tt. The rect bench checks this
+on the extracted cells at every corner, as a second simulation (its post
+script `tclsh tool/towcap.tcl rect-pred --signoff` and the own row
+rect_pred_agreement, within 5%). In `make` (its `signoff run`) at 20:30 on 2026-12-20 the
+prediction was 0.18 to 0.82% above the bench: 44.33 against 44.17 uA at
+tt, 38.06 against 37.75 uA at ss_cold.

@@ -9,7 +9,7 @@ the test or run that shows it handled, or the part and issue that will.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| R1 | The fully cross-coupled bridge conducts backwards behind Cin | the rectifier study (`tclsh tool/towcap.tcl rect-study`, docs/rectifier-study.md, 2026-12-20): the plain bridge (variant a) delivers -0.1 to 0.0 uA with VDC held at 1.6 V or 2.5 V at every corner and stops at 1.10 to 1.20 V with no load; tc_rect takes variant c (a diode-connected hv PMOS after the high-side switches), which delivers 63.0 to 81.7 uA at 1.6 V; Cin is sized from the study's delivered/ideal ratio (`tclsh tool/towcap.tcl size`, tests/rect.test); on the extracted cells the rect bench's row rect_idc at every corner (signoff) | shown |
+| R1 | The fully cross-coupled bridge conducts backwards behind Cin | the rectifier study (`tclsh tool/towcap.tcl rect-study`, docs/rectifier-study.md, 2026-12-20): the plain bridge (variant a) delivers -0.1 to 0.0 uA with VDC held at 1.6 V or 2.5 V at every corner and stops at 1.10 to 1.20 V with no load; tc_rect takes variant c (a diode-connected hv PMOS after the high-side switches), which delivers 63.2 to 84.6 uA at 1.6 V; Cin is sized from the study's delivered/ideal ratio (`tclsh tool/towcap.tcl size`, tests/rect.test); on the extracted cells the rect bench's row rect_idc at every corner (signoff) | shown |
 | R2 | Nothing pulls VREG down at zero load or at start-up | locked rows vreg_peak, cold_start and the bleed in tc_ldo (pending rows towcap:spec:vreg_peak, towcap:spec:cold_start) | open: LDO not built |
 | R3 | lv fingers outside the model's range | tests/subvt.test, subvt-range-1 to -8 (just inside and just outside each W and L bound of sg13_lv_pmos, the error names the instance) and subvt-range-hv; the fit runs at the finger the divider uses (subvt-unfitted refuses any other); the schematic's ng and m are the layout's fingers and units (xschem-committed) | shown for tc_div |
 | R4 | .op cannot give VDC, and a latch sits at its unstable point | tool/opcheck.tcl refuses to compare a node the bench forces (tests/opcheck.test, opcheck-forced); the divider's opcheck holds VSENSE and compares only the tap and the current; VDC against the reg transient comes with tc_top (pending row unbuilt:checks:vdc_prediction) | shown for tc_div; VDC open |
@@ -23,7 +23,7 @@ the test or run that shows it handled, or the part and issue that will.
 | R12 | The divider's speed-up capacitors set a ratio error | the capacitors come with tc_ldo (issue 2 leaves them out of tc_div); see also the second review's case 2 below | open |
 | R13 | signoff run may not fit CI | timings below | recorded for tc_div |
 | R14 | iq measured where the EA's supply is lowest | locked row iq at VDC 1.6 and 3.6 V (pending row towcap:spec:iq) | open: LDO not built |
-| R15 | Cin and shunt fault depend on the rectifier | the rectifier study: with variant c the zero-load VDC without a shunt is 4.30 to 4.56 V, above 3.6 V at every corner, while the comparator-gated variant b self-limits at 2.98 to 3.27 V (so its shunt would idle and its fault could not fail); the rect bench's vdc_open_v on the extracted cells at every corner (signoff, figure rect.vdc_open_v). The shunt fault itself comes with tc_shunt (pending row unbuilt:faults:shunt_width_cut) | rectifier half shown |
+| R15 | Cin and shunt fault depend on the rectifier | the rectifier study: with variant c the zero-load VDC without a shunt is 4.33 to 4.58 V, above 3.6 V at every corner, while the comparator-gated variant b self-limits at 2.98 to 3.27 V (so its shunt would idle and its fault could not fail); the rect bench's vdc_open_v on the extracted cells at every corner (signoff, figure rect.vdc_open_v). The shunt fault itself comes with tc_shunt (pending row unbuilt:faults:shunt_width_cut) | rectifier half shown |
 
 ### Second round of the design review (R16 to R20)
 
@@ -53,7 +53,8 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `.ci/run` on a clean clone with an empty HOME, issue 2's tree | 2 | 43 s |
 | the same | 8 | 30 s |
 | `.ci/run` on a clean clone with an empty HOME, with the model (spec 47 s and faults 10 s of the signoff run) | 2 | 109 s |
-| `tclsh tool/towcap.tcl rect-study --jobs 4` (21 decks of four 100 us copies; variant b's stopped runs rerun under the next set of options, up to five sets; not in CI) | 4 | 14 min (18:38 to 18:52) |
+| `tclsh tool/towcap.tcl rect-study --jobs 4` (21 decks of four 100 us copies, variants a to c; variant b's stopped runs rerun under the next set of options, up to five sets; not in CI) | 4 | 14 min (18:38 to 18:52) |
+| `tclsh tool/towcap.tcl rect-study --jobs 6` (28 decks, variants a to d; the same reruns) | 6 | 8 to 10 min (19:53 to 20:01; after the body-bias change 20:15 to 20:25) |
 | `signoff run signoff/towcap.toml` with tc_div, tc_cin and tc_rect (spec 111 s: 7 rect transients of three 100 us copies on the extracted cells, the divider's benches and the guard check; faults 35 s) | 8 | 148 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 7's tree before rect_pred_agreement (make test, then make: spec 371 s and faults 35 s of the signoff run) | 2 | 491 s |
 | `make test` with issue 7's tests (334 tests) | 2 | 57 s |
@@ -130,16 +131,17 @@ its own rows, and the two planted faults. Figures are from runs of
 | hv subthreshold and switch fits at every corner | `tclsh tool/towcap.tcl fit` (98 operating points, 36 s): sg13_hv_nmos 5/0.45 um and sg13_hv_pmos 5/0.40 and 1/0.40 um, the fingers of tc_rect, with I0, Vth, n and the on-resistance of one finger at \|Vgs\| 1.6 V, \|Vds\| 50 mV (559 and 1834 ohm at tt for the two switch fingers); worst residual 1.3% | shown |
 | each new fitted figure against a second simulation at tt | `tclsh tool/towcap.tcl check-fit`: log slope 28.14 against 28.29 /V (nmos 5/0.45), 26.07 against 26.13 /V (pmos 5/0.40); four fingers' current within 0.3%; Vth 0.631 against 0.672 V and 0.605 against 0.633 V by the maximum-gm extrapolation (a different definition; tolerance 20%); on-resistance of four fingers 139.7 against 135.2 ohm and 458.5 against 442.5 ohm from the model's 1/gds at Vds = 0 (tolerance 10%); PASS | shown |
 | R3 for every new finger | tests/subvt.test and tests/fit.test (a finger outside the hv range names the instance); tests/rect.test, rect-xschem-finger-range (MD at 0.35 um) | shown |
-| the three variants at every corner | `tclsh tool/towcap.tcl rect-study --jobs 4` (21 decks of four 100 us copies; variant b's stalled runs rerun under up to five option sets; 2 of b's 7 corners never ran through and are reported as failed) | shown; b incomplete |
-| the choice of variant c | docs/rectifier-study.md, "The choice: c": blocks at every corner, zero-load VDC 4.30 to 4.56 V above the clamp (R15), no bias, every run through; it gives up 9 points of efficiency against b | shown |
-| efficiency against a hand calculation | tests/rect.test, rect-efficiency-hand: variant c at tt, VDC / (VDC + MD's square-law drop + the switches' drops) = 80.2% against the study's 77.9% (bound 5%) | shown |
-| Cin sized from the charge balance with drops times the measured ratio, at the worst corner, ripple included | `tclsh tool/towcap.tcl size`: ratio 0.77 (ss_cold) to 0.82 (ff_hot); 2.90 units needed at ss_cold; 3 units of 30 x 30 um, 4.06 pF at tt, 2700 um2 of MIM; tests/rect.test, rect-ripple-hand, rect-predicted-hand, rect-cmim-hand, rect-size-worst-order (both orders), rect-size-meets-target | shown |
+| the variants at every corner: a, b and c as the issue names them, and d, the kit's Schottky in c's place | `tclsh tool/towcap.tcl rect-study --jobs 6` (28 decks of four 100 us copies, 20:15 to 20:25; variant b's stopped runs rerun under up to five option sets; 2 of b's 7 corners never ran through and are reported as failed) | shown; b incomplete |
+| the switches' wells in variant c | a read-through of the first study found each switch's well held at the higher of VDC and its input, while its drain is H, one MD drop above VDC: the off switch's drain junction forward-biased every half period. Each pair now selects the input and H (tool/rect.tcl, xschem/tc_rect.sch, layout/tc_rect.tcl); the study was run again; drc, lvs and pex pass on the new wiring | shown |
+| the choice of variant c | docs/rectifier-study.md, "The choice: c": blocks at every corner, zero-load VDC 4.33 to 4.58 V above the clamp (R15), no bias, every run through; at 30 uA its rectifier efficiency is 75.1 to 82.1% against b's 84.6 to 88.9% and d's 89.5 to 91.8%, but against d only 1.2 to 2.7% more source power, with the same 3 units of Cin, and its layout stays inside what signoff checks (a Schottky needs an extraction of the project's own) | shown |
+| efficiency against a hand calculation | tests/rect.test, rect-efficiency-hand: variant c at tt, VDC / (VDC + MD's square-law drop of 0.75 V + the switches' drops), against the study's record (bound 5%) | shown |
+| Cin sized from the charge balance with drops times the measured ratio, at the worst corner, ripple included | `tclsh tool/towcap.tcl size`: ratio 0.77 (ss_cold) to 0.85 (ff_hot); 2.89 units needed at ss_cold; 3 units of 30 x 30 um, 4.06 pF at tt, 2700 um2 of MIM; tests/rect.test, rect-ripple-hand, rect-predicted-hand, rect-cmim-hand, rect-size-worst-order (both orders), rect-size-meets-target | shown |
 | the switches sized from the on-resistance fit | tests/rect.test, rect-switch-just-past (35.6 mV at 3 fingers against 30 mV: 4 taken), rect-switch-sized (4 and 8), rect-switch-worst-order (ss_hot both ways), rect-drops-hand | shown |
-| the tool's predicted current against the extracted cells | the rect bench's post script `tclsh tool/towcap.tcl rect-pred --signoff` and the own row rect_pred_agreement (within 5%): +0.59% at tt (43.96 uA predicted, 43.71 uA on the extracted cells), +0.15 to +0.88% over the 7 corners (`signoff run --only spec`, 2026-12-20); tests/rect.test, rect-pred-* (a missing, figureless, garbled or zero log fails) | shown |
-| delivered current at VDC 1.6 V, every corner (R19's 34 uA) | own row rect_idc on the extracted tc_cin and tc_rect: 37.63 uA (ss_cold) to 49.22 uA (ff_hot), tt 43.71 uA | met |
-| zero-load VDC without a shunt (R15) | the rect bench's vdc_open_v on the extracted cells: 4.19 (ss_cold) to 4.46 V (ff_hot), tt 4.33 V; printed, judged by no row until the fe bench | shown |
-| efficiency at 30 uA on the extracted cells | the rect bench's eff_rect_pct: 69.2% (ss_cold) to 76.3% (ff_cold), tt 73.9%; printed, judged by no row (the locked efficiency row is the whole block's) | shown |
-| hv stress of the unclamped rectifier | stretch row rect_stress: 4.77 to 4.80 V against 3.3 V, missed at every corner; pending row unmet:stretch:stress_hv carries the analysis | unmet (stretch) |
+| the tool's predicted current against the extracted cells | the rect bench's post script `tclsh tool/towcap.tcl rect-pred --signoff` and the own row rect_pred_agreement (within 5%): +0.38% at tt (44.33 uA predicted, 44.17 uA on the extracted cells), +0.18 to +0.82% over the 7 corners (`make`'s signoff run at 20:30, 2026-12-20); tests/rect.test, rect-pred-* (a missing, figureless, garbled or zero log, a source peak other than 5 V, no signoff variables: each fails) | shown |
+| delivered current at VDC 1.6 V, every corner (R19's 34 uA) | own row rect_idc on the extracted tc_cin and tc_rect: 37.75 uA (ss_cold) to 50.97 uA (ff_hot), tt 44.17 uA (`make`'s signoff run at 20:30) | met |
+| zero-load VDC without a shunt (R15) | the rect bench's vdc_open_v on the extracted cells: 4.23 (ss_cold) to 4.49 V (ff_hot), tt 4.36 V; printed, judged by no row until the fe bench | shown |
+| efficiency at 30 uA on the extracted cells | the rect bench's eff_rect_pct: 69.2% (ss_cold) to 79.4% (ff_hot), tt 74.8%; printed, judged by no row (the locked efficiency row is the whole block's) | shown |
+| hv stress of the unclamped rectifier | stretch row rect_stress: 4.79 to 4.82 V against 3.3 V, missed at every corner; the bench's gate figure hv_vg_max_v is the same, 4.79 to 4.82 V; pending row unmet:stretch:stress_hv carries the analysis | unmet (stretch) |
 | tc_cin | layout/tc_cin.tcl: 3 kit cap_cmim units spaced by MIM.b (0.60 um); drc, lvs (one device of m = 3) and pex pass in `signoff run`; 3819.2 um2; tests/cin_layout.test (16 cases) | shown |
 | tc_rect | layout/tc_rect.tcl: variant c, n+ ring in each of the wells W1, W2 and WD, closed p+ ring on VSS; drc, lvs (11 devices) and pex pass in `signoff run`; 651.7 um2; tests/rect_layout.test (13 cases, other sizes drawn and refused) | shown |
 | layout/lib.tcl | the primitives of tc_div, tc_cin and tc_rect in one namespace; tc_div's GDS equal to the one before the move (flattened XOR, all layers empty); `duplicates --change` lists no block shared by two generators | shown |
