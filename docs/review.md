@@ -58,7 +58,8 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `signoff run signoff/towcap.toml` with tc_div, tc_cin and tc_rect (spec 111 s: 7 rect transients of three 100 us copies on the extracted cells, the divider's benches and the guard check; faults 35 s) | 8 | 148 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 7's tree before rect_pred_agreement (make test, then make: spec 371 s and faults 35 s of the signoff run) | 2 | 491 s |
 | `make test` with issue 7's tests (334 tests) | 2 | 57 s |
-| `.ci/run` on a clean clone with an empty HOME, issue 7's final tree (make test, then make: spec 276 s, drc 16 s and faults 21 s of the signoff run) | 2 | 369 s |
+| `.ci/run` on a clean clone with an empty HOME, issue 7's tree with rect_pred_agreement (make test, then make: spec 276 s, drc 16 s and faults 21 s of the signoff run) | 2 | 369 s |
+| `.ci/run` on a clean clone with an empty HOME, issue 7's final tree (341 tests; spec 298 s, drc 22 s and faults 26 s of the signoff run) | 2 | 408 s |
 
 The first transients in CI are the rect bench's: 7 runs (one a corner), each
 of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
