@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem in batch: its own rc (the kit's plus the project's folders), and an
 # undo store in memory so that several can start at once.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-CELLS := tc_div tc_cin tc_rect
+CELLS := tc_div tc_cin tc_rect tc_shunt
 BENCHES := tb_div tb_rect
 
 .PHONY: all sizes schematics netlists benches layout centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study clean

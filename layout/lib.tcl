@@ -383,3 +383,177 @@ proc towcap_layout::measure_or_none {type x0 y0 x1 y1} {
     select clear
     return $bb
 }
+
+# --- added for tc_shunt ---
+
+# The kit's source and drain diffusion and contact types of DEVICE, as
+# Magic's tech names them; an error for a device no generator draws yet.
+proc towcap_layout::fet_layers {device} {
+    switch -- $device {
+        sg13_hv_pmos { return {hvpdiff hvpdc} }
+        sg13_hv_nmos { return {hvndiff hvndc} }
+        sg13_lv_pmos { return {pdiff pdc} }
+        sg13_lv_nmos { return {ndiff ndc} }
+        default { error "device '$device' is not a MOS the layout library can measure" }
+    }
+}
+
+# Measures the instance INST of a kit MOS PCell (DEVICE of NG fingers,
+# drawn alone with vias on every source and drain stripe and the gate
+# contact rows joined on Metal1) from what the generator drew, so that a
+# floorplan depends on no number of the kit's own. Returns a dict, every
+# coordinate relative to the instance's bounding box's lower left:
+#   core      box of diffusion, poly, Metal1 and Metal2
+#   stripes   ng + 1 dicts, west to east: x_um, m2_y0_um, m2_y1_um (the
+#             stripe's Metal2), m1_x0_um, m1_x1_um (its Metal1); the kit
+#             draws the first drain on the west, so even ones are drains
+#   gate_row  box of the Metal1 on the top row of gate contacts
+proc towcap_layout::measure_fet {inst device ng} {
+    lassign [fet_layers $device] diff dc
+    select cell $inst
+    set saved [units]
+    units microns
+    lassign [lmap v [box values] {snap $v}] rx ry rx1 ry1
+    units {*}$saved
+    select clear
+
+    set w0 [expr {$rx - 1}]
+    set w1 [expr {$rx1 + 1}]
+    set h0 [expr {$ry - 1}]
+    set h1 [expr {$ry1 + 1}]
+    set core [measure $diff $w0 $h0 $w1 $h1 "diffusion of $inst"]
+    foreach t {poly m1 m2} {
+        lassign [measure $t $w0 $h0 $w1 $h1 "$t of $inst"] a b c d
+        set core [list [expr {min([lindex $core 0], $a)}] [expr {min([lindex $core 1], $b)}] \
+            [expr {max([lindex $core 2], $c)}] [expr {max([lindex $core 3], $d)}]]
+    }
+    lassign [measure $dc $w0 $h0 $w1 $h1 "source and drain contacts of $inst"] cx0 cy0 cx1 cy1
+
+    # Stripe 0 alone lies in the first 1/(2 ng) of the contacts' span (its
+    # width is less than half the pitch); the pitch follows from its width.
+    lassign [measure $dc $cx0 $cy0 [expr {$cx0 + ($cx1 - $cx0) / (2.0 * $ng)}] $cy1 \
+        "first contact stripe of $inst"] - - s0x1 -
+    set s_um [expr {$s0x1 - $cx0}]
+    set pitch [expr {($cx1 - $cx0 - $s_um) / double($ng)}]
+    set ymid [expr {($cy0 + $cy1) / 2.0}]
+    set stripes {}
+    for {set j 0} {$j <= $ng} {incr j} {
+        set x [snap [expr {$cx0 + $s_um / 2.0 + $j * $pitch}]]
+        lassign [measure m2,via1 [expr {$x - 0.05}] [expr {$cy0 - 0.5}] [expr {$x + 0.05}] \
+            [expr {$cy1 + 0.5}] "Metal2 on stripe $j of $inst"] - my0 - my1
+        lassign [measure m1,$dc,via1 [expr {$x - $pitch / 2.0 + 0.01}] [expr {$ymid - 0.01}] \
+            [expr {$x + $pitch / 2.0 - 0.01}] [expr {$ymid + 0.01}] \
+            "Metal1 on stripe $j of $inst"] lx0 - lx1 -
+        lappend stripes [dict create x_um [expr {$x - $rx}] m2_y0_um [expr {$my0 - $ry}] \
+            m2_y1_um [expr {$my1 - $ry}] m1_x0_um [expr {$lx0 - $rx}] m1_x1_um [expr {$lx1 - $rx}]]
+    }
+
+    lassign [measure pc $w0 $cy1 $w1 $h1 "top gate contacts of $inst"] px0 py0 px1 py1
+    lassign [measure m1,pc $w0 [expr {$py0 - 0.1}] $w1 [expr {$py1 + 0.1}] \
+        "Metal1 on the top gate contacts of $inst"] gx0 gy0 gx1 gy1
+
+    lassign $core kx0 ky0 kx1 ky1
+    return [dict create \
+        core [list [expr {$kx0 - $rx}] [expr {$ky0 - $ry}] [expr {$kx1 - $rx}] [expr {$ky1 - $ry}]] \
+        stripes $stripes \
+        gate_row [list [expr {$gx0 - $rx}] [expr {$gy0 - $ry}] [expr {$gx1 - $rx}] [expr {$gy1 - $ry}]]]
+}
+
+# A vertical Metal2 riser width_um wide at x_um, from Metal2 already there
+# over y0..y1 to a via2 at y_track_um, at least min_len_um long so that a
+# riser that only joins two vias still meets the metal's minimum area.
+proc towcap_layout::riser_m2 {x_um y0_um y1_um y_track_um width_um min_len_um} {
+    set hp [expr {[via_pad_um via2] / 2.0}]
+    set a [expr {min($y0_um, $y_track_um - $hp)}]
+    set b [expr {max($y1_um, $y_track_um + $hp)}]
+    if {$b - $a < $min_len_um} {
+        set grow [expr {($min_len_um - ($b - $a)) / 2.0}]
+        set a [expr {$a - $grow}]
+        set b [expr {$b + $grow}]
+    }
+    paint_um m2 [expr {$x_um - $width_um / 2.0}] $a [expr {$x_um + $width_um / 2.0}] $b
+    paint_sq via2 $x_um $y_track_um [via_box_um via2]
+}
+
+# A tap ring's Metal1 at (x_um, y_ring_um) taken up to Metal3 at
+# y_track_um: a via1 on the ring (contacts and vias stack in this kit) and
+# a riser_m2.
+proc towcap_layout::ring_tie_m3 {x_um y_ring_um y_track_um width_um min_len_um} {
+    set pad [via_pad_um via1]
+    paint_sq m1 $x_um $y_ring_um $pad
+    paint_sq via1 $x_um $y_ring_um [via_box_um via1]
+    set hp [expr {$pad / 2.0}]
+    riser_m2 $x_um [expr {$y_ring_um - $hp}] [expr {$y_ring_um + $hp}] $y_track_um \
+        $width_um $min_len_um
+}
+
+# --- shared by the hv cells (tc_rect, tc_shunt) ---------------------------
+
+# Sets, in namespace NS, the rules and wire sizes every hv cell's floorplan
+# uses, so that the cells are drawn alike.
+proc towcap_layout::hv_frame {ns} {
+    namespace eval $ns {
+        # IHP SG13G2 layout rules that set the frame (Magic's tech names them).
+        variable m1_space_um 0.18     ;# M1.b
+        variable m2_space_um 0.21     ;# M2.b
+        variable nwell_over_tap_um 0.62 ;# NW.e1: NWell round an HV n+ tap
+
+        # Wires. Peak currents are near 0.2 mA: 0.3 um of Metal2 and 0.4 um
+        # of Metal3 carry that with margin. Tracks 0.4 wide take M3.e's 0.24.
+        variable riser_um 0.30
+        variable riser_min_um 0.50    ;# M2.d 0.144 um2 at 0.3 wide
+        variable track_um 0.40
+        variable track_pitch_um 0.70
+        variable track_gap_um 0.30    ;# between two nets' spans on one track
+        variable pad_um [::towcap_layout::via_pad_um via1]
+
+        # Rings. The n+ ring of a well and the p+ ring round the cell are
+        # drawn alike: 0.5 um of diffusion, one column of contacts, 0.4 um
+        # of Metal1.
+        variable ring_diff_um 0.50
+        variable ring_cont_um 0.20
+        variable ring_m1_um 0.40
+        # Devices to the inner edge of their n+ ring: HV pFET to tap 0.43
+        # (pSD.i1 + pSD.d1) and Metal1 to the ring's wide Metal1 (M1.e)
+        # with room to spare.
+        variable ring_clear_um 0.45
+        variable sub_clear_um 0.70    ;# NWell and HV diffusion to the p+ ring
+        variable psd_over_ring_um 0.03 ;# Magic's GDS grows pSD this far past a p+ tap
+        # Contacts of one column leave a finger narrower than this under
+        # M1.d; two columns give the stripe Metal1 enough area.
+        variable two_columns_below_um 0.45
+    }
+}
+
+# A placed device's gate pad (DEV: a record of measure_fet placed at dx_um,
+# dy_um, with gate_x_um and gate_y_um chosen by the cell): the gate's
+# Metal1 from the top contact row west to the pad, and the pad's via1.
+# Returns the pad's centre {x y}, absolute.
+proc towcap_layout::fet_gate_pad {dev} {
+    set dx [dict get $dev dx_um]
+    set dy [dict get $dev dy_um]
+    lassign [dict get $dev gate_row] gx0 gy0 - gy1
+    set xg [expr {[dict get $dev gate_x_um] + $dx}]
+    set yg [expr {[dict get $dev gate_y_um] + $dy}]
+    paint_um m1 $xg [expr {$gy0 + $dy}] [expr {$gx0 + $dx + 0.05}] [expr {$gy1 + $dy}]
+    via1_at $xg $yg
+    return [list $xg $yg]
+}
+
+# Metal3 tracks and their Metal2 risers, in the wire sizes that hv_frame
+# set in namespace NS: SPANS is net -> {x0 x1} of its track, TRACK_OF net
+# -> track index, TRACK_Y the tracks' centres; each of POINTS ({net x y0
+# y1}, Metal2 already there over y0..y1) gets a riser to its net's track.
+proc towcap_layout::tracks_and_risers {ns points spans track_of track_y} {
+    set track_um [set ${ns}::track_um]
+    set ht [expr {$track_um / 2.0}]
+    dict for {net span} $spans {
+        set y [lindex $track_y [dict get $track_of $net]]
+        paint_um m3 [lindex $span 0] [expr {$y - $ht}] [lindex $span 1] [expr {$y + $ht}]
+    }
+    foreach p $points {
+        lassign $p net x y0 y1
+        riser_m2 $x $y0 $y1 [lindex $track_y [dict get $track_of $net]] \
+            [set ${ns}::riser_um] [set ${ns}::riser_min_um]
+    }
+}

@@ -70,38 +70,13 @@ namespace eval tc_rect {
     # Ports and the edge (w or e) each leaves by.
     variable ports {RIN w VSS w ACM e VDC e}
 
-    # IHP SG13G2 layout rules that set the frame (Magic's tech names them).
-    variable m1_space_um 0.18     ;# M1.b
-    variable m2_space_um 0.21     ;# M2.b
+    # The rules, wires and rings of every hv cell (lib.tcl, hv_frame), and
+    # the rules only this floorplan needs.
+    towcap_layout::hv_frame [namespace current]
     variable nwell_gap_um 1.80    ;# NW.b1: PWell between NWells of different nets
     variable ndiff_nwell_um 0.62  ;# NW.d1: HV N-diffusion to NWell
-    variable nwell_over_tap_um 0.62 ;# NW.e1: NWell round an HV n+ tap
-
-    # Wires. Peak currents are near 0.2 mA: 0.3 um of Metal2 and 0.4 um of
-    # Metal3 carry that with margin. Tracks 0.4 wide take M3.e's 0.24.
-    variable riser_um 0.30
-    variable riser_min_um 0.50    ;# M2.d 0.144 um2 at 0.3 wide
-    variable track_um 0.40
-    variable track_pitch_um 0.70
-    variable track_gap_um 0.30    ;# between two nets' spans on one track
-    variable pad_um [via_pad_um via1]
     variable via_um [via_box_um via1]
-
-    # Rings. The n+ ring of a well and the p+ ring round the cell are drawn
-    # alike: 0.5 um of diffusion, one column of contacts, 0.4 um of Metal1.
-    variable ring_diff_um 0.50
-    variable ring_cont_um 0.20
-    variable ring_m1_um 0.40
-    # Devices to the inner edge of their n+ ring: HV pFET to tap 0.43
-    # (pSD.i1 + pSD.d1) and Metal1 to the ring's wide Metal1 (M1.e) with
-    # room to spare.
-    variable ring_clear_um 0.45
     variable dev_gap_um 0.30      ;# devices side by side in one well
-    variable sub_clear_um 0.70    ;# NWell and HV diffusion to the p+ ring
-    variable psd_over_ring_um 0.03 ;# Magic's GDS grows pSD this far past a p+ tap
-    # Contacts of one column leave a finger narrower than this under M1.d;
-    # two columns give the stripe Metal1 enough area.
-    variable two_columns_below_um 0.45
 
     # Where PCells are drawn and measured before they are placed: far from
     # the cell, so that a measuring window holds one device only.
@@ -218,65 +193,19 @@ proc tc_rect::measure_pcell {inst device ng} {
     variable pad_um
     variable m1_space_um
     variable m2_space_um
-    select cell $inst
-    set saved [units]
-    units microns
-    lassign [lmap v [box values] {snap $v}] rx ry rx1 ry1
-    units {*}$saved
-    select clear
-
-    set diff [expr {$device eq "sg13_hv_nmos" ? "hvndiff" : "hvpdiff"}]
-    set dc [expr {$device eq "sg13_hv_nmos" ? "hvndc" : "hvpdc"}]
-    set w0 [expr {$rx - 1}]
-    set w1 [expr {$rx1 + 1}]
-    set h0 [expr {$ry - 1}]
-    set h1 [expr {$ry1 + 1}]
-    set core [measure $diff $w0 $h0 $w1 $h1 "diffusion of $inst"]
-    foreach t {poly m1 m2} {
-        lassign [measure $t $w0 $h0 $w1 $h1 "$t of $inst"] a b c d
-        set core [list [expr {min([lindex $core 0], $a)}] [expr {min([lindex $core 1], $b)}] \
-            [expr {max([lindex $core 2], $c)}] [expr {max([lindex $core 3], $d)}]]
-    }
-    lassign [measure $dc $w0 $h0 $w1 $h1 "source and drain contacts of $inst"] cx0 cy0 cx1 cy1
-
-    # Stripe 0 alone lies in the first 1/(2 ng) of the contacts' span (its
-    # width is less than half the pitch); the pitch follows from its width.
-    lassign [measure $dc $cx0 $cy0 [expr {$cx0 + ($cx1 - $cx0) / (2.0 * $ng)}] $cy1 \
-        "first contact stripe of $inst"] - - s0x1 -
-    set s_um [expr {$s0x1 - $cx0}]
-    set pitch [expr {($cx1 - $cx0 - $s_um) / double($ng)}]
-    set ymid [expr {($cy0 + $cy1) / 2.0}]
-    set stripes {}
-    for {set j 0} {$j <= $ng} {incr j} {
-        set x [snap [expr {$cx0 + $s_um / 2.0 + $j * $pitch}]]
-        lassign [measure m2,via1 [expr {$x - 0.05}] [expr {$cy0 - 0.5}] [expr {$x + 0.05}] \
-            [expr {$cy1 + 0.5}] "Metal2 on stripe $j of $inst"] - my0 - my1
-        lassign [measure m1,$dc,via1 [expr {$x - $pitch / 2.0 + 0.01}] [expr {$ymid - 0.01}] \
-            [expr {$x + $pitch / 2.0 - 0.01}] [expr {$ymid + 0.01}] \
-            "Metal1 on stripe $j of $inst"] lx0 - lx1 -
-        lappend stripes [dict create x_um [expr {$x - $rx}] m2_y0_um [expr {$my0 - $ry}] \
-            m2_y1_um [expr {$my1 - $ry}] m1_x0_um [expr {$lx0 - $rx}] m1_x1_um [expr {$lx1 - $rx}]]
-    }
-
-    # The top row of gate contacts and the Metal1 that joins it.
-    lassign [measure pc $w0 $cy1 $w1 $h1 "top gate contacts of $inst"] px0 py0 px1 py1
-    lassign [measure m1,pc $w0 [expr {$py0 - 0.1}] $w1 [expr {$py1 + 0.1}] \
-        "Metal1 on the top gate contacts of $inst"] gx0 gy0 gx1 gy1
+    set rec [towcap_layout::measure_fet $inst $device $ng]
 
     # The gate pad: west of stripe 0, Metal1 and Metal2 clear of the
     # stripe's Metal1 and of its riser.
-    set s0 [lindex $stripes 0]
+    set s0 [lindex [dict get $rec stripes] 0]
     set hp [expr {$pad_um / 2.0}]
     set xg [expr {min([dict get $s0 m1_x0_um] - $m1_space_um - $hp, \
         [dict get $s0 x_um] - $riser_um / 2.0 - $m2_space_um - $hp)}]
     set xg [expr {floor($xg / [towcap_layout::grid_um] + 1e-6) * [towcap_layout::grid_um]}]
-
-    lassign $core kx0 ky0 kx1 ky1
-    return [dict create \
-        core [list [expr {$kx0 - $rx}] [expr {$ky0 - $ry}] [expr {$kx1 - $rx}] [expr {$ky1 - $ry}]] \
-        stripes $stripes \
-        gate_row [list [expr {$gx0 - $rx}] [expr {$gy0 - $ry}] [expr {$gx1 - $rx}] [expr {$gy1 - $ry}]] \
-        gate_x_um $xg gate_y_um [snap [expr {($gy0 + $gy1) / 2.0 - $ry}]]]
+    lassign [dict get $rec gate_row] - gy0 - gy1
+    dict set rec gate_x_um $xg
+    dict set rec gate_y_um [snap [expr {($gy0 + $gy1) / 2.0}]]
+    return $rec
 }
 
 # West and east extents of a device record, relative to its reference:
@@ -311,13 +240,7 @@ proc tc_rect::place_device {inst pc x_um y_um} {
 
 # The gate's Metal1 from the top row west to the pad, and the pad's via1.
 proc tc_rect::draw_gate_pad {dev} {
-    set dx [dict get $dev dx_um]
-    set dy [dict get $dev dy_um]
-    lassign [dict get $dev gate_row] gx0 gy0 - gy1
-    set xg [expr {[dict get $dev gate_x_um] + $dx}]
-    set yg [expr {[dict get $dev gate_y_um] + $dy}]
-    paint_um m1 $xg [expr {$gy0 + $dy}] [expr {$gx0 + $dx + 0.05}] [expr {$gy1 + $dy}]
-    via1_at $xg $yg
+    return [towcap_layout::fet_gate_pad $dev]
 }
 
 # The points of one device where its nets leave on Metal2: one per stripe
@@ -500,32 +423,12 @@ proc tc_rect::pack_tracks {spans} {
 proc tc_rect::riser {x_um y0_um y1_um y_track_um} {
     variable riser_um
     variable riser_min_um
-    variable pad_um
-    variable via_um
-    set hp [expr {$pad_um / 2.0}]
-    set a [expr {min($y0_um, $y_track_um - $hp)}]
-    set b [expr {max($y1_um, $y_track_um + $hp)}]
-    if {$b - $a < $riser_min_um} {
-        set grow [expr {($riser_min_um - ($b - $a)) / 2.0}]
-        set a [expr {$a - $grow}]
-        set b [expr {$b + $grow}]
-    }
-    paint_um m2 [expr {$x_um - $riser_um / 2.0}] $a [expr {$x_um + $riser_um / 2.0}] $b
-    paint_sq via2 $x_um $y_track_um $via_um
+    towcap_layout::riser_m2 $x_um $y0_um $y1_um $y_track_um $riser_um $riser_min_um
 }
 
 # Draws the tracks and, for every point, its riser to its track.
 proc tc_rect::draw_wires {points spans tracks track_y} {
-    variable track_um
-    set ht [expr {$track_um / 2.0}]
-    dict for {net span} $spans {
-        set y [lindex $track_y [dict get $tracks $net]]
-        paint_um m3 [lindex $span 0] [expr {$y - $ht}] [lindex $span 1] [expr {$y + $ht}]
-    }
-    foreach p $points {
-        lassign $p net x y0 y1
-        riser $x $y0 $y1 [lindex $track_y [dict get $tracks $net]]
-    }
+    towcap_layout::tracks_and_risers [namespace current] $points $spans $tracks $track_y
 }
 
 # A tie from a ring's Metal1 at (x, y_ring) to the track at y_track: a

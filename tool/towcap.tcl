@@ -21,7 +21,7 @@
 # study: --rundir --csv FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size rect xschem opcheck model modelcheck} {
+foreach f {limits spice subvt fit size rect shunt xschem opcheck model modelcheck} {
     source [file join $towcap_dir $f.tcl]
 }
 
@@ -38,6 +38,7 @@ namespace eval ::towcap::cli {
         --study tool/data/rect_study.tcl
         --cin-sch xschem/tc_cin.sch
         --rect-sch xschem/tc_rect.sch
+        --shunt-sch xschem/tc_shunt.sch
     }
     # A chosen point at the mains: 3.3 V is the paper's regulated output
     # (Section IV), taken here as Vout, and 1 nF gives 64 uA there by Eq. 6,
@@ -319,10 +320,11 @@ proc ::towcap::cli::cmd_schematics {opts} {
     set schematics [list \
         [dict get $opts --sch] [::towcap::xschem::divider_updates $div] \
         [dict get $opts --cin-sch] [::towcap::xschem::cin_updates $cin] \
-        [dict get $opts --rect-sch] [::towcap::xschem::rect_updates $rect]]
+        [dict get $opts --rect-sch] [::towcap::xschem::rect_updates $rect] \
+        [dict get $opts --shunt-sch] [::towcap::xschem::shunt_updates [::towcap::shunt::sizes]]]
     ::towcap::xschem::write_views $schematics [dict get $opts --sizes] \
         [::towcap::xschem::sizes_text $div "tclsh tool/towcap.tcl schematics" \
-            [::towcap::xschem::front_sizes_lines $cin $rect]]
+            [::towcap::xschem::front_sizes_lines $cin $rect [::towcap::shunt::sizes]]]
     puts "wrote [join [dict keys $schematics] {, }] and [dict get $opts --sizes]"
 }
 

@@ -109,8 +109,15 @@ proc ::towcap::xschem::rect_updates {rect} {
     return $up
 }
 
-# The sizes file's lines of tc_cin and tc_rect.
-proc ::towcap::xschem::front_sizes_lines {cin rect} {
+# The attribute updates of tc_shunt's one instance.
+proc ::towcap::xschem::shunt_updates {shunt} {
+    return [dict create [dict get $shunt instance] [dict create \
+        w [Um [expr {[dict get $shunt w_um] * [dict get $shunt ng]}]] l [Um [dict get $shunt l_um]] \
+        ng [dict get $shunt ng] m 1 model [dict get $shunt device]]]
+}
+
+# The sizes file's lines of tc_cin, tc_rect and tc_shunt.
+proc ::towcap::xschem::front_sizes_lines {cin rect {shunt {}}} {
     set lines [list]
     foreach k {unit_w_um unit_l_um units} {
         lappend lines "dict set sizes tc_cin $k [dict get $cin $k]"
@@ -118,6 +125,11 @@ proc ::towcap::xschem::front_sizes_lines {cin rect} {
     dict for {group g} [dict get $rect groups] {
         if {$group ni [dict values [dict get $rect instances]]} { continue }
         lappend lines "dict set sizes tc_rect $group {w_um [dict get $g w_um] l_um [dict get $g l_um] ng [dict get $g ng]}"
+    }
+    if {[dict size $shunt]} {
+        foreach k {w_um l_um ng} {
+            lappend lines "dict set sizes tc_shunt $k [dict get $shunt $k]"
+        }
     }
     return $lines
 }

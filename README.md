@@ -39,6 +39,7 @@ not met yet. signoff/towcap.limits.toml is the locked specification.
 | the rectifier study, four variants (the plain bridge and three ways of reverse blocking) at every corner: `make rect-study` | tool/rect.tcl, tool/data/rect_study.tcl (generated), docs/rectifier-study.md, docs/rect_study_plot.py, docs/rectifier-study.png (generated) | built |
 | Cin tc_cin and rectifier tc_rect: sizing (`tclsh tool/towcap.tcl size`), schematics, layout, the rect bench | tool/rect.tcl, xschem/tc_cin.sch, xschem/tc_rect.sch, layout/lib.tcl, layout/tc_cin.tcl, layout/tc_rect.tcl, benches/tb_rect.sch | built |
 | the guard-ring check: `make guard-ring`, and signoff's bench guard | checks/guard_ring.py | built |
+| shunt clamp tc_shunt: schematic and layout at a provisional size, with its planted gate fault | tool/shunt.tcl, xschem/tc_shunt.sch, layout/tc_shunt.tcl | drawn, not sized |
 | everything else of the specification | signoff/pending | not yet |
 
 ## Layout of the repository

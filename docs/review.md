@@ -150,3 +150,17 @@ its own rows, and the two planted faults. Figures are from runs of
 | fault cin_spacing_cut | signoff [[fault]] (fails = drc): MIM.b on tc_cin; faults 3 of 3 passed in `signoff run` | shown |
 | fault guard_ring_removed | signoff [[fault]] (fails = spec:rect_guard_ring): the check finds no p+ tap; the same patch in tests/rect_layout.test | shown |
 | CDC in the bench | a cap_cmim of 74 units in the bench deck, not in a cell yet ("decks with kit devices that are in no layout: rect"); CDC is sized and drawn with tc_top | noted |
+
+### The shunt clamp (issue 8, begun)
+
+Only the cell tc_shunt and its planted fault so far. The shunt is not
+sized: the clamp sweep at every corner (R6), tc_bias (R17, case 1), the fe
+bench and its rows, and the shunt-width fault (R18) are not built. Pending
+row unbuilt:cells:tc_shunt says so.
+
+| item | shown by | state |
+|---|---|---|
+| tc_shunt | xschem/tc_shunt.sch and layout/tc_shunt.tcl: one sg13_hv_pmos from VDC to VSS, gate on VPRO, in an n-well with an n+ ring on VDC, inside a closed p+ ring on VSS. The size is provisional (tool/shunt.tcl: 10 fingers of 2/1 um). drc, lvs and pex pass in `signoff run`; the guard-ring check passes on it too. tests/shunt_layout.test (15 cases, sizes drawn and refused) | drawn, not sized |
+| fault shunt_gate_open | tests/faults/shunt_gate_open.patch removes the gate's wire in layout/tc_shunt.tcl. The cell is still written, with no Magic DRC error. signoff's [[fault]] shunt_gate_open (fails = lvs:tc_shunt) is caught: "port VPRO lacks 1 sg13_hv_pmos gate". tests/shunt_layout.test extracts the patched cell and finds every gate off VPRO | shown |
+| the clamp of this size | a probe of 2026-12-20, not committed: a front end of the sized tc_cin and tc_rect with CDC 100 pF and this shunt, VPRO from an ideal source. The clamp sat at VPRO + 0.89 V (ss_cold) and VPRO + 0.75 V (ff_hot). A plain diode stack for VPRO would rise where this offset is already highest (ss_cold) | noted for the sizing |
+| layout/lib.tcl shared by the hv cells | tc_rect and tc_shunt take their rules and wires from `hv_frame` and their device measures, gate pads and tracks from the library. tc_rect's GDS is unchanged by the move (flattened XOR, all layers empty). `duplicates --change` leaves one pair: the two generate procs declare the same frame variables by name | shown |
