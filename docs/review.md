@@ -60,6 +60,7 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `make test` with issue 7's tests (334 tests) | 2 | 57 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 7's tree with rect_pred_agreement (make test, then make: spec 276 s, drc 16 s and faults 21 s of the signoff run) | 2 | 369 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 7's final tree (341 tests; spec 298 s, drc 22 s and faults 26 s of the signoff run) | 2 | 408 s |
+| `.ci/run` on a clean clone with an empty HOME, with tc_shunt and its fault (356 tests; spec 347 s, drc 24 s and faults 26 s of the signoff run) | 2 | 473 s |
 
 The first transients in CI are the rect bench's: 7 runs (one a corner), each
 of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
