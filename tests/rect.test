@@ -331,4 +331,47 @@ test rect-schottky-only-d {only variant d loads the diode corners} -body {
     string match "*cornerDIO*" [::towcap::rect::study_deck c [dict get $rect_test::corners tt] {30 30 5} {30 30 74}]
 } -result 0
 
+# The netlisted cell (xschem/tc_rect.sch, as benches/tb_rect.spice holds
+# it) and the study's variant c at the sized groups: the same devices on
+# the same nets with the same sizes. The study, the sizing and the bench
+# then speak of one circuit; LVS holds the layout to the schematic.
+proc rect_test::subckt_lines {text name} {
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[regexp "^\\.subckt $name\\s" $line]} { set in 1; continue }
+        if {$in && [regexp {^\.ends} $line]} { break }
+        if {$in && [regexp {^XM} $line]} { lappend out [regsub -all {\s+} [string trim $line] " "] }
+    }
+    return [lsort $out]
+}
+
+test rect-schematic-is-study {tc_rect's netlist equals variant c of the study, device by device} -body {
+    set g [::towcap::rect::sized_groups $rect_test::fit $rect_test::corners]
+    set study [rect_test::subckt_lines [::towcap::rect::subckt c $g] rect_c]
+    set bench [rect_test::subckt_lines [read_file [file join $::root benches tb_rect.spice]] tc_rect]
+    list [llength $study] [expr {$study eq $bench}]
+} -result {11 1}
+
+# The bench's stress figure reads every device's drain-source pair in each
+# copy (the pairs are written by hand in benches/tb_rect.sch).
+test rect-bench-stress-pairs {the rect bench reads Vds of every device of tc_rect in each copy} -body {
+    set text [read_file [file join $::root benches tb_rect.spice]]
+    set pairs [regexp -all -inline -line {^let hv_vds_max_v = max\(hv_vds_max_v, vecmax\(abs\((\S+) - (\S+)\)\)\)$} $text]
+    set missing {}
+    foreach c {h op ld} {
+        set have {}
+        foreach {- a b} $pairs {
+            set map [list v(xr_$c. "" _$c) "" v( "" ) ""]
+            if {![string match *_$c* $a$b]} { continue }
+            lappend have [lsort [list [string map $map $a] [string map $map $b]]]
+        }
+        foreach {name d s} [::towcap::rect::mos_pairs [::towcap::rect::subckt c $::towcap::rect::groups]] {
+            set pair [lsort [list [string map {vss 0} $d] [string map {vss 0} $s]]]
+            if {$pair ni $have} { lappend missing $c:$name }
+        }
+    }
+    set missing
+} -result {}
+
 cleanupTests

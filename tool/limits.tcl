@@ -13,12 +13,7 @@ namespace eval ::towcap::limits {
 # Returns a list of {kind dict} pairs, one per [[kind]] table, plus the
 # top-level keys under kind "top".
 proc ::towcap::limits::parse {path} {
-    if {![file readable $path]} {
-        error "limits file $path cannot be read"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set text [::towcap::spice::read_text $path "limits file"]
     set tables [list]
     set kind top
     set cur [dict create]

@@ -426,8 +426,6 @@ namespace eval ::towcap::rect {
     variable target {
         idc_a 34e-6 vdc_v 1.6 switch_drops_max_v 0.030 cin_margin 1.05
     }
-    # The ripple the sizing adds to VDC's mean: CDC as in the study.
-    variable sizing_cdc {30.0 30.0 74}
     # The instances of tc_rect (the chosen variant c) by group, as named in
     # xschem/tc_rect.sch; the netlist prefixes each with X, as subckt names
     # them, and tests/rect.test holds the two equal.
@@ -446,16 +444,14 @@ namespace eval ::towcap::rect {
 proc ::towcap::rect::switch_fingers {fit corners} {
     variable groups
     variable target
-    set mn [dict get $groups mn]
-    set mp [dict get $groups mp]
-    set i_cond [expr {acos(-1) / 2.0 * [dict get $target idc_a]}]
+    set g $groups
     for {set ng 1} {$ng <= 16} {incr ng} {
+        dict set g mn ng $ng
+        dict set g mp ng [expr {2 * $ng}]
         set worst 0.0
         set at ""
         dict for {name corner} $corners {
-            set r [expr {[::towcap::subvt::on_resistance $fit sg13_hv_nmos $name [dict get $mn w_um] [dict get $mn l_um] $ng]
-                       + [::towcap::subvt::on_resistance $fit sg13_hv_pmos $name [dict get $mp w_um] [dict get $mp l_um] [expr {2 * $ng}]]}]
-            set drops [expr {$i_cond * $r}]
+            set drops [drops_v $fit $name $g [dict get $target idc_a]]
             if {$drops > $worst} { set worst $drops; set at $name }
         }
         if {$worst <= [dict get $target switch_drops_max_v]} {
@@ -595,9 +591,10 @@ proc ::towcap::rect::sized_groups {fit corners} {
 proc ::towcap::rect::size {fit corners rows} {
     variable setting
     variable target
-    variable sizing_cdc
     variable study_cin
+    variable study_cdc
     variable cell_instances
+    variable chosen
     dict with setting {}
     set g [sized_groups $fit $corners]
     lassign $study_cin unit_w unit_l
@@ -608,16 +605,17 @@ proc ::towcap::rect::size {fit corners rows} {
     set vdc_t [dict get $target vdc_v]
     dict for {name corner} $corners {
         set r [chosen_row $rows $name]
-        if {[dict get $r design] ne [design_key $::towcap::rect::chosen $g]} {
+        if {[dict get $r design] ne [design_key $chosen $g]} {
             error "the study ran another design at $name than the sizing would run today ([dict get $r design]): rerun tclsh tool/towcap.tcl rect-study"
         }
         set idc [expr {[dict get $r idc_low_ua] * 1e-6}]
         set cin_study [expr {[dict get $r cin_pf] * 1e-12}]
         if {$idc <= 0} {
-            error "the study's variant $::towcap::rect::chosen delivered [dict get $r idc_low_ua] uA at $name with VDC held at $vdc_low_v V: no ratio to size Cin with"
+            error "the study's variant $chosen delivered [dict get $r idc_low_ua] uA at $name with VDC held at $vdc_low_v V: no ratio to size Cin with"
         }
         set ratio [expr {$idc / [predicted_a 1.0 $f_hz $cin_study $vp_v $vdc_low_v [drops_v $fit $name $g $idc]]}]
-        set cdc [cmim_farad [dict get $corner cap] {*}$sizing_cdc]
+        # The ripple rides on the study's CDC until CDC is sized.
+        set cdc [cmim_farad [dict get $corner cap] {*}$study_cdc]
         set veff [expr {$vdc_t + [ripple_v $idc_t $f_hz $cdc] / 2.0}]
         set per_unit [cmim_farad [dict get $corner cap] $unit_w $unit_l 1]
         set cin_need [expr {[dict get $target cin_margin] * $idc_t
@@ -668,11 +666,6 @@ proc ::towcap::rect::predicted_idc {fit sized corner_name vdc_v} {
 
 # The delivered current a rect bench run printed (idc_ua in its log).
 proc ::towcap::rect::bench_idc_ua {log} {
-    if {![file readable $log]} {
-        error "the rect bench's log $log cannot be read"
-    }
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
+    set text [::towcap::spice::read_text $log "the rect bench's log"]
     return [::towcap::spice::number [::towcap::spice::parse $text] idc_ua $log]
 }

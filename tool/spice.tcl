@@ -41,15 +41,7 @@ proc ::towcap::spice::corner_header {corner {mismatch 0}} {
 # ngspice -b there and returns a dict of the figures named in EXPECT, each a
 # number; any of them missing or garbled is an error.
 proc ::towcap::spice::run {dir name deck expect} {
-    set root [kit_root]
-    file mkdir $dir
-    file copy -force [file join $root libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set path [file join $dir $name.sp]
-    set fh [open $path w]
-    puts $fh $deck
-    close $fh
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
+    set path [Prepare $dir $name $deck]
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $name.sp 2>@1} out rc_opts]
@@ -57,24 +49,59 @@ proc ::towcap::spice::run {dir name deck expect} {
     set fh [open [file join $dir $name.out] w]
     puts $fh $out
     close $fh
+    set exit_note ""
     if {$rc} {
-        set why [FirstError $out]
+        set exit_note "it exited with [lrange [dict get $rc_opts -errorcode] 0 2]"
+    }
+    lassign [Judge $path $name $out $exit_note $expect] status result
+    if {$status ne "ok"} {
+        error $result
+    }
+    return $result
+}
+
+# Writes DECK as DIR/NAME.sp beside the kit's .spiceinit, with the old
+# output and exit status of that name gone, and sets the environment every
+# run takes (the kit, one thread). Returns the deck's path.
+proc ::towcap::spice::Prepare {dir name deck} {
+    file mkdir $dir
+    file copy -force [file join [kit_root] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    foreach f [list $name.out $name.rc] { file delete [file join $dir $f] }
+    set path [file join $dir $name.sp]
+    set fh [open $path w]
+    puts $fh $deck
+    close $fh
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    return $path
+}
+
+# One finished run judged: EXIT_NOTE is "" when ngspice exited with 0, else
+# how it exited. Returns {ok figures} or {error message}: an exit that is
+# not 0, an error line, or an expected figure missing or garbled is an
+# error naming the deck.
+proc ::towcap::spice::Judge {path name out exit_note expect} {
+    set why [FirstError $out]
+    if {$exit_note ne ""} {
         if {$why eq ""} {
             # A killed or crashed ngspice prints no error line of its own.
-            set why "it exited with [lrange [dict get $rc_opts -errorcode] 0 2] and printed no error line"
+            set why "$exit_note and printed no error line"
         }
-        error "ngspice failed on deck $path (see $name.out): $why"
+        return [list error "ngspice failed on deck $path (see $name.out): $why"]
     }
-    set err [FirstError $out]
-    if {$err ne ""} {
-        error "ngspice reported an error on deck $path: $err"
+    if {$why ne ""} {
+        return [list error "ngspice reported an error on deck $path: $why"]
     }
     set printed [parse $out]
-    set figures [dict create]
-    foreach want $expect {
-        dict set figures $want [number $printed $want $path]
+    if {[catch {
+        set figures [dict create]
+        foreach want $expect {
+            dict set figures $want [number $printed $want $path]
+        }
+    } msg]} {
+        return [list error $msg]
     }
-    return $figures
+    return [list ok $figures]
 }
 
 # ngspice goes on after some errors; any of these lines voids the run.
@@ -125,9 +152,6 @@ proc ::towcap::spice::run_parallel {runs jobs} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "the number of parallel ngspice runs must be a whole number of 1 or more, not '$jobs'"
     }
-    set root [kit_root]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
     set n [llength $runs]
     set results [lrepeat $n {}]
     set next 0
@@ -135,12 +159,7 @@ proc ::towcap::spice::run_parallel {runs jobs} {
     while {$next < $n || [dict size $running]} {
         while {$next < $n && [dict size $running] < $jobs} {
             lassign [lindex $runs $next] dir name deck
-            file mkdir $dir
-            file copy -force [file join $root libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-            foreach f [list $name.sp $name.out $name.rc] { file delete [file join $dir $f] }
-            set fh [open [file join $dir $name.sp] w]
-            puts $fh $deck
-            close $fh
+            Prepare $dir $name $deck
             exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.out 2>&1; echo \$? > $name.rc.tmp && mv $name.rc.tmp $name.rc" &
             dict set running $next [file join $dir $name.rc]
             incr next
@@ -158,31 +177,22 @@ proc ::towcap::spice::run_parallel {runs jobs} {
 # The figures of one finished parallel run, judged as `run` judges them.
 proc ::towcap::spice::Collect {run rcfile} {
     lassign $run dir name deck expect
-    set fh [open $rcfile r]
-    set rc [string trim [read $fh]]
+    set rc [string trim [read_text $rcfile "the exit status of a run"]]
+    set out [read_text [file join $dir $name.out] "the output of a run"]
+    set exit_note [expr {$rc eq "0" ? "" : "it exited with status $rc"}]
+    return [Judge [file join $dir $name.sp] $name $out $exit_note $expect]
+}
+
+# A text file's contents; WHAT names the file in the error when it cannot
+# be read.
+proc ::towcap::spice::read_text {path what} {
+    if {![file readable $path]} {
+        error "$what $path cannot be read"
+    }
+    set fh [open $path r]
+    set text [read $fh]
     close $fh
-    set fh [open [file join $dir $name.out] r]
-    set out [read $fh]
-    close $fh
-    set path [file join $dir $name.sp]
-    set why [FirstError $out]
-    if {$rc ne "0"} {
-        if {$why eq ""} { set why "it exited with status $rc and printed no error line" }
-        return [list error "ngspice failed on deck $path (see $name.out): $why"]
-    }
-    if {$why ne ""} {
-        return [list error "ngspice reported an error on deck $path: $why"]
-    }
-    set printed [parse $out]
-    if {[catch {
-        set figures [dict create]
-        foreach want $expect {
-            dict set figures $want [number $printed $want $path]
-        }
-    } msg]} {
-        return [list error $msg]
-    }
-    return [list ok $figures]
+    return $text
 }
 
 # The version ngspice names, for the headers of generated files.
@@ -196,25 +206,13 @@ proc ::towcap::spice::version {} {
 # The text of one of the kit's ngspice model files, so that the tool reads
 # its figures from the kit in use, never from a copy.
 proc ::towcap::spice::kit_model_text {file what} {
-    set lib [file join [kit_root] libs.tech ngspice models $file]
-    if {![file readable $lib]} {
-        error "the kit's $what $lib cannot be read"
-    }
-    set fh [open $lib r]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [read_text [file join [kit_root] libs.tech ngspice models $file] "the kit's $what"]
 }
 
 # A data file the tool generated (a Tcl script that sets VAR), read in a
 # safe interpreter so that it can set nothing else; WHAT names it in errors.
 proc ::towcap::spice::generated_data {path var what} {
-    if {![file readable $path]} {
-        error "$what $path cannot be read"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set text [read_text $path $what]
     set safe [interp create -safe]
     set rc [catch {
         $safe eval $text

@@ -107,8 +107,8 @@ proc ::towcap::cli::inputs {opts} {
 }
 
 # Cin and the rectifier, sized from the fit and the study's record.
-proc ::towcap::cli::sized_front {opts} {
-    set in [inputs $opts]
+proc ::towcap::cli::sized_front {opts {in ""}} {
+    if {$in eq ""} { set in [inputs $opts] }
     set rows [::towcap::rect::load_record [dict get $opts --study] [dict get $in corners]]
     return [::towcap::rect::size [dict get $in fit] [dict get $in corners] $rows]
 }
@@ -194,7 +194,7 @@ proc ::towcap::cli::cmd_rect_pred {opts} {
         error "unknown corner '$corner'; corners are [dict keys [dict get $in corners]]"
     }
     set sim [::towcap::rect::bench_idc_ua $log]
-    set front [sized_front $opts]
+    set front [sized_front $opts $in]
     set pred [expr {[::towcap::rect::predicted_idc [dict get $in fit] $front $corner $vdcf] * 1e6}]
     if {$sim <= 0} {
         error "the rect bench delivered $sim uA at $corner: no current to compare with"

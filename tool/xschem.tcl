@@ -69,15 +69,20 @@ proc ::towcap::xschem::set_attrs {text path updates} {
 
 # The attribute updates of the divider's instances from its sizing.
 proc ::towcap::xschem::divider_updates {div} {
-    set w_total [expr {[dict get $div w_um] * [dict get $div ng]}]
     set up [dict create]
     foreach inst [dict get $div instances] {
-        ::towcap::subvt::check_finger [dict get $div device] $inst [dict get $div w_um] [dict get $div l_um]
-        dict set up $inst [dict create \
-            w [Um $w_total] l [Um [dict get $div l_um]] \
-            ng [dict get $div ng] m [dict get $div units] model [dict get $div device]]
+        dict set up $inst [mos_attrs $inst [dict get $div device] [dict get $div w_um] \
+            [dict get $div l_um] [dict get $div ng] [dict get $div units]]
     }
     return $up
+}
+
+# One MOS instance's attributes: NG fingers of W_UM x L_UM (w is their
+# total, as the kit's subcircuit takes it) and M units, the finger checked
+# against the kit's range with the instance named (design review R3).
+proc ::towcap::xschem::mos_attrs {inst device w_um l_um ng m} {
+    ::towcap::subvt::check_finger $device $inst $w_um $l_um
+    return [dict create w [Um [expr {$w_um * $ng}]] l [Um $l_um] ng $ng m $m model $device]
 }
 
 # A length in um as xschem writes it, on the 5 nm grid.
@@ -101,19 +106,16 @@ proc ::towcap::xschem::rect_updates {rect} {
     set up [dict create]
     dict for {inst group} [dict get $rect instances] {
         set g [dict get $rect groups $group]
-        ::towcap::subvt::check_finger [dict get $g device] $inst [dict get $g w_um] [dict get $g l_um]
-        dict set up $inst [dict create \
-            w [Um [expr {[dict get $g w_um] * [dict get $g ng]}]] l [Um [dict get $g l_um]] \
-            ng [dict get $g ng] m 1 model [dict get $g device]]
+        dict set up $inst [mos_attrs $inst [dict get $g device] [dict get $g w_um] \
+            [dict get $g l_um] [dict get $g ng] 1]
     }
     return $up
 }
 
 # The attribute updates of tc_shunt's one instance.
 proc ::towcap::xschem::shunt_updates {shunt} {
-    return [dict create [dict get $shunt instance] [dict create \
-        w [Um [expr {[dict get $shunt w_um] * [dict get $shunt ng]}]] l [Um [dict get $shunt l_um]] \
-        ng [dict get $shunt ng] m 1 model [dict get $shunt device]]]
+    return [dict create [dict get $shunt instance] [mos_attrs [dict get $shunt instance] \
+        [dict get $shunt device] [dict get $shunt w_um] [dict get $shunt l_um] [dict get $shunt ng] 1]]
 }
 
 # The sizes file's lines of tc_cin, tc_rect and tc_shunt.
