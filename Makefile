@@ -13,10 +13,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem in batch: its own rc (the kit's plus the project's folders), and an
 # undo store in memory so that several can start at once.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-CELLS := tc_div tc_cin tc_rect tc_shunt tc_bias
-BENCHES := tb_div tb_rect tb_fe tb_bias
+CELLS := tc_div tc_cin tc_rect tc_shunt tc_bias tc_ea tc_ldo
+BENCHES := tb_div tb_rect tb_fe tb_bias tb_regdc tb_iq tb_loop
 
-.PHONY: all sizes schematics netlists benches layout centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study fe-study clean
+.PHONY: all sizes schematics netlists benches layout centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study fe-study ldo-bode clean
 
 all: signoff
 
@@ -52,9 +52,16 @@ build/mag/%.mag: layout/%.tcl layout/lib.tcl build/sizes.tcl
 	@mkdir -p build/mag build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
-# Own layout check: the divider's units in common centroid.
-centroid: build/mag/tc_div.mag
+# The LDO places the error amplifier and the divider as they are drawn.
+build/mag/tc_ldo.mag: build/mag/tc_ea.mag build/mag/tc_div.mag
+# The cells whose generator is layout/flat_cell.tcl's, parameterised.
+build/mag/tc_bias.mag build/mag/tc_ea.mag: layout/flat_cell.tcl
+
+# Own layout check: the divider's units in common centroid, and the error
+# amplifier's input pair (units tc_ea_unit_MP1 and tc_ea_unit_MP2).
+centroid: build/mag/tc_div.mag build/mag/tc_ea.mag
 	$(PYTHON_EXE) checks/centroid.py build/gds/tc_div.gds tc_div M1 M2 M3 M4 M5 M6
+	$(PYTHON_EXE) checks/centroid.py build/gds/tc_ea.gds tc_ea MP1 MP2
 
 # Own layout check: a closed p+ ring on Metal1, tied to VSS, round all of the
 # rectifier (architecture sections 1 and 6).
@@ -105,6 +112,11 @@ rect-study: $(STUDY_PY)
 fe-study: $(STUDY_PY) benches/tb_fe.spice
 	$(TOWCAP) fe-study --jobs 2
 	$(STUDY_PY) docs/front_end_plot.py build/fe_study docs/front-end.png
+
+# Bode plots of the LDO's loop gain at 0 and 30 uA (docs/ldo.md), drawn by
+# docs/ldo_bode_plot.py from its own ngspice runs of the schematic.
+ldo-bode: $(STUDY_PY) build/spice/tc_ldo.spice build/spice/tc_ea.spice build/spice/tc_div.spice
+	$(STUDY_PY) docs/ldo_bode_plot.py build/ldo_bode docs/ldo-bode.png 0 30e-6
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -305,7 +305,10 @@ proc towcap_layout::magic_drc {cell sizes_file} {
 # Magic faults is not written, so that make cannot take it for a finished
 # one. The edit cell must be CELL. Prints CELL.width_um, height_um,
 # area_um2, magic_drc_errors, mag and gds lines; returns the error count.
-proc towcap_layout::write_cell {cell bbox sizes_file mag_dir gds_dir} {
+# ONLY, when given, names the cells whose .mag files are written (the
+# cell and its own PCells): a cell that places other generators' cells
+# leaves their files as those wrote them.
+proc towcap_layout::write_cell {cell bbox sizes_file mag_dir gds_dir {only {}}} {
     lassign $bbox x0 y0 x1 y1
     set_box $x0 $y0 $x1 $y1
     set saved_units [units]
@@ -316,7 +319,7 @@ proc towcap_layout::write_cell {cell bbox sizes_file mag_dir gds_dir} {
     set drc_count [magic_drc $cell $sizes_file]
 
     catch {cellname delete "(UNNAMED)"}
-    writeall force
+    writeall force {*}$only
     gds write [file join $gds_dir $cell.gds]
 
     set w [expr {$x1 - $x0}]
@@ -657,4 +660,52 @@ proc towcap_layout::pack_tracks {spans gap_um} {
         dict set track_of $net $t
     }
     return [list $track_of [llength $ends]]
+}
+
+# --- added for tc_ldo ---
+
+# Magic's lambda in um, from its own units.
+proc towcap_layout::lambda_um {} {
+    set saved [units]
+    units lambda
+    box values 0 0 1000 1000
+    units microns
+    set v [expr {[lindex [box values] 2] / 1000.0}]
+    units {*}$saved
+    return $v
+}
+
+# The port labels of the .mag file PATH, in port order: a list of dicts
+# name, layer and box (um, in the cell's coordinates). LAMBDA_UM is Magic's
+# lambda; the file's coordinates are lambda times its magscale. A port
+# labelled in more than one place is given by its first label. tc_ldo
+# finds its sub-cells' ports with it.
+proc towcap_layout::mag_ports {path lambda_um} {
+    set fh [open $path r]
+    set lines [split [read $fh] \n]
+    close $fh
+    set scale 1.0
+    set found {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> a b]} {
+            set scale [expr {double($a) / $b}]
+        }
+        if {[regexp {^[rf]label\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s.*\s(\S+)$} \
+                $line -> layer x0 y0 x1 y1 name]
+                && [regexp {^port\s+(\d+)} [lindex $lines [expr {$i + 1}]] -> index]} {
+            set f [expr {$scale * $lambda_um}]
+            lappend found [list $index [dict create name $name layer $layer \
+                box [lmap v [list $x0 $y0 $x1 $y1] { snap [expr {$v * $f}] }]]]
+        }
+    }
+    set out {}
+    set seen {}
+    foreach item [lsort -integer -index 0 $found] {
+        lassign $item index p
+        if {$index in $seen} { continue }
+        lappend seen $index
+        lappend out $p
+    }
+    return $out
 }

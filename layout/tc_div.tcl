@@ -1,7 +1,9 @@
 # tc_div: layout generator for the feedback divider of TOWCAP.
 #
 # Six diode-connected sg13_lv_pmos (the device list of the sizes file) in
-# series from VSENSE to VSS, TAP two devices above VSS. Every unit is one
+# series from VSENSE to VSS, TAP two devices above VSS. A device takes its
+# finger width from the record device_w_um (device -> um) when the sizes
+# file has one, else the one w_um. Every unit is one
 # kit PCell with its own n-well and n+ guard ring, and the ring is wired to
 # that unit's source: a well shared by the stack would sit at one voltage
 # and the body effect would move every step (design review R5).
@@ -10,7 +12,10 @@
 # their orientation; odd rows run M6..M1 turned by 180 degrees. Each device
 # then has as many units in one orientation as in the other, in mirrored
 # columns, so the gate centroids of all devices coincide for any even unit
-# count. Two rows share a channel of Metal3 tracks, one per node; Metal2
+# count. Column pitch and row spacing are set by the largest unit, so that
+# a device of its own width still stands clear of its neighbours; the
+# centroids then coincide only while all units are alike. Two rows share a
+# channel of Metal3 tracks, one per node; Metal2
 # risers climb from the units to their tracks, and with more than one
 # channel, Metal2 trunks at the left join the tracks of a node. A closed p+
 # ring ties the substrate to VSS, which is the only ground.
@@ -87,16 +92,48 @@ proc tc_div::read_sizes {path} {
             error "device name '$d' of $cell in $path is not a plain name (letters and digits)"
         }
     }
-    return [dict create w_um [snap $w] l_um [snap $l] ng $ng units $units devices $devices]
+    set device_w [device_widths $path $rec $devices $w]
+    return [dict create w_um [snap $w] l_um [snap $l] ng $ng units $units devices $devices \
+        device_w_um $device_w]
+}
+
+# Each device's finger width, device -> um: device_w_um of the record REC
+# of sizes file PATH when it has one (every device once, nothing else, each
+# a width the kit allows), else W_UM for all.
+proc tc_div::device_widths {path rec devices w_um} {
+    variable cell
+    set out [dict create]
+    if {![dict exists $rec device_w_um]} {
+        foreach d $devices { dict set out $d [snap $w_um] }
+        return $out
+    }
+    set ws [dict get $rec device_w_um]
+    if {[catch {dict size $ws}] || [llength $ws] != 2 * [dict size $ws]} {
+        error "device_w_um of $cell in $path is '$ws'; it must list each device once with its width in um"
+    }
+    dict for {d w} $ws {
+        if {$d ni $devices} {
+            error "device_w_um of $cell in $path names $d, which is not one of its devices ($devices)"
+        }
+        towcap_layout::check_length $path $cell "device_w_um of $d" $w sg13_lv_pmos 0.15 10.0
+    }
+    foreach d $devices {
+        if {![dict exists $ws $d]} {
+            error "device_w_um of $cell in $path gives no width for $d"
+        }
+        dict set out $d [snap [dict get $ws $d]]
+    }
+    return $out
 }
 
 # --- one unit ---------------------------------------------------------------
 
-# PCell parameters of a unit. Both poly contacts stay: without the bottom one
-# the generator pulls the guard ring inside pSD.i of the gate. Vias sit on
-# drains and sources; gates join on Metal1 and are tied to the drains there.
-proc tc_div::pcell_params {sizes} {
-    return [list w [dict get $sizes w_um] l [dict get $sizes l_um] \
+# PCell parameters of device D's unit. Both poly contacts stay: without the
+# bottom one the generator pulls the guard ring inside pSD.i of the gate.
+# Vias sit on drains and sources; gates join on Metal1 and are tied to the
+# drains there.
+proc tc_div::pcell_params {sizes d} {
+    return [list w [dict get $sizes device_w_um $d] l [dict get $sizes l_um] \
         nf [dict get $sizes ng] m 1 guard 1 topc 1 botc 1 conn_gates 1 \
         viasrc 100 viadrn 100 viagate 0 doports 0 full_metal 1]
 }
@@ -259,13 +296,35 @@ proc tc_div::placements {n units} {
     return $out
 }
 
-# Column pitch, row positions and track positions, from the unit's geometry.
-proc tc_div::frame {unit n units} {
+# The extremes of the units' geometry (device -> unit): the lowest left
+# and bottom well edges, the highest right and top ones and the highest
+# exit line, under the unit's own names.
+proc tc_div::envelope {unit_of} {
+    set env [dict create]
+    dict for {d unit} $unit_of {
+        foreach k {nw_x0_um nw_y0_um} {
+            if {![dict exists $env $k] || [dict get $unit $k] < [dict get $env $k]} {
+                dict set env $k [dict get $unit $k]
+            }
+        }
+        foreach k {nw_x1_um nw_y1_um exit_y_um} {
+            if {![dict exists $env $k] || [dict get $unit $k] > [dict get $env $k]} {
+                dict set env $k [dict get $unit $k]
+            }
+        }
+    }
+    return $env
+}
+
+# Column pitch, row positions and track positions, from the units' geometry
+# (device -> unit): every unit fits the frame of the largest.
+proc tc_div::frame {unit_of n units} {
     variable nwell_gap_um
     variable m2_space_um
     variable pad_um
     variable track_pitch_um
-    dict with unit {}
+    set env [envelope $unit_of]
+    dict with env {}
     set ntracks [expr {$n + 1}]
     set px [snap_up [expr {$nw_x1_um - $nw_x0_um + $nwell_gap_um}]]
     set band0 [snap_up [expr {$exit_y_um + $m2_space_um + $pad_um / 2.0}]]
@@ -304,12 +363,13 @@ proc tc_div::riser {x_um y_from_um y_track_um} {
 }
 
 # The two rows of a channel put four risers into each column: a unit's
-# drain and bulk risers and, turned, those of the unit across. Their pads
-# must keep M2.b between them.
-proc tc_div::check_risers {drain_x_um bulk_x_um} {
+# drain and bulk risers and, turned, those of the unit across (UNIT and
+# ACROSS, each a unit's geometry). Their pads must keep M2.b between them.
+proc tc_div::check_risers {unit across} {
     variable pad_um
     variable m2_space_um
-    set xs [lsort -real [list $drain_x_um $bulk_x_um [expr {-$drain_x_um}] [expr {-$bulk_x_um}]]]
+    set xs [lsort -real [list [dict get $unit drain_x_um] [dict get $unit bulk_x_um] \
+        [expr {-[dict get $across drain_x_um]}] [expr {-[dict get $across bulk_x_um]}]]]
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
         if {$b - $a < $pad_um + $m2_space_um - 1e-6} {
             error "risers at x = $a and $b um of a column are closer than [expr {$pad_um + $m2_space_um}] um; the unit is too small for this channel"
@@ -317,22 +377,27 @@ proc tc_div::check_risers {drain_x_um bulk_x_um} {
     }
 }
 
-# Places the units and draws their risers; returns nothing.
-proc tc_div::draw_units {devices units unit fr} {
+# Places the units (UNIT_OF: device -> its unit's geometry) and draws
+# their risers; returns nothing.
+proc tc_div::draw_units {devices units unit_of fr} {
     variable cell
     set n [llength $devices]
     set px [dict get $fr px_um]
     set rows_y [dict get $fr rows_y_um]
     set tracks_y [dict get $fr tracks_y_um]
-    set dx [dict get $unit drain_x_um]
-    set bx [dict get $unit bulk_x_um]
-    set ey [dict get $unit exit_y_um]
-    check_risers $dx $bx
+    # A column holds device k in even rows and device n-1-k, turned, in odd.
+    for {set k 0} {$k < $n} {incr k} {
+        check_risers [dict get $unit_of [lindex $devices $k]] \
+            [dict get $unit_of [lindex $devices [expr {$n - 1 - $k}]]]
+    }
     # Risers start this far inside the unit's own Metal2, so that they join.
     set lap 0.1
     foreach pl [placements $n $units] {
         dict with pl {}
         set name [lindex $devices $device]
+        set dx [dict get $unit_of $name drain_x_um]
+        set bx [dict get $unit_of $name bulk_x_um]
+        set ey [dict get $unit_of $name exit_y_um]
         set x [expr {$col * $px}]
         set y [lindex $rows_y $row]
         set orient [expr {$turned ? 180 : 0}]
@@ -427,16 +492,16 @@ proc tc_div::generate {sizes_file build} {
     set units [dict get $sizes units]
     set n [llength $devices]
 
-    # Every device gets a unit cell of its own, drawn alike: the cell's name
-    # is what tells the centroid check which device a unit belongs to.
-    set params [pcell_params $sizes]
+    # Every device gets a unit cell of its own, at its own width: the cell's
+    # name is what tells the centroid check which device a unit belongs to.
+    set unit_of [dict create]
     foreach d $devices {
-        set unit [draw_unit ${cell}_unit_$d $params [dict get $sizes ng]]
+        dict set unit_of $d [draw_unit ${cell}_unit_$d [pcell_params $sizes $d] [dict get $sizes ng]]
     }
 
     load $cell -silent
-    set fr [frame $unit $n $units]
-    draw_units $devices $units $unit $fr
+    set fr [frame $unit_of $n $units]
+    draw_units $devices $units $unit_of $fr
 
     set nodes [nodes $devices]
     set tracks_y [dict get $fr tracks_y_um]

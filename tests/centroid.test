@@ -135,5 +135,59 @@ test centroid-tc-div {the generated tc_div passes with every device of the sizes
     list $code [centroid_test::figure $out centroid.devices] [lindex [split $out \n] end]
 } -result {0 6 PASS}
 
+# The error amplifier's input pair as drawn: tool/ldo.tcl's tc_ea record
+# into a scratch sizes file, layout/tc_ea.tcl run on it, and the check on
+# the GDS that Magic wrote. Its units are tc_ea_unit_MP1 (MP1A, MP1B) and
+# tc_ea_unit_MP2 (MP2A, MP2B).
+source [file join $::root tool ldo.tcl]
+
+# Today's tc_ea record, with its pair's order set to ORDER unless empty.
+proc centroid_test::ea_sizes {{order {}}} {
+    set sizes [dict create]
+    foreach line [::towcap::ldo::all_sizes_lines] {
+        eval $line
+    }
+    set sizes [dict create tc_ea [dict get $sizes tc_ea]]
+    if {[llength $order]} {
+        dict set sizes tc_ea pair $order
+    }
+    return $sizes
+}
+
+# Draws tc_ea from SIZES in scratch folder NAME; returns {exit_code
+# output folder}.
+proc centroid_test::draw_ea {name sizes} {
+    set d [scratch centroid_$name]
+    write_file $d/sizes.tcl "[list set sizes $sizes]\n"
+    lassign [run_generator $d/sizes.tcl $d tc_ea] rc out
+    return [list $rc $out $d]
+}
+
+test centroid-tc-ea {the generated tc_ea's pair, drawn A B B A, passes} -body {
+    lassign [centroid_test::draw_ea tc_ea [centroid_test::ea_sizes]] rc mout d
+    if {$rc} { error "the generator failed: $mout" }
+    lassign [centroid_test::run $d/gds/tc_ea.gds tc_ea MP1 MP2] code out
+    list $code [centroid_test::figure $out centroid.devices] \
+        [centroid_test::figure $out centroid.MP1.units] [centroid_test::figure $out centroid.MP2.units] \
+        [centroid_test::figure $out centroid.spread_um] [lindex [split $out \n] end]
+} -result {0 2 2 2 0.0000 PASS}
+
+test centroid-tc-ea-aabb {the same pair drawn A A B B fails} -body {
+    lassign [centroid_test::draw_ea tc_ea_aabb [centroid_test::ea_sizes {MP1A MP1B MP2A MP2B}]] rc mout d
+    if {$rc} { error "the generator failed: $mout" }
+    lassign [centroid_test::run $d/gds/tc_ea.gds tc_ea MP1 MP2] code out
+    list $code [expr {[centroid_test::figure $out centroid.spread_um] > 0.005}] \
+        [lindex [split $out \n] end]
+} -result {1 1 FAIL}
+
+test centroid-tc-ea-halves {a pair whose halves differ in width is refused by the generator, which writes no GDS} -body {
+    set sizes [centroid_test::ea_sizes]
+    set w [dict get $sizes tc_ea dev MP1B w_um]
+    dict set sizes tc_ea dev MP1B w_um [expr {$w + 0.005}]
+    lassign [centroid_test::draw_ea tc_ea_halves $sizes] rc out d
+    list $rc [file exists $d/gds/tc_ea.gds] \
+        [string match "*device MP1B of the pair of tc_ea in $d/sizes.tcl has w_um*the pair's devices are of one size*" $out]
+} -result {1 0 1}
+
 namespace delete centroid_test
 cleanupTests

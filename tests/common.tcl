@@ -1,7 +1,7 @@
 # Shared by the tests: loads the tool and gives each test file a scratch
 # folder under build/tests that it empties first.
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {limits spice subvt fit size rect shunt bias fe xschem opcheck model modelcheck} {
+foreach f {limits spice subvt fit size rect shunt bias ldo fe xschem opcheck model modelcheck} {
     source [file join $::root tool $f.tcl]
 }
 proc scratch {name} {

@@ -95,6 +95,12 @@ test size-order-2 {the worst corner last} -body {
     lindex [::towcap::size::divider_fingers $f $c 25] 2
 } -result hot
 
+# The views' per-device widths: today every device has the sized finger.
+test size-device-widths {every divider device carries the one sized width} -body {
+    set ws [dict get $div device_w_um]
+    list [dict keys $ws] [lsort -unique [dict values $ws]] [dict get $div w_um]
+} -result {{M1 M2 M3 M4 M5 M6} 1.0 1.0}
+
 test size-none {no finger inside the budget is an error} -body {
     ::towcap::size::divider $fit $corners 0.01 2
 } -returnCodes error -match glob -result {no fitted divider finger*}

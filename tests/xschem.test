@@ -29,6 +29,49 @@ test xschem-committed {the committed schematic holds the tool's current sizes} -
     expr {[::towcap::xschem::set_attrs $t $sch [::towcap::xschem::divider_updates $div]] eq $t}
 } -result 1
 
+# The divider's per-device widths (device_w_um): equal widths give what the
+# one w_um gave, a device of its own width reaches the schematic and the
+# sizes file, and a garbled record is an error naming it.
+set ::div_now [::towcap::size::divider [::towcap::subvt::load $::fit_file \
+    [::towcap::limits::corners $::limits_file]] [::towcap::limits::corners $::limits_file] 25 2]
+
+test xschem-widths-equal {equal per-device widths: the schematic and sizes of one w_um, plus the record's line} -body {
+    set t [read_file $sch]
+    set old [dict remove $::div_now device_w_um]
+    set a [::towcap::xschem::set_attrs $t $sch [::towcap::xschem::divider_updates $::div_now]]
+    set b [::towcap::xschem::set_attrs $t $sch [::towcap::xschem::divider_updates $old]]
+    set new_lines [split [::towcap::xschem::sizes_text $::div_now cmd] \n]
+    set old_lines [split [::towcap::xschem::sizes_text $old cmd] \n]
+    list [expr {$a eq $b}] [expr {[lsearch -all -inline -not -glob $new_lines *device_w_um*] eq $old_lines}] \
+        [lsearch -inline -glob $new_lines *device_w_um*]
+} -result {1 1 {dict set sizes tc_div device_w_um {M1 1.0 M2 1.0 M3 1.0 M4 1.0 M5 1.0 M6 1.0}}}
+
+test xschem-widths-x8 {M6 eight times wider reaches the schematic and the sizes, the others unchanged} -body {
+    set div $::div_now
+    dict set div device_w_um M6 8.0
+    set new [::towcap::xschem::set_attrs [read_file $sch] $sch [::towcap::xschem::divider_updates $div]]
+    list [regexp {name=M6\nl=3.5u\nw=8u\nng=1\nm=2\n} $new] [regexp {name=M5\nl=3.5u\nw=1u\nng=1\nm=2\n} $new] \
+        [lsearch -inline -glob [split [::towcap::xschem::sizes_text $div cmd] \n] *device_w_um*]
+} -result {1 1 {dict set sizes tc_div device_w_um {M1 1.0 M2 1.0 M3 1.0 M4 1.0 M5 1.0 M6 8.0}}}
+
+test xschem-widths-garbled {a per-device width that is not a number is an error naming the record and device} -body {
+    set div $::div_now
+    dict set div device_w_um M6 8.0x
+    ::towcap::xschem::divider_updates $div
+} -returnCodes error -result {the divider's device_w_um gives M6 the width '8.0x', which is not a positive number of um}
+
+test xschem-widths-unknown {a per-device width for no instance is an error} -body {
+    set div $::div_now
+    dict set div device_w_um M7 1.0
+    ::towcap::xschem::sizes_text $div cmd
+} -returnCodes error -match glob -result {the divider's device_w_um names M7, which is not one of its instances*}
+
+test xschem-widths-odd {a record that is not instance-width pairs is an error} -body {
+    set div $::div_now
+    dict set div device_w_um {M1 1.0 M2}
+    ::towcap::xschem::divider_updates $div
+} -returnCodes error -result {the divider's device_w_um 'M1 1.0 M2' is not a list of instance and width in um}
+
 # The command line with bad input: exit 1, a sentence, nothing written.
 proc bad_run {name args} {
     set d [file join $::dir $name]

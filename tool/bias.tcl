@@ -63,44 +63,11 @@ namespace eval ::towcap::bias {
 }
 
 # The design, each MOS group's finger checked against the kit's range
-# (design review R3) and every field checked.
+# (design review R3) and every field checked, as tool/ldo.tcl checks the
+# LDO's: a capacitor group here has no unit count and takes one unit.
 proc ::towcap::bias::groups {} {
     variable design
-    set out [dict create]
-    dict for {name g} $design {
-        switch -- [lindex $g 0] {
-            mos {
-                if {[llength $g] != 10} {
-                    error "tc_bias group $name: a MOS group has 10 fields, not [llength $g]"
-                }
-                lassign $g kind device d gate s b w l ng nser
-                foreach {what v} [list w_um $w l_um $l] {
-                    if {![string is double -strict $v] || $v <= 0} {
-                        error "tc_bias group $name: $what '$v' is not a positive number"
-                    }
-                }
-                foreach {what v} [list ng $ng nser $nser] {
-                    if {![string is integer -strict $v] || $v < 1} {
-                        error "tc_bias group $name: $what '$v' is not a positive integer"
-                    }
-                }
-                ::towcap::subvt::check_finger $device $name $w $l
-                dict set out $name [dict create kind mos device $device d $d g $gate s $s b $b \
-                    w_um $w l_um $l ng $ng nser $nser]
-            }
-            cap {
-                if {[llength $g] != 6} {
-                    error "tc_bias group $name: a capacitor group has 6 fields, not [llength $g]"
-                }
-                lassign $g kind device p m w l
-                dict set out $name [dict create kind cap device $device p $p m $m w_um $w l_um $l]
-            }
-            default {
-                error "tc_bias group $name: kind '[lindex $g 0]' is neither mos nor cap"
-            }
-        }
-    }
-    return $out
+    return [::towcap::ldo::check_design tc_bias $design]
 }
 
 # The devices one by one: a chain NAME of n devices becomes NAME_1 ... NAME_n

@@ -157,14 +157,27 @@ proc ::towcap::size::vreg_with_bottom_scaled {fit corner_name l ng k} {
     return [expr {($n - 1) * $v_norm + $v_bot}]
 }
 
+# The finger width of each device, instance -> um. The tap is the ratio of
+# unit counts only while every device has the one sized finger; the views
+# take this record, so that a device of another width reaches the
+# schematic, the sizes file and the layout alike.
+proc ::towcap::size::device_widths {d} {
+    set out [dict create]
+    foreach inst [dict get $d instances] {
+        dict set out $inst [dict get $d finger_w_um]
+    }
+    return $out
+}
+
 # Sizes the divider. Returns a dict: the sizes the views take, and the
 # predictions per corner (current in nA, tap in V, the R9 shift in mV).
 proc ::towcap::size::divider {fit corners budget_na mc_limit_pct} {
     variable divider
     set d $divider
     lassign [divider_fingers $fit $corners $budget_na] l ng worst
-    foreach inst [dict get $d instances] {
-        ::towcap::subvt::check_finger [dict get $d device] $inst [dict get $d finger_w_um] $l
+    set device_w [device_widths $d]
+    dict for {inst w} $device_w {
+        ::towcap::subvt::check_finger [dict get $d device] $inst $w $l
     }
     set sigma_pct [divider_mismatch $l $ng]
     set allowed [expr {double($mc_limit_pct) / [dict get $d sample_sigmas]}]
@@ -183,7 +196,7 @@ proc ::towcap::size::divider {fit corners budget_na mc_limit_pct} {
     }
     return [dict create \
         device [dict get $d device] instances [dict get $d instances] \
-        w_um [dict get $d finger_w_um] l_um $l \
+        w_um [dict get $d finger_w_um] device_w_um $device_w l_um $l \
         ng $ng units [dict get $d units] worst_corner $worst \
         sigma_tap_pct $sigma_pct vsense_v [dict get $d vsense_v] \
         predictions $preds]

@@ -22,7 +22,7 @@
 # study: --rundir --csv FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size rect shunt bias fe xschem opcheck model modelcheck} {
+foreach f {limits spice subvt fit size rect shunt bias ldo poles fe xschem opcheck model modelcheck} {
     source [file join $towcap_dir $f.tcl]
 }
 
@@ -140,6 +140,15 @@ proc ::towcap::cli::cmd_size {opts} {
     }
     ReportFront $front
     ReportShunt [sized_shunt $opts $front $in]
+    ReportPoles [dict get $in corners] $opts
+}
+
+# The LDO's pole table: the hand model on ngspice operating points of the
+# schematic netlists in build/spice (tool/poles.tcl).
+proc ::towcap::cli::ReportPoles {corners opts} {
+    set rows [::towcap::poles::run_all $corners build/spice [dict get $opts --rundir] [dict get $opts --jobs]]
+    puts "# tc_ldo pole table: hand model on ngspice operating points of build/spice/tc_ldo.spice, tc_ea.spice, tc_div.spice"
+    puts [join [::towcap::poles::report_lines [::towcap::poles::table $rows $corners]] \n]
 }
 
 # The shunt: the rectifier's points per corner, a VSG sweep of every
@@ -402,9 +411,10 @@ proc ::towcap::cli::cmd_schematics {opts} {
     ::towcap::xschem::write_views $schematics [dict get $opts --sizes] \
         [::towcap::xschem::sizes_text $div "tclsh tool/towcap.tcl schematics" \
             [concat [::towcap::xschem::front_sizes_lines $cin $rect $shunt] \
-                [::towcap::bias::sizes_lines $bias]]]
+                [::towcap::bias::sizes_lines $bias] [::towcap::ldo::all_sizes_lines]]]
     ::towcap::bias::write_schematic [dict get $opts --bias-sch] $bias "tclsh tool/towcap.tcl schematics"
-    puts "wrote [join [dict keys $schematics] {, }], [dict get $opts --bias-sch] and [dict get $opts --sizes]"
+    ::towcap::ldo::write_views [file dirname [dict get $opts --bias-sch]] "tclsh tool/towcap.tcl schematics"
+    puts "wrote [join [dict keys $schematics] {, }], [dict get $opts --bias-sch], the LDO's schematics and symbols and [dict get $opts --sizes]"
 }
 
 # opcheck on a netlist at one or all corners; under signoff, on the netlist

@@ -1,0 +1,1219 @@
+# tc_ldo: layout generator for the LDO of TOWCAP. It draws the sizes
+# file's tc_ldo record: the sub-cells of its subcells entry (instance ->
+# {cell nets}, the nets on the cell's ports in port order) as instances of
+# their own generators' .mag files, and its own devices (dev and order, as
+# in tc_bias: MOS and MIM caps, a cap of `units` equal units in parallel).
+#
+# Floorplan: one row of blocks over a channel of Metal3 tracks, and under
+# the channel the caps of more than one unit, each an array. A MOS block
+# whose gate is on a sub-cell's west or east port stands beside that edge
+# (today both: tc_ea's GATE and NB ports are on its west edge, GATE the
+# lower, so the pass device's well stands next to tc_ea), and a gate that
+# meets nothing else rises straight to its port (direct_joins):
+#
+#   +------------------------ p+ ring, VSS ------------------------+
+#   | [NMOS ring] [PMOS well] [tc_ea] [tc_div] [C1] [C2]   top row |
+#   | ====================== Metal3 tracks ======================= |
+#   | [CREG: units in rows under the channel]           bottom row |
+#   +--------------------------------------------------------------+
+#
+# A sub-cell block is the instance with the Metal4 drops of its ports
+# beside it: each port label (Metal3, at the cell's west, east or south
+# edge, lib.tcl's label_port) gets a Metal3 stub out of the cell and a
+# Metal4 drop down to its net's track. The PMOS of one bulk net share an
+# n-well inside an n+ ring tied to that net, the NMOS a p+ ring on VSS
+# (as in tc_bias); their stripes and gate pads reach the tracks on Metal2
+# risers, their rings on a riser from the ring's south-west corner. A cap
+# is an array of the kit's cap_cmim units at the MIM spacing, plates joined
+# as in tc_cin, with its top plate's pin west of it (TopMetal1 and a
+# TopVia1 stack) and its bottom plate's pin east of it (a Metal5 tab and a
+# Via4 stack), both on the row of units that faces the channel, which is
+# always a full row. Across the channel only Metal2, Metal4, Metal5 and
+# TopMetal1 run vertically, each on its own via at its own track; the
+# bottom row is moved east until its pins stand clear of the top row's
+# drops and pins. Nets whose spans do not overlap share a track. Ports
+# leave on Metal3 at the cell's west or east edge, whichever is nearer the
+# net's span; the p+ ring round everything is tied to VSS where VSS leaves.
+# The number of array columns is the one that gives the least area.
+#
+# Run from the project root, after the sub-cells are made:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tc_ldo.tcl
+# TOWCAP_SIZES names the sizes file (default build/sizes.tcl) and
+# TOWCAP_BUILD the build folder (default build); the sub-cells are read
+# from <build>/mag, and the script writes <build>/mag/tc_ldo.mag with its
+# PCells (tc_ldo_*.mag), leaving the sub-cells' files as they were, and
+# <build>/gds/tc_ldo.gds. Coordinates are microns on the kit's 5 nm grid;
+# the primitives are layout/lib.tcl's.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+namespace eval tc_ldo {
+    namespace import ::towcap_layout::*
+    variable cell tc_ldo
+    # The cell's ports (signoff/towcap.toml), and the net of the substrate,
+    # which every NMOS body must be.
+    variable ports {VDC VREF VREG VSENSE VSS}
+    variable sub_net VSS
+
+    # The kit's ranges for one finger, um, and the fingers drawn.
+    variable device_range [dict create \
+        sg13_hv_nmos {w_min 0.30 w_max 10.0 l_min 0.45 l_max 10.0} \
+        sg13_hv_pmos {w_min 0.30 w_max 10.0 l_min 0.40 l_max 10.0}]
+    variable ng_max 32
+    # The kit's cap_cmim range for w and l (its PCell's wmin, wmax).
+    variable cap_min_um 2.0
+    variable cap_max_um 30.0
+
+    # The rules, wires and rings of every hv cell (lib.tcl, hv_frame), and
+    # what this floorplan adds.
+    towcap_layout::hv_frame [namespace current]
+    variable dev_gap_um 0.30      ;# devices side by side in one line
+    # Between two blocks of the top row or of the bottom row: NW.b1, the
+    # widest rule between any two, which also keeps two blocks' TopMetal1
+    # TM1.b (1.64) apart.
+    variable block_gap_um 1.80
+    variable mim_space_um 0.60    ;# MIM.b
+    # A cap's pins, as in tc_bias: the top plate's stack stands
+    # cap_pin_gap_um west of the Metal5 plate (its Metal5 pad 0.64 from the
+    # plate, its TopVia1 past 1.117 from the Vmim), the bottom plate's
+    # cap_tab_um east of it (its Via4 1.0 from the MIM, MIM.i 0.81).
+    variable cap_pin_gap_um 0.95
+    variable cap_tab_um 0.40
+    variable m6_width_um 1.64     ;# TM1.a
+    variable m6_space_um 1.64     ;# TM1.b
+    variable track_min_um 0.40    ;# M3.d 0.144 um2 at 0.4 wide
+    # Metal4 drops from a sub-cell's ports: 0.3 wide at 0.7 pitch (M4.b
+    # 0.21 between their via pads), the first 0.8 out from the cell's edge;
+    # a south port's stub reaches 0.4 under the edge.
+    variable drop_um 0.30
+    variable drop_pitch_um 0.70
+    variable drop_clear_um 0.80
+    variable south_stub_um 0.40
+    # From the top row to the nearest track's centre: a TopMetal1 pad of a
+    # pin (0.82 half) stays TM1.b from a sub-cell's TopMetal1 at least
+    # sub_clear_um plus a ring inside its edge. From the bottom row's plates
+    # to the nearest track: that pad stays TM1.b from the array's TopMetal1.
+    variable channel_top_um 1.60
+    variable channel_bottom_um 2.00
+    # A bottom-row pin to a top-row drop or pin that crosses its tracks.
+    variable pin_clear_um 1.70
+
+    # Where PCells are drawn and measured before they are placed.
+    variable stage_x_um -2000.0
+}
+
+# --- the sizes --------------------------------------------------------------
+
+# The tc_ldo record of the sizes file. Returns {devs order subs}: device
+# records checked against the kit's ranges, their order, and instance ->
+# {cell nets} of the sub-cells.
+proc tc_ldo::read_sizes {path} {
+    variable cell
+    variable ports
+    set rec [towcap_layout::read_sizes $path $cell {dev order subcells}]
+    set devs [dict get $rec dev]
+    set order [dict get $rec order]
+    if {[catch {dict size $devs}]} {
+        error "the dev entry of $cell in $path is not a dict of devices: '$devs'"
+    }
+    if {[catch {llength $order}] || [llength $order] == 0} {
+        error "the order of $cell in $path is not a list of device names: '$order'"
+    }
+    if {[llength [lsort -unique $order]] != [llength $order]} {
+        error "the order of $cell in $path names a device twice: '$order'"
+    }
+    foreach name $order {
+        if {![dict exists $devs $name]} {
+            error "the order of $cell in $path names $name, which has no dev record"
+        }
+    }
+    foreach name [dict keys $devs] {
+        if {$name ni $order} {
+            error "device $name of $cell in $path is missing from its order"
+        }
+    }
+    set out [dict create]
+    foreach name $order {
+        set d [dict get $devs $name]
+        if {[catch {dict size $d}] || ![dict exists $d kind]} {
+            error "device $name of $cell in $path is '$d'; it needs a kind"
+        }
+        switch -- [dict get $d kind] {
+            mos { dict set out $name [check_mos $path $name $d] }
+            cap { dict set out $name [check_cap $path $name $d] }
+            default {
+                error "device $name of $cell in $path is of kind '[dict get $d kind]'; the generator draws kinds mos and cap"
+            }
+        }
+    }
+    set subs [check_subcells $path [dict get $rec subcells]]
+    set nets [concat {*}[lmap name $order { terminals [dict get $out $name] }]]
+    dict for {inst s} $subs {
+        lappend nets {*}[dict get $s nets]
+    }
+    foreach p $ports {
+        if {$p ni $nets} {
+            error "port $p of $cell meets no device or sub-cell of $path"
+        }
+    }
+    return [list $out $order $subs]
+}
+
+# The nets a device record touches.
+proc tc_ldo::terminals {d} {
+    if {[dict get $d kind] eq "mos"} {
+        return [dict values [dict filter $d key d g s b]]
+    }
+    return [list [dict get $d p] [dict get $d m]]
+}
+
+# A net of the sizes file: one word of letters, digits and underscores.
+proc tc_ldo::check_net {path name key v} {
+    variable cell
+    if {![regexp {^[A-Za-z0-9_]+$} $v]} {
+        error "$key of $name of $cell in $path is '$v'; a net is one word of letters, digits and underscores"
+    }
+}
+
+proc tc_ldo::check_mos {path name d} {
+    variable cell
+    variable device_range
+    variable ng_max
+    variable sub_net
+    foreach key {device d g s b w_um l_um ng} {
+        if {![dict exists $d $key]} {
+            error "device $name of $cell in $path gives no $key"
+        }
+    }
+    set device [dict get $d device]
+    if {![dict exists $device_range $device]} {
+        error "device $name of $cell in $path is a '$device'; the generator draws [join [dict keys $device_range] { and }]"
+    }
+    foreach key {d g s b} {
+        check_net $path $name $key [dict get $d $key]
+    }
+    set r [dict get $device_range $device]
+    towcap_layout::check_length $path $cell "$name w_um" [dict get $d w_um] $device \
+        [dict get $r w_min] [dict get $r w_max]
+    towcap_layout::check_length $path $cell "$name l_um" [dict get $d l_um] $device \
+        [dict get $r l_min] [dict get $r l_max]
+    set ng [dict get $d ng]
+    towcap_layout::check_whole $path $cell "$name ng" $ng fingers 1
+    if {$ng > $ng_max} {
+        error "$name ng of $cell in $path is $ng; the generator draws 1 to $ng_max fingers"
+    }
+    if {$device eq "sg13_hv_nmos" && [dict get $d b] ne $sub_net} {
+        error "device $name of $cell in $path has its body on [dict get $d b]; an NMOS body is the substrate, $sub_net"
+    }
+    return [dict create kind mos device $device d [dict get $d d] g [dict get $d g] \
+        s [dict get $d s] b [dict get $d b] w_um [snap [dict get $d w_um]] \
+        l_um [snap [dict get $d l_um]] ng $ng]
+}
+
+# A cap: plates p (top) and m (bottom), a unit's w_um and l_um, and units
+# in parallel (1 when not given).
+proc tc_ldo::check_cap {path name d} {
+    variable cell
+    variable cap_min_um
+    variable cap_max_um
+    foreach key {p m w_um l_um} {
+        if {![dict exists $d $key]} {
+            error "device $name of $cell in $path gives no $key"
+        }
+    }
+    foreach key {p m} {
+        check_net $path $name $key [dict get $d $key]
+    }
+    if {[dict get $d p] eq [dict get $d m]} {
+        error "device $name of $cell in $path has both plates on [dict get $d p]"
+    }
+    foreach key {w_um l_um} {
+        towcap_layout::check_length $path $cell "$name $key" [dict get $d $key] cap_cmim \
+            $cap_min_um $cap_max_um
+    }
+    set units 1
+    if {[dict exists $d units]} {
+        set units [dict get $d units]
+        towcap_layout::check_whole $path $cell "$name units" $units "MIM units" 1
+    }
+    return [dict create kind cap p [dict get $d p] m [dict get $d m] \
+        w_um [snap [dict get $d w_um]] l_um [snap [dict get $d l_um]] units $units]
+}
+
+# The subcells entry: instance -> {cell {nets in port order}}. Returns
+# instance -> dict cell, nets.
+proc tc_ldo::check_subcells {path subs} {
+    variable cell
+    if {[catch {dict size $subs} n] || $n == 0} {
+        error "the subcells entry of $cell in $path is not a dict of instances: '$subs'"
+    }
+    set out [dict create]
+    dict for {inst v} $subs {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $inst]} {
+            error "sub-cell instance '$inst' of $cell in $path is not one word of letters, digits and underscores"
+        }
+        if {[catch {llength $v} nv] || $nv != 2} {
+            error "sub-cell $inst of $cell in $path is '$v'; it must be {cell {nets in port order}}"
+        }
+        lassign $v sc nets
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $sc]} {
+            error "sub-cell $inst of $cell in $path names cell '$sc'; a cell is one word of letters, digits and underscores"
+        }
+        if {$sc eq $cell} {
+            error "sub-cell $inst of $cell in $path is $cell itself"
+        }
+        if {[catch {llength $nets} nn] || $nn == 0} {
+            error "sub-cell $inst of $cell in $path gives no nets for the ports of $sc: '$nets'"
+        }
+        foreach net $nets {
+            check_net $path $inst "a port net" $net
+        }
+        dict set out $inst [dict create cell $sc nets $nets]
+    }
+    return $out
+}
+
+# --- the sub-cells' layouts ---------------------------------------------------
+
+# Each sub-cell's layout read from MAG_DIR: cell -> dict bbox (Magic's
+# bounding box of its paint, um, in its own coordinates) and ports (see
+# mag_ports), each port given the side of the bbox it stands on. Loads
+# each cell, so it runs before the edit cell is loaded.
+proc tc_ldo::read_subcells {subs mag_dir sizes_file} {
+    variable cell
+    set lam [towcap_layout::lambda_um]
+    set out [dict create]
+    dict for {inst s} $subs {
+        set sc [dict get $s cell]
+        set path [file join $mag_dir $sc.mag]
+        if {![file readable $path]} {
+            error "sub-cell $inst of $cell ($sc) has no layout $path; make build/mag/$sc.mag first"
+        }
+        if {![dict exists $out $sc]} {
+            load $sc -silent
+            select top cell
+            set saved [units]
+            units microns
+            set bbox [lmap v [box values] { snap $v }]
+            units {*}$saved
+            select clear
+            set plist {}
+            foreach p [towcap_layout::mag_ports $path $lam] {
+                dict set p side [port_side $sc $p $bbox]
+                lappend plist $p
+            }
+            dict set out $sc [dict create bbox $bbox ports $plist]
+        }
+        set n [llength [dict get $out $sc ports]]
+        if {$n != [llength [dict get $s nets]]} {
+            error "sub-cell $inst of $cell in $sizes_file gives [llength [dict get $s nets]] nets, but $path has $n ports"
+        }
+    }
+    return $out
+}
+
+# The side of BBOX a port's label stands on: e, w or s, the edge its box
+# lies on. A port on the north edge would need a way round the cell.
+proc tc_ldo::port_side {sc p bbox} {
+    lassign $bbox bx0 by0 bx1 by1
+    lassign [dict get $p box] x0 y0 x1 y1
+    if {[dict get $p layer] ni {metal3 m3}} {
+        error "port [dict get $p name] of $sc is labelled on [dict get $p layer]; tc_ldo takes a sub-cell's ports on metal3"
+    }
+    set best ""
+    foreach {side d} [list e [expr {abs($bx1 - $x1)}] w [expr {abs($x0 - $bx0)}] \
+            s [expr {abs($y0 - $by0)}] n [expr {abs($by1 - $y1)}]] {
+        if {$best eq "" || $d < [lindex $best 1]} { set best [list $side $d] }
+    }
+    lassign $best side d
+    if {$d > 0.05} {
+        error "port [dict get $p name] of $sc is not on the edge of the cell ($d um in from its $side edge)"
+    }
+    if {$side eq "n"} {
+        error "port [dict get $p name] of $sc is on its north edge; tc_ldo takes ports on the west, east and south edges"
+    }
+    return $side
+}
+
+# --- the PCells ---------------------------------------------------------------
+
+# The kit generator and parameters of a device, as in tc_bias: MOS without
+# guard ring, gate rows joined on Metal1, vias on every stripe; a MIM unit
+# with guard 0 (1 would make it a cap_rfcmim).
+proc tc_ldo::pcell_of {d} {
+    variable two_columns_below_um
+    if {[dict get $d kind] eq "cap"} {
+        return [list cap_cmim [list w [dict get $d w_um] l [dict get $d l_um] nx 1 ny 1 doports 0]]
+    }
+    set ccols [expr {[dict get $d w_um] < $two_columns_below_um - 1e-9 ? 2 : 1}]
+    return [list [dict get $d device] [list w [dict get $d w_um] l [dict get $d l_um] \
+        nf [dict get $d ng] m 1 guard 0 topc 1 botc 1 conn_gates 1 ccols $ccols \
+        viasrc 100 viadrn 100 viagate 0 doports 0 full_metal 1]]
+}
+
+# Draws each distinct PCell once at the stage, measures it there and names
+# its cell tc_ldo_<device>_<k>. Returns {pcells key_of}.
+proc tc_ldo::stage_pcells {devs order} {
+    variable stage_x_um
+    variable cell
+    set pcells [dict create]
+    set key_of [dict create]
+    set k 0
+    foreach name $order {
+        set key [pcell_of [dict get $devs $name]]
+        dict set key_of $name $key
+        if {[dict exists $pcells $key]} { continue }
+        incr k
+        lassign $key device params
+        lassign [towcap_layout::stage_pcell $device $params [expr {$stage_x_um * $k}] stage_$k] inst made
+        if {$device eq "cap_cmim"} {
+            set rec [measure_cap $inst]
+        } else {
+            set rec [towcap_layout::measure_fet_padded [namespace current] $inst $device \
+                [dict get $devs $name ng]]
+            dict set rec kind mos
+        }
+        towcap_layout::drop_staged $inst
+        dict set rec cell [towcap_layout::own_pcell $made ${cell}_${device}_$k]
+        dict set pcells $key $rec
+    }
+    return [list $pcells $key_of]
+}
+
+# A cap_cmim unit measured: its Metal5 plate, MIM and top plate (Vmim and
+# TopMetal1), relative to its bounding box's lower left.
+proc tc_ldo::measure_cap {inst} {
+    lassign [towcap_layout::inst_box $inst] rx ry rx1 ry1
+    set rec [dict create kind cap]
+    foreach {key type} {m5 m5 mim mimcap tm1 mimcc,m6} {
+        lassign [measure $type [expr {$rx - 1}] [expr {$ry - 1}] [expr {$rx1 + 1}] [expr {$ry1 + 1}] \
+            "$type of $inst"] x0 y0 x1 y1
+        dict set rec $key [list [expr {$x0 - $rx}] [expr {$y0 - $ry}] [expr {$x1 - $rx}] [expr {$y1 - $ry}]]
+    }
+    return $rec
+}
+
+# --- blocks -------------------------------------------------------------------
+#
+# A block is drawn in its own frame: its west extent at x = 0, its south
+# extent at y = 0, x1 and h its width and height. kind is sub, well, psub
+# or cap. points are its ways to the tracks, each a list that starts with
+# its type and net:
+#   riser net x y0 y1     Metal2 already over y0..y1, risen to the track
+#   drop net x y side     a Metal4 drop from a via3 at y down to the track,
+#                         from a sub-cell's port on its side (w, e or s)
+#   tie net x y           a ring's Metal1 at (x, y), tied with ring_tie_m3
+#   pin net x side box    a cap's pin (side top or bottom) whose plate is
+#                         the TopMetal1 (top) or Metal5 (bottom) box
+# zones are the spans of x ({x0 x1}) where it crosses the channel on
+# Metal4, Metal5 or TopMetal1.
+
+# West and east extents of a MOS PCell record: the gate pad and the core.
+proc tc_ldo::extent {pc} {
+    variable pad_um
+    lassign [dict get $pc core] x0 - x1 -
+    return [list [expr {min($x0, [dict get $pc gate_x_um] - $pad_um / 2.0)}] $x1]
+}
+
+# Top of a MOS PCell record over its core's bottom: core or gate pad.
+proc tc_ldo::height {pc} {
+    variable pad_um
+    lassign [dict get $pc core] - y0 - y1
+    return [expr {max($y1, [dict get $pc gate_y_um] + $pad_um / 2.0) - $y0}]
+}
+
+# The MOS NAMES in one line inside one closed tap ring, CLEAR_UM from the
+# devices to the ring's inner edge and OVER_UM of well or implant past its
+# diffusion: a PMOS well (KIND well, an n-well round it, the ring n+) or
+# the NMOS on the substrate (KIND psub, a p+ ring). The ring is tied to
+# NET from its south-west corner, where no riser passes.
+proc tc_ldo::mos_block {devs pcells key_of kind net names clear_um over_um} {
+    variable ring_diff_um
+    variable dev_gap_um
+    variable pad_um
+    set o [expr {$ring_diff_um + $over_um}]
+    set x_in0 $o
+    set x [expr {$x_in0 + $clear_um}]
+    # Cores' bottoms stand at y_core: the ring and well below them.
+    set y_core [snap [expr {$o + $clear_um}]]
+    set placed {}
+    set points {}
+    set top 0.0
+    foreach name $names {
+        if {[llength $placed]} { set x [expr {$x + $dev_gap_um}] }
+        set d [dict get $devs $name]
+        set pc [dict get $pcells [dict get $key_of $name]]
+        lassign [extent $pc] w e
+        set dx [snap [expr {$x - $w}]]
+        set dy [snap [expr {$y_core - [lindex [dict get $pc core] 1]}]]
+        set dev [dict merge $pc $d [dict create name $name dx_um $dx dy_um $dy]]
+        lappend placed $dev
+        set j 0
+        foreach st [dict get $dev stripes] {
+            lappend points [list riser [dict get $d [expr {$j % 2 ? "s" : "d"}]] \
+                [expr {[dict get $st x_um] + $dx}] [expr {[dict get $st m2_y0_um] + $dy}] \
+                [expr {[dict get $st m2_y1_um] + $dy}]]
+            incr j
+        }
+        set yg [expr {[dict get $dev gate_y_um] + $dy}]
+        lappend points [list riser [dict get $d g] [expr {[dict get $dev gate_x_um] + $dx}] \
+            [expr {$yg - $pad_um / 2.0}] [expr {$yg + $pad_um / 2.0}]]
+        set x [expr {$dx + $e}]
+        set top [expr {max($top, [height $pc])}]
+    }
+    set inner [list [snap $x_in0] [snap $o] [snap [expr {$x + $clear_um}]] \
+        [snap [expr {$y_core + $top + $clear_um}]]]
+    lassign $inner ix0 iy0 ix1 iy1
+    lappend points [list tie $net [expr {$ix0 - $ring_diff_um / 2.0}] [expr {$iy0 - $ring_diff_um / 2.0}]]
+    set outer [list 0.0 0.0 [expr {$ix1 + $o}] [expr {$iy1 + $o}]]
+    return [dict create kind $kind net $net devs $placed points $points zones {} \
+        ring $inner nwell [expr {$kind eq "well" ? $outer : {}}] \
+        x1 [lindex $outer 2] h [lindex $outer 3]]
+}
+
+# The rows of an array of UNITS in NCOLS columns, from the south: when the
+# channel is to the south (FACING s) the full rows come first and a short
+# row last; facing north the short row comes first.
+proc tc_ldo::array_rows {units ncols facing} {
+    set nrows [expr {($units + $ncols - 1) / $ncols}]
+    set per_row {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        lappend per_row [expr {min($ncols, $units - $r * $ncols)}]
+    }
+    if {$facing eq "n"} {
+        set per_row [lreverse $per_row]
+    }
+    return $per_row
+}
+
+# A box {x0 y0 x1 y1} moved by (dx, dy).
+proc tc_ldo::moved {box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# The cap NAME as an array of its units in NCOLS columns, its pins on the
+# row that faces the channel (FACING s: the channel is south of it). The
+# top plate's pin stands west of the array, the bottom plate's east.
+proc tc_ldo::cap_block {d pc name ncols facing} {
+    variable m6_width_um
+    variable m6_space_um
+    variable cap_pin_gap_um
+    variable cap_tab_um
+    variable mim_space_um
+    variable pad_um
+    set per_row [array_rows [dict get $d units] $ncols $facing]
+    lassign [dict get $pc mim] ix0 iy0 ix1 iy1
+    lassign [dict get $pc m5] mx0 my0 mx1 my1
+    set pitch_x [snap [expr {$ix1 - $ix0 + $mim_space_um}]]
+    set pitch_y [snap [expr {$iy1 - $iy0 + $mim_space_um}]]
+    set x_top [expr {$m6_width_um / 2.0}]
+    set dx [snap [expr {$x_top + $cap_pin_gap_um - $mx0}]]
+    set dy [snap [expr {-$my0}]]
+    set units {}
+    for {set r 0} {$r < [llength $per_row]} {incr r} {
+        for {set c 0} {$c < [lindex $per_row $r]} {incr c} {
+            lappend units [list $r $c [expr {$dx + $c * $pitch_x}] [expr {$dy + $r * $pitch_y}]]
+        }
+    }
+    set nrows [llength $per_row]
+    set r_pin [expr {$facing eq "s" ? 0 : $nrows - 1}]
+    set k [lindex $per_row $r_pin]
+    set ry [expr {$dy + $r_pin * $pitch_y}]
+    set tm1 [moved [dict get $pc tm1] $dx $ry]
+    set m5 [moved [dict get $pc m5] [expr {$dx + ($k - 1) * $pitch_x}] $ry]
+    set x_bot [expr {[lindex $m5 2] + $cap_tab_um}]
+    set half_m4 [expr {ceil(sqrt([dict get $::towcap_layout::min_area_um2 m4]) / 0.01 - 1e-6) * 0.005}]
+    set x1 [expr {$x_bot + max($half_m4, $pad_um / 2.0)}]
+    set points [list [list pin [dict get $d p] $x_top top $tm1] [list pin [dict get $d m] $x_bot bottom $m5]]
+    set zones [list [list [expr {$x_top - $m6_width_um / 2.0}] [expr {[lindex $tm1 0] + $m6_width_um}]] \
+        [list [expr {[lindex $m5 2] - $pad_um}] [expr {$x_bot + [via_pad_um via5] / 2.0}]]]
+    set ncols_drawn [tcl::mathfunc::max {*}$per_row]
+    return [dict create kind cap name $name cell [dict get $pc cell] units $units \
+        per_row $per_row pitch_x $pitch_x pitch_y $pitch_y pc $pc dx $dx dy $dy \
+        points $points zones $zones ncols $ncols_drawn \
+        x1 $x1 h [expr {($nrows - 1) * $pitch_y + $my1 - $my0}]]
+}
+
+# A sub-cell INST of cell SC (INFO: read_subcells' record), its port nets
+# NETS in port order, with its ports' stubs and drops. A port on the east
+# or west edge gets a Metal3 stub to its drop beside the cell, the lowest
+# port the drop nearest the cell; a south port a stub down to its drop
+# under the cell.
+proc tc_ldo::sub_block {inst sc nets info} {
+    variable drop_um
+    variable drop_pitch_um
+    variable drop_clear_um
+    variable psd_over_ring_um
+    lassign [dict get $info bbox] bx0 by0 bx1 by1
+    set plist [dict get $info ports]
+    set sides [dict create w {} e {} s {}]
+    for {set i 0} {$i < [llength $plist]} {incr i} {
+        set p [lindex $plist $i]
+        lassign [dict get $p box] - y0 - y1
+        dict lappend sides [dict get $p side] [list $i [expr {($y0 + $y1) / 2.0}]]
+    }
+    set zone [dict create]
+    foreach side {w e} {
+        set n [llength [dict get $sides $side]]
+        dict set zone $side [expr {$n ? $drop_clear_um + ($n - 1) * $drop_pitch_um + $drop_um / 2.0 : 0.0}]
+    }
+    # The instance's paint in the block's frame, pSD's growth round it.
+    set ox [snap [expr {[dict get $zone w] + $psd_over_ring_um}]]
+    set oy $psd_over_ring_um
+    set fx [expr {$ox - $bx0}]
+    set fy [expr {$oy - $by0}]
+    set edge_w $ox
+    set edge_e [expr {$ox + $bx1 - $bx0}]
+    set edge_s $oy
+    set points {}
+    set zones {}
+    set stubs {}
+    foreach side {w e s} {
+        set k 0
+        foreach item [lsort -real -index 1 [dict get $sides $side]] {
+            lassign $item i
+            set p [lindex $plist $i]
+            lassign [moved [dict get $p box] $fx $fy] lx0 ly0 lx1 ly1
+            set net [lindex $nets $i]
+            switch -- $side {
+                e {
+                    set x [snap [expr {$edge_e + $drop_clear_um + $k * $drop_pitch_um}]]
+                    set y [snap [expr {($ly0 + $ly1) / 2.0}]]
+                    lappend stubs [list $lx0 $ly0 $x $ly1 $x $y]
+                }
+                w {
+                    set x [snap [expr {$edge_w - $drop_clear_um - $k * $drop_pitch_um}]]
+                    set y [snap [expr {($ly0 + $ly1) / 2.0}]]
+                    lappend stubs [list $x $ly0 $lx1 $ly1 $x $y]
+                }
+                s {
+                    variable south_stub_um
+                    set x [snap [expr {($lx0 + $lx1) / 2.0}]]
+                    set y [snap [expr {$edge_s - $south_stub_um}]]
+                    lappend stubs [list $lx0 $y $lx1 $ly1 $x $y]
+                }
+            }
+            lappend points [list drop $net $x $y $side]
+            lappend zones [list [expr {$x - $drop_um / 2.0}] [expr {$x + $drop_um / 2.0}]]
+            incr k
+        }
+    }
+    return [dict create kind sub name $inst cell $sc at [list $ox $oy] stubs $stubs \
+        points $points zones $zones \
+        x1 [expr {$edge_e + [dict get $zone e] + $psd_over_ring_um}] \
+        h [expr {$by1 - $by0 + 2 * $psd_over_ring_um}]]
+}
+
+# The top row's blocks: the sub-cells in the record's order, one well per
+# PMOS bulk net and the NMOS placed among them by beside_gates, then each
+# cap of one unit; the caps of more than one unit are the bottom row's.
+proc tc_ldo::top_blocks {devs order subs subinfo pcells key_of} {
+    variable ring_clear_um
+    variable nwell_over_tap_um
+    variable sub_clear_um
+    variable psd_over_ring_um
+    variable sub_net
+    set out {}
+    dict for {inst s} $subs {
+        set sc [dict get $s cell]
+        lappend out [sub_block $inst $sc [dict get $s nets] [dict get $subinfo $sc]]
+    }
+    set wells [dict create]
+    set nmos {}
+    set caps {}
+    foreach name $order {
+        set d [dict get $devs $name]
+        if {[dict get $d kind] eq "cap"} {
+            if {[dict get $d units] == 1} { lappend caps $name }
+        } elseif {[dict get $d device] eq "sg13_hv_pmos"} {
+            dict lappend wells [dict get $d b] $name
+        } else {
+            lappend nmos $name
+        }
+    }
+    set mos {}
+    dict for {net names} $wells {
+        lappend mos [mos_block $devs $pcells $key_of well $net $names $ring_clear_um $nwell_over_tap_um]
+    }
+    if {[llength $nmos]} {
+        lappend mos [mos_block $devs $pcells $key_of psub $sub_net $nmos $sub_clear_um $psd_over_ring_um]
+    }
+    set out [beside_gates $out $mos $subs $subinfo]
+    foreach name $caps {
+        set d [dict get $devs $name]
+        lappend out [cap_block $d [dict get $pcells [dict get $key_of $name]] $name 1 s]
+    }
+    return $out
+}
+
+# The sub-cell blocks SUB_BLOCKS (in the order of SUBS) with the MOS
+# blocks MOS among them: a MOS block whose gate net is on a sub-cell's
+# west or east port stands beside that edge, so that the gate's way from
+# the port is a short track and not one across the row (the pass gate,
+# driven from the amplifier's diode, lost the loop's phase margin at 10
+# and 30 uA to 98 fF of wiring that way, 56 fF of it outside tc_ea). Of the blocks on one edge, the one whose
+# port's drop is nearest the cell (the lowest port) stands nearest it.
+# Blocks that no such port calls for follow.
+proc tc_ldo::beside_gates {sub_blocks mos subs subinfo} {
+    set west [dict create]
+    set east [dict create]
+    set rest {}
+    foreach b $mos {
+        set gates [lsort -unique [lmap dev [dict get $b devs] { dict get $dev g }]]
+        set home ""
+        dict for {inst s} $subs {
+            set plist [dict get $subinfo [dict get $s cell] ports]
+            foreach p $plist net [dict get $s nets] {
+                if {$net in $gates && [dict get $p side] in {w e}} {
+                    lassign [dict get $p box] - y0 - y1
+                    set home [list $inst [dict get $p side] [expr {($y0 + $y1) / 2.0}]]
+                    break
+                }
+            }
+            if {$home ne ""} { break }
+        }
+        lassign $home inst side y_um
+        switch -- $side {
+            w { dict lappend west $inst [list $y_um $b] }
+            e { dict lappend east $inst [list $y_um $b] }
+            default { lappend rest $b }
+        }
+    }
+    set out {}
+    foreach sb $sub_blocks {
+        set inst [dict get $sb name]
+        if {[dict exists $west $inst]} {
+            foreach item [lsort -real -decreasing -index 0 [dict get $west $inst]] {
+                lappend out [lindex $item 1]
+            }
+        }
+        lappend out $sb
+        if {[dict exists $east $inst]} {
+            foreach item [lsort -real -index 0 [dict get $east $inst]] {
+                lappend out [lindex $item 1]
+            }
+        }
+    }
+    return [concat $out $rest]
+}
+
+# Gates joined to a sub-cell's port without the channel: where a MOS
+# block stands next to a sub-cell, on the side of a port whose net meets
+# nothing else but one gate riser of that block (no other point in the
+# top row or in OTHER_POINTS, and no port of the cell), the riser goes up
+# from the gate pad to the port's height and a Metal3 stub joins it to
+# the port, in place of the port's drop and the riser's way down to a
+# track. The port must stand above the pad, and no other riser of the
+# block may reach above the pad's foot within a riser and a Metal2 space
+# of it, since the new riser runs up past them. Returns {top_row joins}: the row without those points, their
+# stubs and zones, and each join as a dict net x (the riser's, absolute)
+# y0 y1 (the gate pad's) y (the port's) and stub {x0 y0 x1 y1}, y over
+# the row's south.
+proc tc_ldo::direct_joins {top_row other_points} {
+    variable ports
+    variable pad_um
+    variable riser_um
+    variable m2_space_um
+    lassign [row_items $top_row 0] top_points
+    set count [dict create]
+    foreach p [concat $top_points $other_points] {
+        dict incr count [lindex $p 1]
+    }
+    set joins {}
+    for {set i 0} {$i < [llength $top_row] - 1} {incr i} {
+        foreach {is im side} [list $i [expr {$i + 1}] e [expr {$i + 1}] $i w] {
+            lassign [lindex $top_row $is] sb xs
+            lassign [lindex $top_row $im] mb xm
+            if {[dict get $sb kind] ne "sub" || [dict get $mb kind] ni {well psub}} { continue }
+            set spoints [dict get $sb points]
+            for {set j [llength $spoints]} {[incr j -1] >= 0} {} {
+                lassign [lindex $spoints $j] - net - y s_side
+                if {$s_side ne $side || $net in $ports || [dict get $count $net] != 2} { continue }
+                set gate_of 0
+                set other 0
+                foreach dev [dict get $mb devs] {
+                    if {[dict get $dev g] eq $net} { set gate_of 1 }
+                    foreach key {d s b} {
+                        if {[dict get $dev $key] eq $net} { set other 1 }
+                    }
+                }
+                if {!$gate_of || $other} { continue }
+                set mpoints [dict get $mb points]
+                set k [lsearch -exact -index 1 $mpoints $net]
+                if {$k < 0} { continue }
+                lassign [lindex $mpoints $k] - - xr y0 y1
+                if {$y <= $y1} { continue }
+                set blocked 0
+                foreach q $mpoints {
+                    if {[lindex $q 0] eq "riser" && [lindex $q 1] ne $net
+                            && abs([lindex $q 2] - $xr) < 2 * $riser_um + $m2_space_um
+                            && [lindex $q 4] > $y0} {
+                        set blocked 1
+                    }
+                }
+                if {$blocked} { continue }
+                set xr [expr {$xr + $xm}]
+                lassign [lindex [dict get $sb stubs] $j] sx0 sy0 sx1 sy1
+                set h [expr {$pad_um / 2.0}]
+                if {$side eq "w"} {
+                    set stub [list [expr {$xr - $h}] $sy0 [expr {$sx1 + $xs}] $sy1]
+                } else {
+                    set stub [list [expr {$sx0 + $xs}] $sy0 [expr {$xr + $h}] $sy1]
+                }
+                lappend joins [dict create net $net x $xr y0 $y0 y1 $y1 y $y stub $stub]
+                foreach key {points stubs zones} {
+                    dict set sb $key [lreplace [dict get $sb $key] $j $j]
+                }
+                dict set mb points [lreplace $mpoints $k $k]
+                set spoints [dict get $sb points]
+            }
+            lset top_row $is [list $sb $xs]
+            lset top_row $im [list $mb $xm]
+        }
+    }
+    return [list $top_row $joins]
+}
+
+# Blocks side by side from x0_um, block_gap_um apart: {block x} each, and
+# the east end.
+proc tc_ldo::side_by_side {blocks x0_um} {
+    variable block_gap_um
+    set x $x0_um
+    set out {}
+    foreach b $blocks {
+        if {[llength $out]} { set x [expr {$x + $block_gap_um}] }
+        lappend out [list $b [snap $x]]
+        set x [expr {[snap $x] + [dict get $b x1]}]
+    }
+    return [list $out $x]
+}
+
+# The bottom row: each cap of more than one unit as an array, its column
+# count the one that makes the cell's area least, given the top row's
+# width and height and the channel's estimated height.
+proc tc_ldo::bottom_blocks {devs order pcells key_of w_top h_top h_channel} {
+    variable block_gap_um
+    set names {}
+    foreach name $order {
+        set d [dict get $devs $name]
+        if {[dict get $d kind] eq "cap" && [dict get $d units] > 1} { lappend names $name }
+    }
+    set cols [dict create]
+    foreach name $names { dict set cols $name 1 }
+    foreach name $names {
+        set d [dict get $devs $name]
+        set pc [dict get $pcells [dict get $key_of $name]]
+        set best ""
+        for {set n 1} {$n <= [dict get $d units]} {incr n} {
+            dict set cols $name $n
+            set w [expr {-$block_gap_um}]
+            set h 0.0
+            foreach other $names {
+                set b [cap_block [dict get $devs $other] [dict get $pcells [dict get $key_of $other]] \
+                    $other [dict get $cols $other] n]
+                set w [expr {$w + $block_gap_um + [dict get $b x1]}]
+                set h [expr {max($h, [dict get $b h])}]
+            }
+            set area [expr {max($w, $w_top) * ($h_top + $h_channel + $h)}]
+            if {$best eq "" || $area < [lindex $best 0] - 1e-6} {
+                set best [list $area $n]
+            }
+        }
+        dict set cols $name [lindex $best 1]
+    }
+    return [lmap name $names {
+        cap_block [dict get $devs $name] [dict get $pcells [dict get $key_of $name]] \
+            $name [dict get $cols $name] n
+    }]
+}
+
+# The placed row's points and zones moved to absolute x and to the row's
+# y, where the blocks' south extents stand: {points zones}.
+proc tc_ldo::row_items {row y_um} {
+    set points {}
+    set zones {}
+    foreach item $row {
+        lassign $item b x
+        set y $y_um
+        foreach p [dict get $b points] {
+            set p [lreplace $p 2 2 [expr {[lindex $p 2] + $x}]]
+            switch -- [lindex $p 0] {
+                riser { set p [lreplace $p 3 4 [expr {[lindex $p 3] + $y}] [expr {[lindex $p 4] + $y}]] }
+                drop - tie { set p [lreplace $p 3 3 [expr {[lindex $p 3] + $y}]] }
+                pin { set p [lreplace $p 4 4 [moved [lindex $p 4] $x $y]] }
+            }
+            lappend points $p
+        }
+        foreach z [dict get $b zones] {
+            lappend zones [list [expr {[lindex $z 0] + $x}] [expr {[lindex $z 1] + $x}]]
+        }
+    }
+    return [list $points $zones]
+}
+
+# The bottom row's offset east from x0_um at which none of its zones comes
+# within pin_clear_um of a zone of the top row's.
+proc tc_ldo::clear_offset {bottom x0_um top_zones} {
+    variable pin_clear_um
+    set off 0.0
+    for {set k 0} {$k < 10000} {incr k} {
+        lassign [side_by_side $bottom [expr {$x0_um + $off}]] row
+        lassign [row_items $row 0] - zones
+        set push 0.0
+        foreach z $zones {
+            lassign $z a b
+            foreach t $top_zones {
+                lassign $t c d
+                if {$a < $d + $pin_clear_um - 1e-6 && $c - $pin_clear_um < $b - 1e-6} {
+                    set push [expr {max($push, $d + $pin_clear_um - $a)}]
+                }
+            }
+        }
+        if {$push == 0.0} { return $off }
+        set off [snap_up [expr {$off + $push}]]
+    }
+    error "no place found for the bottom row clear of the top row's pins and drops"
+}
+
+# --- the channel --------------------------------------------------------------
+
+# Each net's span of x on its track: {draw pack}, two dicts net -> {x0
+# x1}: the Metal3 drawn (pads of 0.3 round its points), and the x it keeps
+# from other nets on its track (a top pin's TopMetal1 pad, TM1.b round it;
+# a bottom pin's Metal4 and Metal5 pads).
+proc tc_ldo::net_spans {points} {
+    variable pad_um
+    variable m6_width_um
+    variable m6_space_um
+    set draw [dict create]
+    set pack [dict create]
+    foreach p $points {
+        lassign $p type net x
+        set h [expr {$pad_um / 2.0}]
+        set k $h
+        if {$type eq "pin"} {
+            set k [expr {[lindex $p 3] eq "top" ? ($m6_width_um + $m6_space_um) / 2.0 : [via_pad_um via5]}]
+        }
+        foreach {v half} [list draw $h pack $k] {
+            set a [expr {$x - $half}]
+            set b [expr {$x + $half}]
+            if {[dict exists [set $v] $net]} {
+                lassign [dict get [set $v] $net] a0 b0
+                set a [expr {min($a, $a0)}]
+                set b [expr {max($b, $b0)}]
+            }
+            dict set $v $net [list $a $b]
+        }
+    }
+    return [list $draw $pack]
+}
+
+# Ports to the nearer edge: both span dicts extended there. Returns {draw
+# pack exits}, exits port -> w or e.
+proc tc_ldo::port_exits {draw pack edge_w edge_e} {
+    variable ports
+    set exits [dict create]
+    foreach p $ports {
+        lassign [dict get $draw $p] a b
+        if {$a - $edge_w <= $edge_e - $b} {
+            set side w
+            dict set draw $p [list $edge_w $b]
+            dict set pack $p [list $edge_w [lindex [dict get $pack $p] 1]]
+        } else {
+            set side e
+            dict set draw $p [list $a $edge_e]
+            dict set pack $p [list [lindex [dict get $pack $p] 0] $edge_e]
+        }
+        dict set exits $p $side
+    }
+    return [list $draw $pack $exits]
+}
+
+# TAP, the loop's high-impedance input, on the northmost track alone, with
+# an empty track between it and every other net: packed beside the pass
+# gate's track, TAP took 36 fF from GATE in pex, a path from the gate back
+# to the amplifier's input that the loop bench cannot break and that turned
+# the LDO's open loop unstable. Returns {track_of n_tracks}.
+proc tc_ldo::quiet_track {track_of n_tracks net} {
+    if {![dict exists $track_of $net]} {
+        error "net $net has no track in tc_ldo: nothing meets it"
+    }
+    set out [dict create]
+    dict for {n t} $track_of {
+        dict set out $n [expr {$n eq $net ? 0 : $t + 2}]
+    }
+    return [list $out [expr {$n_tracks + 2}]]
+}
+
+# Spans no shorter than track_min_um, grown about their middles.
+proc tc_ldo::min_spans {spans} {
+    variable track_min_um
+    dict for {net span} $spans {
+        lassign $span a b
+        if {$b - $a < $track_min_um} {
+            set grow [expr {($track_min_um - ($b - $a)) / 2.0}]
+            dict set spans $net [list [expr {$a - $grow}] [expr {$b + $grow}]]
+        }
+    }
+    return $spans
+}
+
+# --- drawing ------------------------------------------------------------------
+
+# A block at (x, y), its frame's origin there.
+proc tc_ldo::draw_block {b x_um y_um} {
+    variable ring_diff_um
+    variable ring_cont_um
+    variable ring_m1_um
+    variable pad_um
+    switch -- [dict get $b kind] {
+        sub {
+            lassign [dict get $b at] ox oy
+            towcap_layout::place_cell [dict get $b cell] [dict get $b name] \
+                [expr {$ox + $x_um}] [expr {$oy + $y_um}]
+            foreach s [dict get $b stubs] {
+                lassign $s x0 y0 x1 y1 vx vy
+                set h [expr {$pad_um / 2.0}]
+                set x0 [expr {min($x0, $vx - $h) + $x_um}]
+                set x1 [expr {max($x1, $vx + $h) + $x_um}]
+                set y0 [expr {min($y0, $vy - $h) + $y_um}]
+                set y1 [expr {max($y1, $vy + $h) + $y_um}]
+                paint_um m3 $x0 $y0 $x1 $y1
+                towcap_layout::via_stack m3 m4 [expr {$vx + $x_um}] [expr {$vy + $y_um}]
+            }
+        }
+        well - psub {
+            foreach dev [dict get $b devs] {
+                set dx [expr {[dict get $dev dx_um] + $x_um}]
+                set dy [expr {[dict get $dev dy_um] + $y_um}]
+                towcap_layout::place_cell [dict get $dev cell] [dict get $dev name] $dx $dy
+                towcap_layout::fet_gate_pad [dict replace $dev dx_um $dx dy_um $dy]
+            }
+            set box [moved [dict get $b ring] $x_um $y_um]
+            if {[dict get $b kind] eq "well"} {
+                towcap_layout::draw_tap_ring {*}$box hvnsd hvnsc $ring_diff_um $ring_cont_um $ring_m1_um
+                paint_um nwell {*}[moved [dict get $b nwell] $x_um $y_um]
+            } else {
+                draw_sub_ring {*}$box $ring_diff_um $ring_cont_um $ring_m1_um
+            }
+        }
+        cap { draw_array $b $x_um $y_um }
+    }
+}
+
+# A cap block's units, and its plates joined: each row's TopMetal1 and
+# Metal5 as one strip, and each row to the next across the gap over the
+# columns both hold (TopMetal1 between the top plates, Metal5 between the
+# MIMs), as in tc_cin.
+proc tc_ldo::draw_array {b x_um y_um} {
+    set pc [dict get $b pc]
+    set i 0
+    foreach u [dict get $b units] {
+        lassign $u r c ux uy
+        towcap_layout::place_cell [dict get $b cell] [dict get $b name]_U$i \
+            [expr {$ux + $x_um}] [expr {$uy + $y_um}]
+        incr i
+    }
+    set per_row [dict get $b per_row]
+    set px [dict get $b pitch_x]
+    set py [dict get $b pitch_y]
+    set ox [expr {[dict get $b dx] + $x_um}]
+    set oy [expr {[dict get $b dy] + $y_um}]
+    foreach {type key gap_key} {m6 tm1 tm1 m5 m5 mim} {
+        lassign [dict get $pc $key] x0 y0 x1 y1
+        lassign [dict get $pc $gap_key] - g0 - g1
+        for {set r 0} {$r < [llength $per_row]} {incr r} {
+            set k [lindex $per_row $r]
+            set yr [expr {$oy + $r * $py}]
+            paint_um $type [expr {$ox + $x0}] [expr {$yr + $y0}] \
+                [expr {$ox + ($k - 1) * $px + $x1}] [expr {$yr + $y1}]
+            if {$r > 0} {
+                set kk [expr {min($k, [lindex $per_row [expr {$r - 1}]])}]
+                paint_um $type [expr {$ox + $x0}] [expr {$yr - $py + $g1}] \
+                    [expr {$ox + ($kk - 1) * $px + $x1}] [expr {$yr + $g0}]
+            }
+        }
+    }
+}
+
+# A cap's pin at (x, y_track), as tc_bias draws it: the top plate's
+# TopMetal1 from the pin to the plate's west edge at the height on it
+# nearest the track, over a stack from Metal3 up to TopMetal1; the bottom
+# plate's Metal5 tab from the plate's east margin to a stack from Metal3 up
+# to Metal5. BOX is the plate's TopMetal1 (top) or Metal5 (bottom).
+proc tc_ldo::draw_pin {side x_um y_um box} {
+    variable m6_width_um
+    variable pad_um
+    lassign $box bx0 by0 bx1 by1
+    if {$side eq "top"} {
+        set h [expr {$m6_width_um / 2.0}]
+        set ys [expr {min(max($y_um, $by0 + $h), $by1 - $h)}]
+        paint_um m6 [expr {$x_um - $h}] [expr {min($y_um, $ys) - $h}] \
+            [expr {$bx0 + $m6_width_um}] [expr {max($y_um, $ys) + $h}]
+        towcap_layout::via_stack m3 m6 $x_um $y_um
+    } else {
+        set h [expr {$pad_um / 2.0}]
+        set ys [expr {min(max($y_um, $by0 + $h), $by1 - $h)}]
+        paint_um m5 [expr {$bx1 - $pad_um}] [expr {min($y_um, $ys) - $h}] \
+            [expr {$x_um + $h}] [expr {max($y_um, $ys) + $h}]
+        towcap_layout::via_stack m3 m5 $x_um $y_um
+    }
+}
+
+# A point's way to its track at y_track.
+proc tc_ldo::draw_point {p y_track} {
+    variable riser_um
+    variable riser_min_um
+    variable drop_um
+    lassign $p type net x
+    switch -- $type {
+        riser {
+            towcap_layout::riser_m2 $x [lindex $p 3] [lindex $p 4] $y_track $riser_um $riser_min_um
+        }
+        drop {
+            set h [expr {$drop_um / 2.0}]
+            paint_um m4 [expr {$x - $h}] $y_track [expr {$x + $h}] [lindex $p 3]
+            towcap_layout::via_stack m3 m4 $x $y_track
+        }
+        tie {
+            towcap_layout::ring_tie_m3 $x [lindex $p 3] $y_track $riser_um $riser_min_um
+        }
+        pin {
+            draw_pin [lindex $p 3] $x $y_track [lindex $p 4]
+        }
+    }
+}
+
+# --- the cell -----------------------------------------------------------------
+
+proc tc_ldo::generate {sizes_file build} {
+    variable cell
+    variable ports
+    variable sub_net
+    variable track_um
+    variable track_pitch_um
+    variable track_gap_um
+    variable ring_diff_um
+    variable ring_cont_um
+    variable ring_m1_um
+    variable sub_clear_um
+    variable psd_over_ring_um
+    variable riser_um
+    variable riser_min_um
+    variable channel_top_um
+    variable channel_bottom_um
+    # A run that fails leaves no earlier layout behind to be judged.
+    lassign [towcap_layout::start_cell $build $cell [list ${cell}_*.mag]] mag_dir gds_dir
+    lassign [read_sizes $sizes_file] devs order subs
+    set subinfo [read_subcells $subs $mag_dir $sizes_file]
+    load $cell -silent
+    lassign [stage_pcells $devs $order] pcells key_of
+
+    # The p+ ring's inner edge is x = 0 and y = 0; the rows stand
+    # sub_clear_um inside it.
+    set top [top_blocks $devs $order $subs $subinfo $pcells $key_of]
+    lassign [side_by_side $top $sub_clear_um] top_row x_top_end
+    set h_top 0.0
+    foreach b $top { set h_top [expr {max($h_top, [dict get $b h])}] }
+    set nets [dict create]
+    foreach item $top_row {
+        foreach p [dict get [lindex $item 0] points] { dict set nets [lindex $p 1] 1 }
+    }
+    set h_est [expr {$channel_top_um + $channel_bottom_um + ([dict size $nets] + 2) * $track_pitch_um}]
+    set bottom [bottom_blocks $devs $order $pcells $key_of [expr {$x_top_end - $sub_clear_um}] $h_top $h_est]
+    set h_bot 0.0
+    foreach b $bottom { set h_bot [expr {max($h_bot, [dict get $b h])}] }
+    lassign [direct_joins $top_row [concat {*}[lmap b $bottom { dict get $b points }]]] top_row joins
+
+    # Over x first: the bottom row clear of the top row's crossings, the
+    # spans, the ports' exits; they set the tracks, and the tracks the
+    # heights. Points are taken at y = 0 here, where only x counts.
+    lassign [row_items $top_row 0] top_points top_zones
+    set bottom_row {}
+    set x_bot_end $sub_clear_um
+    if {[llength $bottom]} {
+        set off [clear_offset $bottom $sub_clear_um $top_zones]
+        lassign [side_by_side $bottom [expr {$sub_clear_um + $off}]] bottom_row x_bot_end
+    }
+    lassign [row_items $bottom_row 0] bot_points
+    set x_in1 [snap_up [expr {max($x_top_end, $x_bot_end) + $sub_clear_um}]]
+    # The cell's edges are where Magic's pSD ends round the p+ ring.
+    set edge_w [expr {-$ring_diff_um - $psd_over_ring_um}]
+    set edge_e [expr {$x_in1 + $ring_diff_um + $psd_over_ring_um}]
+    lassign [net_spans [concat $top_points $bot_points]] draw pack
+    foreach p $ports {
+        if {![dict exists $draw $p]} {
+            error "port $p of $cell reaches no track: no block of the row meets it"
+        }
+    }
+    lassign [port_exits $draw $pack $edge_w $edge_e] draw pack exits
+    set draw [min_spans $draw]
+    lassign [towcap_layout::pack_tracks $pack $track_gap_um] track_of n_tracks
+    lassign [quiet_track $track_of $n_tracks TAP] track_of n_tracks
+
+    # Heights from the south: the bottom row, the tracks (track 0 the
+    # northmost), the top row.
+    set y_bot $sub_clear_um
+    if {[llength $bottom_row]} {
+        set y_track_lo [snap_up [expr {$y_bot + $h_bot + $channel_bottom_um}]]
+    } else {
+        set y_track_lo [snap_up [expr {$y_bot + $track_um}]]
+    }
+    set track_y {}
+    for {set t 0} {$t < $n_tracks} {incr t} {
+        lappend track_y [snap [expr {$y_track_lo + ($n_tracks - 1 - $t) * $track_pitch_um}]]
+    }
+    set y_row [snap_up [expr {[lindex $track_y 0] + $channel_top_um}]]
+    set y_in1 [snap_up [expr {$y_row + $h_top + $sub_clear_um}]]
+
+    foreach item $top_row {
+        lassign $item b x
+        draw_block $b $x $y_row
+    }
+    foreach item $bottom_row {
+        lassign $item b x
+        draw_block $b $x $y_bot
+    }
+    foreach j $joins {
+        towcap_layout::riser_m2 [dict get $j x] [expr {[dict get $j y0] + $y_row}] \
+            [expr {[dict get $j y1] + $y_row}] [expr {[dict get $j y] + $y_row}] $riser_um $riser_min_um
+        lassign [dict get $j stub] x0 y0 x1 y1
+        paint_um m3 $x0 [expr {$y0 + $y_row}] $x1 [expr {$y1 + $y_row}]
+    }
+    dict for {net span} $draw {
+        set y [lindex $track_y [dict get $track_of $net]]
+        paint_um m3 [lindex $span 0] [expr {$y - $track_um / 2.0}] [lindex $span 1] [expr {$y + $track_um / 2.0}]
+    }
+    lassign [row_items $top_row $y_row] top_points
+    lassign [row_items $bottom_row $y_bot] bot_points
+    foreach p [concat $top_points $bot_points] {
+        draw_point $p [lindex $track_y [dict get $track_of [lindex $p 1]]]
+    }
+
+    # The p+ ring round everything, tied to the substrate's net where that
+    # net's port leaves.
+    set ring [draw_sub_ring 0 0 $x_in1 $y_in1 $ring_diff_um $ring_cont_um $ring_m1_um]
+    lassign $ring rx0 ry0 rx1 ry1
+    set ys [lindex $track_y [dict get $track_of $sub_net]]
+    set x_tie [expr {[dict get $exits $sub_net] eq "w" ? -$ring_diff_um / 2.0 : $x_in1 + $ring_diff_um / 2.0}]
+    towcap_layout::ring_tie_m3 $x_tie $ys $ys $riser_um $riser_min_um
+
+    foreach p $ports {
+        set side [dict get $exits $p]
+        set y [lindex $track_y [dict get $track_of $p]]
+        label_port $p metal3 $side [expr {$side eq "w" ? $edge_w : $edge_e}] $y $track_um $track_um
+    }
+    set own [list $cell {*}[lmap {key rec} $pcells { dict get $rec cell }]]
+    set bbox [list $edge_w [expr {$ry0 - $psd_over_ring_um}] $edge_e [expr {$ry1 + $psd_over_ring_um}]]
+    towcap_layout::write_cell $cell $bbox $sizes_file $mag_dir $gds_dir $own
+    puts "tc_ldo.subcells = [dict size $subs]"
+    puts "tc_ldo.devices = [llength $order]"
+    puts "tc_ldo.top_blocks = [llength $top_row]"
+    puts "tc_ldo.arrays = [lmap b $bottom { list [dict get $b name] [dict get $b ncols] [llength [dict get $b per_row]] }]"
+    puts "tc_ldo.tracks = $n_tracks"
+    puts "tc_ldo.direct_joins = [lmap j $joins { dict get $j net }]"
+}
+
+towcap_layout::run tc_ldo tc_ldo::generate
+quit -noprompt

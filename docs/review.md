@@ -168,3 +168,32 @@ docs/front-end.md gives the design, the figures and what is not met.
 | hand calculation | the clamp at tt from the sweep's subthreshold slope and the bench's VPRO: 3.359 V by hand against a 3.330 V trough (docs/front-end.md) | shown |
 | fault shunt_gate_open | caught by lvs, as in issue 7's tree | shown |
 | fault shunt_width_cut | tool test shunt-r18-cut only; no [[fault]] entry while its row fails unfaulted | open |
+
+### The LDO (issue 9)
+
+docs/ldo.md gives the design, the figures and what is not met. Runs of
+2026-12-21 on this machine; "make" is the full run of 05:01 (extracted
+cells), "sim" a `signoff sim` of one bench.
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| R2 | Nothing pulls VREG down at zero load or at start-up | tc_ea holds the pass gate at VDC until its bias charges SG (ML off, MD pulls the gate up), and VREFS follows SG through MSS (soft start); the bleed MBL on VREG, a mirror of the bias, 15 to 47 nA (schematic .op, tt, ss_cold, ff_hot). Probe docs/probes/ldo_startup_tt.sp (schematic, tt, VDC ramped to 3.6 V in 10 us): VREG peaks at 1.208 V, is 1.208 V at 95 us, and dips to 1.171 V on a 0 to 30 uA step at 150 us. The reg bench's rows vreg_peak and cold_start come with tc_top (pending) | start-up shown at one corner on the schematic |
+| R7 | Only the end loads are checked | rows vreg_dc_low, vreg_dc_high and pm at the six loads and VDC 1.6 and 3.6 V at every corner (signoff/towcap.toml, the locked rows); vreg_dc_low and vreg_dc_high met on the extracted cells, 1.1905 to 1.2111 V (make); pm not met (pending row towcap:spec:pm) | DC shown; pm not met |
+| R10 | lv MOS capacitors leak through the gate | tests/ldo.test, ldo-only-hv-and-mim: every device of tc_ea and tc_ldo is sg13_hv_nmos, sg13_hv_pmos or cap_cmim; CREG is 90 cap_cmim units; lvs matches that list | shown |
+| R11 | Ripple uses most of the +-60 mV window | the pass gate is referenced to VDC by the diode MD (tool/ldo.tcl), with no capacitor added at the gate (R16); the ripple itself is read by the reg bench (stretch row ripple, pending) | design only |
+| R12 | The divider's speed-up capacitors set a ratio error | C1 (VSENSE to TAP) 96 fF and C2 (TAP to VSS) 117 fF = 2 C1 less an estimated 75 fF of the tap's own capacitance (tool/ldo.tcl); bottom plates on VSENSE and VSS, checked by lvs and tests/ldo.test (ldo-speedup-plates, ldo-speedup-ratio and a case one micron either side); pex puts 67 fF of wiring on TAP, near the estimate | shown; the transient ratio is read with tc_top |
+| R14 | iq measured where the EA's supply is lowest | row iq at VDC 1.6 and 3.6 V with tc_bias beside tc_ldo (bench iq): 63.9 to 230.5 nA on the extracted cells over the seven corners (make), limit 250 | met |
+| R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | adaptive bias MA, capped by MAL; the pole table (tool/poles.tcl, `tclsh tool/towcap.tcl size`) models the pass above threshold and the sink load; the loop bench on the schematic gives 69 to 87 deg at 10 and 30 uA at tt with VDC 3.6 V and 86 deg at 1.6 V, 10 uA, but -22 deg at 1.6 V, 30 uA with CREG at 48 units; with 90 units and the gate's wiring cut from 98.5 to 47.1 fF the extracted cells give 51 to 74 deg at tt and 36.8 deg at 30 uA, 1.6 V (`signoff sim loop`, 05:17; pending row towcap:spec:pm) | not met at 30 uA |
+| R20 | The CI budget breaks once faults move to the whole block | the fault divider_tap_missized runs on vreg_dc_high, a DC row (84 DC sweeps, no transient); the LDO's benches are DC sweeps and AC runs | shown |
+| case 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | own rows vreg_dc_mc_low and vreg_dc_mc_high: regdc at DC over 40 fixed-seed samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V; 1.109 to 1.288 V on the extracted cells (make), 15 of 160 values outside (pending rows) | measured, not met |
+
+| item | shown by | state |
+|---|---|---|
+| tc_ea | tool/ldo.tcl, xschem/tc_ea.sch (generated), layout/tc_ea.tcl on layout/flat_cell.tcl (tc_bias's generator made general); drc, lvs and pex pass; the pair's centroids coincide (checks/centroid.py, spread 0.0000 um; tests/centroid.test, centroid-tc-ea and an A A B B case that fails); X's wiring 9.95 fF after the floorplan put the pair and the NMOS in one block (40.2 fF before) | shown |
+| tc_ldo | layout/tc_ldo.tcl: tc_ea and tc_div as instances, MPP and MBL beside tc_ea's west edge with a direct gate join, C1, C2 and CREG's 90 units; drc, lvs and pex pass; 96 288 um2; TAP on a track of its own (GATE to TAP was 36 fF when packed beside it, 1.5 fF now); the gate's wiring 47.1 fF (98.5 before); tests/ldo_layout.test (11 cases) | shown |
+| the loop bench's margin | where the phase rises by more than 10 deg from the crossover to ten times it, the bench prints pm_deg = -90: with the mirror at 4/2 um the bench read 160 deg at 30 uA while a probe transient rang between 1.08 and 1.38 V (docs/ldo.md) | shown |
+| second simulation of pm | docs/probes/ldo_pm_lc_tt.sp, the loop broken by 1 GH and 1 kF at tt, 3.6 V, 30 uA on the schematic: 81.4 deg at 3.73 MHz; an earlier design gave 2254 kHz and 81.56 deg by Tian against 2258 kHz and 81.54 deg by the L/C break at 10 uA | shown |
+| ugf against the hand calculation | tool/poles.tcl's table against the loop bench at tt on the schematic (mirror at 4/2 um, CREG 24 units): 332.4 against 334.2 kHz at 1.6 V, 100 nA; 13.25 against 6.60 MHz at 3.6 V, 30 uA (2.0 times: the model's three poles do not hold where the open loop had right-half-plane poles) | shown at one point |
+| iq against the tool's branch currents | not built: the tool has no model of the LDO's branch currents (pending row unbuilt:sizing:subthreshold) | open |
+| fault divider_tap_missized | tests/faults/divider_tap_missized.patch (M6 eight times wider through the tool's per-device widths; schematic, sizes and layout follow); on the schematic VREG rises by 81 to 151 mV over the corners, 1.281 to 1.353 V, against the tool's predicted 100 to 175 mV | caught: faults 5 of 5 passed in `make` of 05:01 (272 s) |
+| R13: run times | `make` of 05:01 on 8 cores shared with other runs: spec 382 s, faults 272 s; the .ci/run time on a clean clone is in the R13 table | recorded |
