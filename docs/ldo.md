@@ -130,8 +130,14 @@ The loop bench on the extracted tc_ldo at tt (`signoff sim loop`,
 | 10 uA | 61.0 | 2677 | 65.6 | 2236 |
 | 30 uA | 36.8 | 5271 | 51.3 | 4933 |
 
-The row misses at 30 uA with VDC 1.6 V at tt; the full run's report has
-every corner (the closing note of this issue gives its worst). The
+The row misses at 30 uA with VDC 1.6 V at tt. Over every corner (`signoff
+sim loop` on the extracted cells, 2026-12-21 05:17 to 05:19) most points
+give 45 to 77 deg; the least are at VDC 1.6 V and 30 uA: ss_cold 14.2 deg
+(17.6 at 10 uA), ss_hot 26.9, tt 36.8, fs 37.2, ff_hot 39.0, and ss_hot
+37.0 and ff_hot 45.0 at 3.6 V. At sf with VDC 1.6 V the operating point
+before the AC runs does not converge (ngspice's transient fallback ends at
+VREG 1.52 V), and those 5 runs give no value; the DC benches avoid this by
+their sweep of VDC, which ngspice's AC analysis cannot start from. The
 amplifier's GBW into the pass gate (stretch row gbw, 30 uA) is 50.7 MHz at
 tt. Two earlier layouts read far worse on the same bench: -2 to -11 deg
 with the gate's track beside TAP's (36 fF between them, a positive loop

@@ -183,7 +183,7 @@ cells), "sim" a `signoff sim` of one bench.
 | R11 | Ripple uses most of the +-60 mV window | the pass gate is referenced to VDC by the diode MD (tool/ldo.tcl), with no capacitor added at the gate (R16); the ripple itself is read by the reg bench (stretch row ripple, pending) | design only |
 | R12 | The divider's speed-up capacitors set a ratio error | C1 (VSENSE to TAP) 96 fF and C2 (TAP to VSS) 117 fF = 2 C1 less an estimated 75 fF of the tap's own capacitance (tool/ldo.tcl); bottom plates on VSENSE and VSS, checked by lvs and tests/ldo.test (ldo-speedup-plates, ldo-speedup-ratio and a case one micron either side); pex puts 67 fF of wiring on TAP, near the estimate | shown; the transient ratio is read with tc_top |
 | R14 | iq measured where the EA's supply is lowest | row iq at VDC 1.6 and 3.6 V with tc_bias beside tc_ldo (bench iq): 63.9 to 230.5 nA on the extracted cells over the seven corners (make), limit 250 | met |
-| R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | adaptive bias MA, capped by MAL; the pole table (tool/poles.tcl, `tclsh tool/towcap.tcl size`) models the pass above threshold and the sink load; the loop bench on the schematic gives 69 to 87 deg at 10 and 30 uA at tt with VDC 3.6 V and 86 deg at 1.6 V, 10 uA, but -22 deg at 1.6 V, 30 uA with CREG at 48 units; with 90 units and the gate's wiring cut from 98.5 to 47.1 fF the extracted cells give 51 to 74 deg at tt and 36.8 deg at 30 uA, 1.6 V (`signoff sim loop`, 05:17; pending row towcap:spec:pm) | not met at 30 uA |
+| R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | adaptive bias MA, capped by MAL; the pole table (tool/poles.tcl, `tclsh tool/towcap.tcl size`) models the pass above threshold and the sink load; the loop bench on the schematic gives 69 to 87 deg at 10 and 30 uA at tt with VDC 3.6 V and 86 deg at 1.6 V, 10 uA, but -22 deg at 1.6 V, 30 uA with CREG at 48 units; with 90 units and the gate's wiring cut from 98.5 to 47.1 fF the extracted cells give 51 to 74 deg at tt and 36.8 deg at 30 uA, 1.6 V, least 14.2 deg at ss_cold, 30 uA, 1.6 V, and no value at sf, 1.6 V where .op does not converge (`signoff sim loop`, 05:17 to 05:19; pending row towcap:spec:pm) | not met at 10 and 30 uA |
 | R20 | The CI budget breaks once faults move to the whole block | the fault divider_tap_missized runs on vreg_dc_high, a DC row (84 DC sweeps, no transient); the LDO's benches are DC sweeps and AC runs | shown |
 | case 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | own rows vreg_dc_mc_low and vreg_dc_mc_high: regdc at DC over 40 fixed-seed samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V; 1.109 to 1.288 V on the extracted cells (make), 15 of 160 values outside (pending rows) | measured, not met |
 
