@@ -47,9 +47,9 @@ this machine.
   VSENSE and VSS (R12); CREG of cap_cmim only (R10), 90 units of 30 x 30 um;
   the bleed MBL (1.2/10 um), a mirror of the bias's NMOS gate on VREG.
 
-Devices: tc_ea 31 MOS in the schematic (30 extracted fingers after the
-chain splits and MPA's fingers, per signoff's pex) and one MIM; tc_ldo
-adds 2 MOS, 3 MIM groups and the divider's 6.
+Devices: tc_ea 30 MOS in the schematic (31 PSP instances extracted, MPA's
+two fingers apart) and one MIM; tc_ldo adds 2 MOS, the divider's 6 and
+92 MIM units (C1, C2, CREG).
 
 ## Figures
 
@@ -69,6 +69,7 @@ changed after that run only in its wiring: X's and TAP's tracks):
 | sf | 1.1922 | 1.2080 |
 | fs | 1.1925 | 1.2087 |
 
+The .ci/run of 05:20 on the final layout gave the same figures to 0.1 mV.
 Both rows are met at every corner (limits 1.14 and 1.26 V). The bench
 reads VREG at the end of a DC sweep of VDC from 0.3 V in 0.1 V steps: a
 plain `.op` failed to converge on some corners and mismatch samples, and a
@@ -77,8 +78,11 @@ sweep from 0 V failed at ff_cold.
 ### Under mismatch (own rows vreg_dc_mc_low, vreg_dc_mc_high)
 
 40 fixed-seed samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V, on the
-extracted cell (same run): 1.109 to 1.288 V, 15 of 160 values outside
-1.14 to 1.26 V. Not met; the cause is the NMOS mirror, see "Stability".
+extracted cell (.ci/run on a clean clone, 2026-12-21 05:20, the final
+layout): 1.089 to 1.272 V, 21 of 160 values outside 1.14 to 1.26 V (the
+run of 05:01, before the X, TAP and GATE routes changed, gave 1.109 to
+1.288 V with 15 outside). Not met; the cause is the NMOS mirror, see
+"Stability".
 
 ### Quiescent current (row iq)
 
@@ -177,8 +181,10 @@ design was chosen:
 2. **CREG.** With the mirror at 2/0.5 um, 24 units of CREG put the
    crossover at 6 to 16 MHz at 30 uA, in the parasitics; 48 units left
    ss_cold and tt at VDC 1.6 V and 10 to 30 uA below 45 deg (down to -22);
-   74 units left one point, ss_cold at 1.6 V and 30 uA, at 41 deg; 90 units
-   give at least 47 deg at every corner, load and VDC on the schematic.
+   74 units left one point, ss_cold at 1.6 V and 30 uA, at 41 deg; with 90
+   units the least was 47 deg there, of the points that ran in that sweep
+   (a few of its runs failed to start and were not run again; the sweep
+   was an uncommitted design probe on the schematic).
 3. **The adaptive loop.** MA's current enters the tail, a common-mode
    input; the mirror cancels it at X only below its own pole
    gm(MN1) / C_D1. Above it the loop through X, MX, MD and MA is positive,

@@ -64,6 +64,8 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `.ci/run` on a clean clone with an empty HOME, issue 7's tree with rect_pred_agreement (make test, then make: spec 276 s, drc 16 s and faults 21 s of the signoff run) | 2 | 369 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 7's final tree (341 tests; spec 298 s, drc 22 s and faults 26 s of the signoff run) | 2 | 408 s |
 | `.ci/run` on a clean clone with an empty HOME, with tc_shunt and its fault (356 tests; spec 347 s, drc 24 s and faults 26 s of the signoff run) | 2 | 473 s |
+| `.ci/run` on a clean clone with an empty HOME, issue 9's tree (470 tests; spec 470 s, faults 264 s of the signoff run), held to six of the eight cores with `taskset -c 2-7` while the two-core run below used the other two | 6 | 838 s |
+| `.ci/run` on a clean clone with an empty HOME, issue 9's tree one commit earlier (the same code; text of the docs and the open list changed since), held to two cores with `taskset -c 0,1` (470 tests; spec 1204 s, drc 21 s and faults 237 s of the signoff run) | 2 | 1551 s (25 min 51 s) |
 
 The first transients in CI are the rect bench's: 7 runs (one a corner), each
 of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
@@ -185,7 +187,7 @@ cells), "sim" a `signoff sim` of one bench.
 | R14 | iq measured where the EA's supply is lowest | row iq at VDC 1.6 and 3.6 V with tc_bias beside tc_ldo (bench iq): 63.9 to 230.5 nA on the extracted cells over the seven corners (make), limit 250 | met |
 | R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | adaptive bias MA, capped by MAL; the pole table (tool/poles.tcl, `tclsh tool/towcap.tcl size`) models the pass above threshold and the sink load; the loop bench on the schematic gives 69 to 87 deg at 10 and 30 uA at tt with VDC 3.6 V and 86 deg at 1.6 V, 10 uA, but -22 deg at 1.6 V, 30 uA with CREG at 48 units; with 90 units and the gate's wiring cut from 98.5 to 47.1 fF the extracted cells give 51 to 74 deg at tt and 36.8 deg at 30 uA, 1.6 V, least 14.2 deg at ss_cold, 30 uA, 1.6 V, and no value at sf, 1.6 V where .op does not converge (`signoff sim loop`, 05:17 to 05:19; pending row towcap:spec:pm) | not met at 10 and 30 uA |
 | R20 | The CI budget breaks once faults move to the whole block | the fault divider_tap_missized runs on vreg_dc_high, a DC row (84 DC sweeps, no transient); the LDO's benches are DC sweeps and AC runs | shown |
-| case 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | own rows vreg_dc_mc_low and vreg_dc_mc_high: regdc at DC over 40 fixed-seed samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V; 1.109 to 1.288 V on the extracted cells (make), 15 of 160 values outside (pending rows) | measured, not met |
+| case 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | own rows vreg_dc_mc_low and vreg_dc_mc_high: regdc at DC over 40 fixed-seed samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V; 1.089 to 1.272 V on the extracted cells, 21 of 160 values outside (.ci/run on a clean clone, 05:20; pending rows) | measured, not met |
 
 | item | shown by | state |
 |---|---|---|
@@ -195,5 +197,5 @@ cells), "sim" a `signoff sim` of one bench.
 | second simulation of pm | docs/probes/ldo_pm_lc_tt.sp, the loop broken by 1 GH and 1 kF at tt, 3.6 V, 30 uA on the schematic: 81.4 deg at 3.73 MHz; an earlier design gave 2254 kHz and 81.56 deg by Tian against 2258 kHz and 81.54 deg by the L/C break at 10 uA | shown |
 | ugf against the hand calculation | tool/poles.tcl's table against the loop bench at tt on the schematic (mirror at 4/2 um, CREG 24 units): 332.4 against 334.2 kHz at 1.6 V, 100 nA; 13.25 against 6.60 MHz at 3.6 V, 30 uA (2.0 times: the model's three poles do not hold where the open loop had right-half-plane poles) | shown at one point |
 | iq against the tool's branch currents | not built: the tool has no model of the LDO's branch currents (pending row unbuilt:sizing:subthreshold) | open |
-| fault divider_tap_missized | tests/faults/divider_tap_missized.patch (M6 eight times wider through the tool's per-device widths; schematic, sizes and layout follow); on the schematic VREG rises by 81 to 151 mV over the corners, 1.281 to 1.353 V, against the tool's predicted 100 to 175 mV | caught: faults 5 of 5 passed in `make` of 05:01 (272 s) |
-| R13: run times | `make` of 05:01 on 8 cores shared with other runs: spec 382 s, faults 272 s; the .ci/run time on a clean clone is in the R13 table | recorded |
+| fault divider_tap_missized | tests/faults/divider_tap_missized.patch (M6 eight times wider through the tool's per-device widths; schematic, sizes and layout follow); on the schematic VREG rises by 81 to 151 mV over the corners, 1.281 to 1.353 V, against the tool's predicted 100 to 175 mV | caught: faults 5 of 5 passed in `make` of 05:01 (272 s) and in .ci/run of 05:20 (264 s): under the fault VREG at DC is 1.275 to 1.360 V on the extracted cells, all 84 points above 1.26 V |
+| R13: run times | `.ci/run` on a clean clone: 25 min 51 s on two cores (spec 1204 s, faults 237 s), 838 s on six; under the 60 minutes. The LDO adds 84 regdc sweeps, 160 mismatch sweeps, 14 iq sweeps and 84 AC runs, and the divider fault 84 regdc sweeps on one core | recorded |
