@@ -65,7 +65,7 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `.ci/run` on a clean clone with an empty HOME, issue 7's final tree (341 tests; spec 298 s, drc 22 s and faults 26 s of the signoff run) | 2 | 408 s |
 | `.ci/run` on a clean clone with an empty HOME, with tc_shunt and its fault (356 tests; spec 347 s, drc 24 s and faults 26 s of the signoff run) | 2 | 473 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 9's tree (470 tests; spec 470 s, faults 264 s of the signoff run), held to six of the eight cores with `taskset -c 2-7` while the two-core run below used the other two | 6 | 838 s |
-| `.ci/run` on a clean clone with an empty HOME, issue 9's tree one commit earlier (the same code; text of the docs and the open list changed since), held to two cores with `taskset -c 0,1` (470 tests; spec 1204 s, drc 21 s and faults 237 s of the signoff run) | 2 | 1551 s (25 min 51 s) |
+| `.ci/run` on a clean clone with an empty HOME, issue 9's tree two commits earlier (the same code; only the docs and the open list's reasons changed since), held to two cores with `taskset -c 0,1` (470 tests; spec 1204 s, drc 21 s and faults 237 s of the signoff run) | 2 | 1551 s (25 min 51 s) |
 
 The first transients in CI are the rect bench's: 7 runs (one a corner), each
 of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
