@@ -54,8 +54,9 @@ build/mag/%.mag: layout/%.tcl layout/lib.tcl build/sizes.tcl
 
 # The LDO places the error amplifier and the divider as they are drawn.
 build/mag/tc_ldo.mag: build/mag/tc_ea.mag build/mag/tc_div.mag
-# The cells whose generator is layout/flat_cell.tcl's, parameterised.
-build/mag/tc_bias.mag build/mag/tc_ea.mag: layout/flat_cell.tcl
+# The cells whose generator is layout/flat_cell.tcl's, parameterised, and
+# tc_ldo, which reads its own devices through it.
+build/mag/tc_bias.mag build/mag/tc_ea.mag build/mag/tc_ldo.mag: layout/flat_cell.tcl
 
 # Own layout check: the divider's units in common centroid, and the error
 # amplifier's input pair (units tc_ea_unit_MP1 and tc_ea_unit_MP2).

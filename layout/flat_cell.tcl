@@ -113,6 +113,27 @@ proc towcap_flat::read_sizes {spec path} {
     set rec [towcap_layout::read_sizes $path $cell $keys]
     set devs [dict get $rec dev]
     set order [dict get $rec order]
+    set out [read_devices $spec $path $devs $order]
+    set nets [lsort -unique [concat {*}[lmap name $order { terminals [dict get $out $name] }]]]
+    foreach p [dict get $spec ports] {
+        if {$p ni $nets} {
+            error "port $p of $cell meets no device of $path"
+        }
+    }
+    set pair {}
+    if {[dict get $spec pair]} {
+        set pair [pair_units $cell $path $out [dict get $rec pair]]
+    }
+    return [list $out $order $pair]
+}
+
+# The dev and order entries of SPEC's cell in the sizes file PATH, checked:
+# every name once in the order, each MOS record against its kit device's
+# range, each cap against cap_cmim's, and no cap unit named as another
+# device. Returns name -> checked record. tc_ldo's generator reads its own
+# devices through this too.
+proc towcap_flat::read_devices {spec path devs order} {
+    set cell [dict get $spec cell]
     if {[catch {dict size $devs}]} {
         error "the dev entry of $cell in $path is not a dict of devices: '$devs'"
     }
@@ -146,12 +167,6 @@ proc towcap_flat::read_sizes {spec path} {
             }
         }
     }
-    set nets [lsort -unique [concat {*}[lmap name $order { terminals [dict get $out $name] }]]]
-    foreach p [dict get $spec ports] {
-        if {$p ni $nets} {
-            error "port $p of $cell meets no device of $path"
-        }
-    }
     foreach name $order {
         set d [dict get $out $name]
         if {[dict get $d kind] ne "cap"} { continue }
@@ -161,11 +176,7 @@ proc towcap_flat::read_sizes {spec path} {
             }
         }
     }
-    set pair {}
-    if {[dict get $spec pair]} {
-        set pair [pair_units $cell $path $out [dict get $rec pair]]
-    }
-    return [list $out $order $pair]
+    return $out
 }
 
 # The nets a device record touches.
@@ -230,6 +241,9 @@ proc towcap_flat::check_cap {cell path name d} {
     }
     foreach key {p m} {
         check_net $cell $path $name $key [dict get $d $key]
+    }
+    if {[dict get $d p] eq [dict get $d m]} {
+        error "device $name of $cell in $path has both plates on [dict get $d p]"
     }
     foreach key {w_um l_um} {
         towcap_layout::check_length $path $cell "$name $key" [dict get $d $key] cap_cmim \

@@ -46,6 +46,8 @@
 # the primitives are layout/lib.tcl's.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# Its own devices' records are read and checked as flat cells' are.
+source [file join [file dirname [file normalize [info script]]] flat_cell.tcl]
 
 namespace eval tc_ldo {
     namespace import ::towcap_layout::*
@@ -54,15 +56,6 @@ namespace eval tc_ldo {
     # which every NMOS body must be.
     variable ports {VDC VREF VREG VSENSE VSS}
     variable sub_net VSS
-
-    # The kit's ranges for one finger, um, and the fingers drawn.
-    variable device_range [dict create \
-        sg13_hv_nmos {w_min 0.30 w_max 10.0 l_min 0.45 l_max 10.0} \
-        sg13_hv_pmos {w_min 0.30 w_max 10.0 l_min 0.40 l_max 10.0}]
-    variable ng_max 32
-    # The kit's cap_cmim range for w and l (its PCell's wmin, wmax).
-    variable cap_min_um 2.0
-    variable cap_max_um 30.0
 
     # The rules, wires and rings of every hv cell (lib.tcl, hv_frame), and
     # what this floorplan adds.
@@ -97,9 +90,6 @@ namespace eval tc_ldo {
     variable channel_bottom_um 2.00
     # A bottom-row pin to a top-row drop or pin that crosses its tracks.
     variable pin_clear_um 1.70
-
-    # Where PCells are drawn and measured before they are placed.
-    variable stage_x_um -2000.0
 }
 
 # --- the sizes --------------------------------------------------------------
@@ -110,44 +100,13 @@ namespace eval tc_ldo {
 proc tc_ldo::read_sizes {path} {
     variable cell
     variable ports
+    variable sub_net
     set rec [towcap_layout::read_sizes $path $cell {dev order subcells}]
-    set devs [dict get $rec dev]
     set order [dict get $rec order]
-    if {[catch {dict size $devs}]} {
-        error "the dev entry of $cell in $path is not a dict of devices: '$devs'"
-    }
-    if {[catch {llength $order}] || [llength $order] == 0} {
-        error "the order of $cell in $path is not a list of device names: '$order'"
-    }
-    if {[llength [lsort -unique $order]] != [llength $order]} {
-        error "the order of $cell in $path names a device twice: '$order'"
-    }
-    foreach name $order {
-        if {![dict exists $devs $name]} {
-            error "the order of $cell in $path names $name, which has no dev record"
-        }
-    }
-    foreach name [dict keys $devs] {
-        if {$name ni $order} {
-            error "device $name of $cell in $path is missing from its order"
-        }
-    }
-    set out [dict create]
-    foreach name $order {
-        set d [dict get $devs $name]
-        if {[catch {dict size $d}] || ![dict exists $d kind]} {
-            error "device $name of $cell in $path is '$d'; it needs a kind"
-        }
-        switch -- [dict get $d kind] {
-            mos { dict set out $name [check_mos $path $name $d] }
-            cap { dict set out $name [check_cap $path $name $d] }
-            default {
-                error "device $name of $cell in $path is of kind '[dict get $d kind]'; the generator draws kinds mos and cap"
-            }
-        }
-    }
+    set spec [dict create cell $cell ports $ports sub_net $sub_net pair 0]
+    set out [towcap_flat::read_devices $spec $path [dict get $rec dev] $order]
     set subs [check_subcells $path [dict get $rec subcells]]
-    set nets [concat {*}[lmap name $order { terminals [dict get $out $name] }]]
+    set nets [concat {*}[lmap name $order { towcap_flat::terminals [dict get $out $name] }]]
     dict for {inst s} $subs {
         lappend nets {*}[dict get $s nets]
     }
@@ -157,87 +116,6 @@ proc tc_ldo::read_sizes {path} {
         }
     }
     return [list $out $order $subs]
-}
-
-# The nets a device record touches.
-proc tc_ldo::terminals {d} {
-    if {[dict get $d kind] eq "mos"} {
-        return [dict values [dict filter $d key d g s b]]
-    }
-    return [list [dict get $d p] [dict get $d m]]
-}
-
-# A net of the sizes file: one word of letters, digits and underscores.
-proc tc_ldo::check_net {path name key v} {
-    variable cell
-    if {![regexp {^[A-Za-z0-9_]+$} $v]} {
-        error "$key of $name of $cell in $path is '$v'; a net is one word of letters, digits and underscores"
-    }
-}
-
-proc tc_ldo::check_mos {path name d} {
-    variable cell
-    variable device_range
-    variable ng_max
-    variable sub_net
-    foreach key {device d g s b w_um l_um ng} {
-        if {![dict exists $d $key]} {
-            error "device $name of $cell in $path gives no $key"
-        }
-    }
-    set device [dict get $d device]
-    if {![dict exists $device_range $device]} {
-        error "device $name of $cell in $path is a '$device'; the generator draws [join [dict keys $device_range] { and }]"
-    }
-    foreach key {d g s b} {
-        check_net $path $name $key [dict get $d $key]
-    }
-    set r [dict get $device_range $device]
-    towcap_layout::check_length $path $cell "$name w_um" [dict get $d w_um] $device \
-        [dict get $r w_min] [dict get $r w_max]
-    towcap_layout::check_length $path $cell "$name l_um" [dict get $d l_um] $device \
-        [dict get $r l_min] [dict get $r l_max]
-    set ng [dict get $d ng]
-    towcap_layout::check_whole $path $cell "$name ng" $ng fingers 1
-    if {$ng > $ng_max} {
-        error "$name ng of $cell in $path is $ng; the generator draws 1 to $ng_max fingers"
-    }
-    if {$device eq "sg13_hv_nmos" && [dict get $d b] ne $sub_net} {
-        error "device $name of $cell in $path has its body on [dict get $d b]; an NMOS body is the substrate, $sub_net"
-    }
-    return [dict create kind mos device $device d [dict get $d d] g [dict get $d g] \
-        s [dict get $d s] b [dict get $d b] w_um [snap [dict get $d w_um]] \
-        l_um [snap [dict get $d l_um]] ng $ng]
-}
-
-# A cap: plates p (top) and m (bottom), a unit's w_um and l_um, and units
-# in parallel (1 when not given).
-proc tc_ldo::check_cap {path name d} {
-    variable cell
-    variable cap_min_um
-    variable cap_max_um
-    foreach key {p m w_um l_um} {
-        if {![dict exists $d $key]} {
-            error "device $name of $cell in $path gives no $key"
-        }
-    }
-    foreach key {p m} {
-        check_net $path $name $key [dict get $d $key]
-    }
-    if {[dict get $d p] eq [dict get $d m]} {
-        error "device $name of $cell in $path has both plates on [dict get $d p]"
-    }
-    foreach key {w_um l_um} {
-        towcap_layout::check_length $path $cell "$name $key" [dict get $d $key] cap_cmim \
-            $cap_min_um $cap_max_um
-    }
-    set units 1
-    if {[dict exists $d units]} {
-        set units [dict get $d units]
-        towcap_layout::check_whole $path $cell "$name units" $units "MIM units" 1
-    }
-    return [dict create kind cap p [dict get $d p] m [dict get $d m] \
-        w_um [snap [dict get $d w_um]] l_um [snap [dict get $d l_um]] units $units]
 }
 
 # The subcells entry: instance -> {cell {nets in port order}}. Returns
@@ -266,7 +144,7 @@ proc tc_ldo::check_subcells {path subs} {
             error "sub-cell $inst of $cell in $path gives no nets for the ports of $sc: '$nets'"
         }
         foreach net $nets {
-            check_net $path $inst "a port net" $net
+            towcap_flat::check_net $cell $path $inst "a port net" $net
         }
         dict set out $inst [dict create cell $sc nets $nets]
     }
@@ -335,64 +213,6 @@ proc tc_ldo::port_side {sc p bbox} {
     return $side
 }
 
-# --- the PCells ---------------------------------------------------------------
-
-# The kit generator and parameters of a device, as in tc_bias: MOS without
-# guard ring, gate rows joined on Metal1, vias on every stripe; a MIM unit
-# with guard 0 (1 would make it a cap_rfcmim).
-proc tc_ldo::pcell_of {d} {
-    variable two_columns_below_um
-    if {[dict get $d kind] eq "cap"} {
-        return [list cap_cmim [list w [dict get $d w_um] l [dict get $d l_um] nx 1 ny 1 doports 0]]
-    }
-    set ccols [expr {[dict get $d w_um] < $two_columns_below_um - 1e-9 ? 2 : 1}]
-    return [list [dict get $d device] [list w [dict get $d w_um] l [dict get $d l_um] \
-        nf [dict get $d ng] m 1 guard 0 topc 1 botc 1 conn_gates 1 ccols $ccols \
-        viasrc 100 viadrn 100 viagate 0 doports 0 full_metal 1]]
-}
-
-# Draws each distinct PCell once at the stage, measures it there and names
-# its cell tc_ldo_<device>_<k>. Returns {pcells key_of}.
-proc tc_ldo::stage_pcells {devs order} {
-    variable stage_x_um
-    variable cell
-    set pcells [dict create]
-    set key_of [dict create]
-    set k 0
-    foreach name $order {
-        set key [pcell_of [dict get $devs $name]]
-        dict set key_of $name $key
-        if {[dict exists $pcells $key]} { continue }
-        incr k
-        lassign $key device params
-        lassign [towcap_layout::stage_pcell $device $params [expr {$stage_x_um * $k}] stage_$k] inst made
-        if {$device eq "cap_cmim"} {
-            set rec [measure_cap $inst]
-        } else {
-            set rec [towcap_layout::measure_fet_padded [namespace current] $inst $device \
-                [dict get $devs $name ng]]
-            dict set rec kind mos
-        }
-        towcap_layout::drop_staged $inst
-        dict set rec cell [towcap_layout::own_pcell $made ${cell}_${device}_$k]
-        dict set pcells $key $rec
-    }
-    return [list $pcells $key_of]
-}
-
-# A cap_cmim unit measured: its Metal5 plate, MIM and top plate (Vmim and
-# TopMetal1), relative to its bounding box's lower left.
-proc tc_ldo::measure_cap {inst} {
-    lassign [towcap_layout::inst_box $inst] rx ry rx1 ry1
-    set rec [dict create kind cap]
-    foreach {key type} {m5 m5 mim mimcap tm1 mimcc,m6} {
-        lassign [measure $type [expr {$rx - 1}] [expr {$ry - 1}] [expr {$rx1 + 1}] [expr {$ry1 + 1}] \
-            "$type of $inst"] x0 y0 x1 y1
-        dict set rec $key [list [expr {$x0 - $rx}] [expr {$y0 - $ry}] [expr {$x1 - $rx}] [expr {$y1 - $ry}]]
-    }
-    return $rec
-}
-
 # --- blocks -------------------------------------------------------------------
 #
 # A block is drawn in its own frame: its west extent at x = 0, its south
@@ -408,19 +228,6 @@ proc tc_ldo::measure_cap {inst} {
 # zones are the spans of x ({x0 x1}) where it crosses the channel on
 # Metal4, Metal5 or TopMetal1.
 
-# West and east extents of a MOS PCell record: the gate pad and the core.
-proc tc_ldo::extent {pc} {
-    variable pad_um
-    lassign [dict get $pc core] x0 - x1 -
-    return [list [expr {min($x0, [dict get $pc gate_x_um] - $pad_um / 2.0)}] $x1]
-}
-
-# Top of a MOS PCell record over its core's bottom: core or gate pad.
-proc tc_ldo::height {pc} {
-    variable pad_um
-    lassign [dict get $pc core] - y0 - y1
-    return [expr {max($y1, [dict get $pc gate_y_um] + $pad_um / 2.0) - $y0}]
-}
 
 # The MOS NAMES in one line inside one closed tap ring, CLEAR_UM from the
 # devices to the ring's inner edge and OVER_UM of well or implant past its
@@ -443,7 +250,7 @@ proc tc_ldo::mos_block {devs pcells key_of kind net names clear_um over_um} {
         if {[llength $placed]} { set x [expr {$x + $dev_gap_um}] }
         set d [dict get $devs $name]
         set pc [dict get $pcells [dict get $key_of $name]]
-        lassign [extent $pc] w e
+        lassign [towcap_flat::extent $pc] w e
         set dx [snap [expr {$x - $w}]]
         set dy [snap [expr {$y_core - [lindex [dict get $pc core] 1]}]]
         set dev [dict merge $pc $d [dict create name $name dx_um $dx dy_um $dy]]
@@ -459,7 +266,7 @@ proc tc_ldo::mos_block {devs pcells key_of kind net names clear_um over_um} {
         lappend points [list riser [dict get $d g] [expr {[dict get $dev gate_x_um] + $dx}] \
             [expr {$yg - $pad_um / 2.0}] [expr {$yg + $pad_um / 2.0}]]
         set x [expr {$dx + $e}]
-        set top [expr {max($top, [height $pc])}]
+        set top [expr {max($top, [towcap_flat::height $pc])}]
     }
     set inner [list [snap $x_in0] [snap $o] [snap [expr {$x + $clear_um}]] \
         [snap [expr {$y_core + $top + $clear_um}]]]
@@ -1108,7 +915,7 @@ proc tc_ldo::generate {sizes_file build} {
     lassign [read_sizes $sizes_file] devs order subs
     set subinfo [read_subcells $subs $mag_dir $sizes_file]
     load $cell -silent
-    lassign [stage_pcells $devs $order] pcells key_of
+    lassign [towcap_flat::stage_pcells $cell $devs $order {}] pcells key_of
 
     # The p+ ring's inner edge is x = 0 and y = 0; the rows stand
     # sub_clear_um inside it.

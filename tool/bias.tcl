@@ -158,20 +158,10 @@ proc ::towcap::bias::schematic_text {groups command} {
 }
 
 # build/sizes.tcl's lines of tc_bias: every device with its nets and size,
-# in the schematic's order, for the layout generator.
+# in the schematic's order, for the layout generator (the LDO's writer; a
+# capacitor's unit count is 1).
 proc ::towcap::bias::sizes_lines {groups} {
-    set lines [list]
-    set names [list]
-    dict for {name dev} [devices $groups] {
-        lappend names $name
-        if {[dict get $dev kind] eq "cap"} {
-            lappend lines "dict set sizes tc_bias dev $name {kind cap p [dict get $dev p] m [dict get $dev m] w_um [dict get $dev w_um] l_um [dict get $dev l_um]}"
-        } else {
-            lappend lines "dict set sizes tc_bias dev $name {kind mos device [dict get $dev device] d [dict get $dev d] g [dict get $dev g] s [dict get $dev s] b [dict get $dev b] w_um [dict get $dev w_um] l_um [dict get $dev l_um] ng [dict get $dev ng]}"
-        }
-    }
-    lappend lines "dict set sizes tc_bias order {$names}"
-    return $lines
+    return [::towcap::ldo::sizes_lines tc_bias $groups]
 }
 
 # Writes the generated schematic (the sizes file is written with the others).
