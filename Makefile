@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CELLS := tc_div tc_cin tc_rect tc_shunt tc_bias tc_ea tc_ldo
 BENCHES := tb_div tb_rect tb_fe tb_bias tb_regdc tb_iq tb_loop
 
-.PHONY: all sizes schematics netlists benches layout centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study fe-study ldo-bode clean
+.PHONY: all sizes schematics netlists benches layout merged centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study fe-study ldo-bode clean
 
 all: signoff
 
@@ -58,6 +58,20 @@ build/mag/tc_ldo.mag: build/mag/tc_ea.mag build/mag/tc_div.mag
 # tc_ldo, which reads its own devices through it.
 build/mag/tc_bias.mag build/mag/tc_ea.mag build/mag/tc_ldo.mag: layout/flat_cell.tcl
 
+# The netlists signoff simulates (architecture section 5, design review
+# R24): Magic's extraction, one instance a finger, with identical parallel
+# fingers merged into one instance with m by the tool. signoff/towcap.toml
+# names build/merged/CELL.spice as each cell's extracted netlist through the
+# var merged; emptying it here makes signoff extract run Magic rather than
+# read the merged file back.
+merged: $(CELLS:%=build/merged/%.spice)
+.PRECIOUS: build/magic/%.spice
+build/magic/%.spice: build/mag/%.mag build/spice/%.spice signoff/towcap.toml
+	@mkdir -p build/magic
+	signoff extract signoff/towcap.toml $* -D merged= -j 1 --to build/magic --out build/signoff/extract.$*
+build/merged/%.spice: build/magic/%.spice tool/merge.tcl
+	$(TOWCAP) merge $* --in $< --out $@
+
 # Own layout check: the divider's units in common centroid, and the error
 # amplifier's input pair (units tc_ea_unit_MP1 and tc_ea_unit_MP2).
 centroid: build/mag/tc_div.mag build/mag/tc_ea.mag
@@ -73,7 +87,7 @@ guard-ring: build/mag/tc_rect.mag
 opcheck: build/spice/tc_div.spice
 	$(TOWCAP) opcheck --netlist build/spice/tc_div.spice --corner all
 
-signoff: sizes netlists benches layout centroid opcheck
+signoff: sizes netlists benches layout merged centroid opcheck
 	signoff run signoff/towcap.toml
 
 # Refit the subthreshold parameters (commits tool/data/subvt_fit.tcl).

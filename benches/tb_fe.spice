@@ -23,6 +23,9 @@ vml ld 0 0
 .option rshunt=1e12 gmin=1e-15
 .control
 set num_threads=1
+* Only the vectors that the measures below read: 16 of 817, 118 MB to 24 MB
+* a run with the same figures (docs/review.md, issue 14).
+save v(vdc) v(vpro) v(acp) v(acm) v(rin) v(xr.h) v(xr.w1) v(xr.w2) v(vdcr) v(xr.wd) i(vmr) i(vmsh) i(vmb) i(vs) i(vml)
 tran 2n 150u 0 10n
 meas tran vdc_max_v max v(vdc)
 meas tran vdc_min_v min v(vdc) from=145u to=150u

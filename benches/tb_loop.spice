@@ -9,7 +9,11 @@ vref vref 0 0.4
 iload vreg 0 {iload}
 vi vreg vsense dc 0 ac 1
 ii 0 vreg dc 0 ac 0
-.option gmin=1e-15 itl1=500
+* noopiter: straight to gmin stepping. Plain Newton failed at some corners
+* (ngspice's transient fallback then found VREG at 0.7 to 1.6 V) and
+* elsewhere stopped within its tolerance at a point that differed between
+* two equal netlists by up to 0.45 deg (docs/review.md, issue 14).
+.option gmin=1e-15 itl1=500 noopiter
 .nodeset v(vreg)=1.2
 .control
 set num_threads=1

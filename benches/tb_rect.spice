@@ -24,6 +24,9 @@ bload vdc_ld 0 i = 30e-6 * tanh(max(v(vdc_ld), 0) / 0.1)
 .option rshunt=1e12 gmin=1e-15
 .control
 set num_threads=1
+* Only the vectors that the measures below read: 25 of 373, 81 MB to 25 MB
+* a run with the same figures (docs/review.md, issue 14).
+save v(vdc_op) v(vdc_ld) v(acp_ld) v(acm_ld) v(rin_h) v(acm_h) v(xr_h.h) v(xr_h.w1) v(xr_h.w2) v(vdc_h) v(xr_h.wd) v(rin_op) v(acm_op) v(xr_op.h) v(xr_op.w1) v(xr_op.w2) v(xr_op.wd) v(rin_ld) v(xr_ld.h) v(xr_ld.w1) v(xr_ld.w2) v(xr_ld.wd) i(vhold) i(vs_ld)
 tran 2n 100u 0 5n
 meas tran idc_a avg i(vhold) from=95u to=100u
 meas tran vdc_op_avg avg v(vdc_op) from=95u to=100u

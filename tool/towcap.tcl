@@ -12,6 +12,8 @@
 #   tclsh tool/towcap.tcl study        the model's domain at the mains and on chip (ngspice)
 #   tclsh tool/towcap.tcl rect-study   rectifier variants at every corner (ngspice)
 #   tclsh tool/towcap.tcl fe-study     the front end's cold start at three corners (ngspice)
+#   tclsh tool/towcap.tcl merge CELL   identical parallel fingers of CELL's extracted
+#                                      netlist as one instance with m (build/merged/CELL.spice)
 #
 # Options of the sizing commands: --limits FILE (the locked specification),
 # --config FILE (the project's configuration with its own rows), --fit FILE,
@@ -19,10 +21,11 @@
 # --corner NAME|all, or --signoff to run as a signoff bench command.
 # model: --vrms V --f HZ --cin F --vout V (plain numbers). sweep: the same
 # with lists for --cin and --vout, and --csv FILE. check-model: --rundir.
-# study: --rundir --csv FILE.
+# study: --rundir --csv FILE. merge: --in FILE (default build/magic/CELL.spice,
+# Magic's extraction as `make merged` has signoff extract write it) --out FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size rect shunt bias ldo poles fe xschem opcheck model modelcheck} {
+foreach f {limits spice subvt fit size rect shunt bias ldo poles fe xschem opcheck model modelcheck merge} {
     source [file join $towcap_dir $f.tcl]
 }
 
@@ -66,6 +69,7 @@ namespace eval ::towcap::cli {
         fe-study {--limits signoff/towcap.limits.toml --bench benches/tb_fe.spice
                   --rundir build/fe_study --jobs 2 --corners {ss_cold tt ff_hot} --loads {0 34e-6}} \
         study {--rundir build/runs --csv build/model_study.csv} \
+        merge {--in "" --out ""} \
         rect-pred [dict merge $sizing_defaults {--log "" --vdcf 1.6}] \
         rect-study {--limits signoff/towcap.limits.toml --fit tool/data/subvt_fit.tcl
                     --rundir build/runs --jobs 2 --record tool/data/rect_study.tcl
@@ -555,12 +559,33 @@ proc ::towcap::cli::cmd_study {opts} {
     puts "# wrote $csv"
 }
 
+proc ::towcap::cli::cmd_merge {opts} {
+    set cell [dict get $opts cell]
+    foreach {key path} [list --in build/magic/$cell.spice --out build/merged/$cell.spice] {
+        if {[dict get $opts $key] eq ""} { dict set opts $key $path }
+    }
+    set counts [::towcap::merge::file_merge [dict get $opts --in] [dict get $opts --out] $cell]
+    puts [format "%s: %d MOS instances became %d, %d MIM units became %d; wrote %s" $cell \
+        [dict get $counts mos_in] [dict get $counts mos_out] \
+        [dict get $counts cap_in] [dict get $counts cap_out] [dict get $opts --out]]
+}
+
 proc ::towcap::cli::main {argv} {
     set argv [lassign $argv cmd]
     variable command_defaults
     set commands [dict keys $command_defaults]
     if {$cmd ni $commands} {
         error "unknown command '$cmd'; commands are $commands"
+    }
+    if {$cmd eq "merge"} {
+        set argv [lassign $argv cell]
+        if {$cell eq "" || [string index $cell 0] eq "-"} {
+            error "merge needs a cell: tclsh tool/towcap.tcl merge CELL"
+        }
+        set opts [options $cmd $argv]
+        dict set opts cell $cell
+        cmd_merge $opts
+        return
     }
     set opts [options $cmd $argv]
     cmd_[string map {- _} $cmd] $opts

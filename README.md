@@ -12,7 +12,8 @@ compares what it predicted with what ngspice and the extracted layout give.
 
     make test    the tool's tests, the own checks' tests, check-model on the tree
                  and under its planted fault (tests/all.tcl, "N passed, N failed")
-    make         size, schematics, benches, layout, own checks, then signoff run signoff/towcap.toml
+    make         size, schematics, benches, layout, the merged extracted netlists,
+                 own checks, then signoff run signoff/towcap.toml
 
 Both do all their own set-up on a fresh machine of this project's kind;
 `.ci/run` installs the Debian packages the project calls and runs both.
@@ -43,6 +44,7 @@ not met yet. signoff/towcap.limits.toml is the locked specification.
 | VPRO generator tc_bias: design, generated schematic, layout, the bias bench | tool/bias.tcl, xschem/tc_bias.sch (generated), layout/tc_bias.tcl, benches/tb_bias.sch | built; bias_current 24.2 nA at ff_cold with VDC at 1.6 V (at most 20); 12 457 um2 |
 | the front end from the source: the fe bench, the start-up study (`make fe-study`) | benches/tb_fe.sch, tool/fe.tcl, docs/front-end.md, docs/front_end_plot.py, docs/front-end.png (generated) | built; fe_vdc_max not met: VDC overshoots to 4.17 to 4.42 V at start-up |
 | the LDO: error amplifier tc_ea (bias, common-centroid pair, current-mode gate drive, adaptive tail with its limit, start-up hold and soft start) and tc_ldo (pass device, tc_div with speed-up capacitors, CREG, bleed): design, generated schematics and symbols, layout, the regdc, iq and loop benches, the pole table, the divider fault | tool/ldo.tcl, tool/poles.tcl, xschem/tc_ea.sch and xschem/tc_ldo.sch (generated), layout/flat_cell.tcl, layout/tc_ea.tcl, layout/tc_ldo.tcl, benches/tb_regdc.sch, benches/tb_iq.sch, benches/tb_loop.sch, docs/ldo.md, docs/ldo_bode_plot.py | built; signoff/pending lists what is not met (docs/ldo.md) |
+| the re-simulation budget: Magic's extraction of each cell with identical parallel fingers merged into one instance with m (`make merged`, `tclsh tool/towcap.tcl merge CELL`), which signoff simulates; the run table | tool/merge.tcl, tests/merge.test, docs/review.md (issue 14), docs/probes/run_costs.sh | built; tc_shunt and tc_bias keep Magic's netlist (docs/review.md) |
 | everything else of the specification | signoff/pending | not yet |
 
 ## Layout of the repository

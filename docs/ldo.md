@@ -135,15 +135,18 @@ The loop bench on the extracted tc_ldo at tt (`signoff sim loop`,
 | 30 uA | 36.8 | 5271 | 51.3 | 4933 |
 
 The row misses at 30 uA with VDC 1.6 V at tt. Over every corner (`signoff
-sim loop` on the extracted cells, 2026-12-21 05:17 to 05:19) most points
-give 45 to 77 deg; the least are at VDC 1.6 V and 30 uA: ss_cold 14.2 deg
-(17.6 at 10 uA), ss_hot 26.9, tt 36.8, fs 37.2, ff_hot 39.0, and ss_hot
-37.0 and ff_hot 45.0 at 3.6 V. At sf with VDC 1.6 V the operating point
-before the AC runs does not converge (ngspice's transient fallback ends at
-VREG 1.52 V), and those 5 runs give no value; the DC benches avoid this by
-their sweep of VDC, which ngspice's AC analysis cannot start from. The
+sim signoff/towcap.toml regdc iq loop --samples 0`, 2026-12-21 07:36, on
+the merged extracted cells) the 84 points give 14.2 to 77.2 deg, 10 of them
+under 45: at VDC 1.6 V ss_cold 14.2 deg at 30 uA and 17.6 at 10 uA, ss_hot
+26.9 and 33.8, sf 30.2, tt 36.8, fs 37.2 and ff_hot 39.0 at 30 uA, and at
+3.6 V ss_hot 37.0 and ff_hot 44.96 at 30 uA. Until issue 14 the bench's
+operating point did not converge by Newton at sf with VDC 1.6 V, and
+ngspice's transient fallback ended at VREG 1.52 V, so those runs gave no
+value; with `noopiter` in the deck every operating point is found by gmin
+stepping and equals the regdc bench's VREG within 0.07 mV (docs/review.md,
+issue 14). The
 amplifier's GBW into the pass gate (stretch row gbw, 30 uA) is 50.7 MHz at
-tt. Two earlier layouts read far worse on the same bench: -2 to -11 deg
+tt and 38.9 to 79.2 MHz over the 14 points of every corner (the same run). Two earlier layouts read far worse on the same bench: -2 to -11 deg
 with the gate's track beside TAP's (36 fF between them, a positive loop
 from the gate back to the amplifier's input that the probe cannot break),
 and 39 to 56 deg at light load and -13 to 9 deg at 10 and 30 uA once TAP

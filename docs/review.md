@@ -35,6 +35,18 @@ the test or run that shows it handled, or the part and issue that will.
 | R19 | The bench reference chatters at the front end's design point | the rectifier's half: Cin is sized for 30 uA plus the LDO's adaptive bias (about 1.3 uA) plus the soft start's charge of CREG (about 2.4 uA), 34 uA, with VDC's mean set 1.6 V plus half the ripple on CDC (tool/rect.tcl, `size`; tests/rect.test, rect-ripple-hand, rect-size-meets-target); the own row rect_idc (34 uA or more with VDC held at 1.6 V) on the extracted cells at every corner (signoff). fe_vdc_min on the extracted cells with a 34 uA sink: 1.751 V or more at every corner (make, 2026-12-20 23:48). The bench VREF with hysteresis comes with the reg bench | front end shown |
 | R20 | The CI budget breaks once faults move to the whole block | the front end's faults run on their cheapest checks: cin_spacing_cut on drc, guard_ring_removed on the guard ring check, shunt_gate_open on lvs, no transient (signoff/towcap.toml); fe_shunt_off runs at ff_hot only; the 40-sample mismatch run of fe_vdc_max is not entered (about an hour of CI on 2 cores; pending row towcap:spec:fe_vdc_max); timings below | shown for the front end |
 
+### Third round of the design review (R21 to R27)
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| R21 | The clamp acts 40 us late: VDC overshoots at every corner | the clamp issue (tc_bias reworked); fe_vdc_max still 4.17 to 4.42 V on the extracted cells (`make` of 2026-12-21 07:05) | open |
+| R22 | A whole-block transient costs 4 times what R13 assumed | the run table and the budget below (issue 14): the fe run measured at 29.6 to 42.6 CPU-s a run, the cost per PSP instance and time point measured on two benches, the 20 ns step refused, only measured vectors saved; short decks from fast settling come with the clamp issue | budget set; decks not yet shortened |
+| R23 | A DC clamp read from a transient's end passes a clamp that is too weak | the clamp issue (DC rows from `.op`) | open |
+| R24 | The budget counted devices, but the extracted netlist holds fingers | `tclsh tool/towcap.tcl merge CELL` (`make merged`) and tests/merge.test; signoff simulates the merged netlists of tc_div, tc_cin, tc_rect, tc_ea and tc_ldo; runs below show them equal to Magic's; tc_shunt and tc_bias keep Magic's (the fe bench's rshunt, below). hv MOS capacitors under the MIM are not drawn yet | merge shown; MOS capacitors open |
+| R25 | The soft start that the 34 uA interface pays for cannot also settle by 100 us | the clamp issue and tc_top | open |
+| R26 | 45 CPU-s a run does not fit 60 minutes | the run table below: every row, its runs and their measured CPU-s; the per-run budget of a whole-block run and the PSP instances it allows; each figure's tolerance as R26 names it | shown |
+| R27 | Every steady figure of the front end was read before tc_bias settled | the clamp issue | open |
+
 ### R13: run times on this machine
 
 Filled from the runs named here; CI has 2 cores and allows 120 minutes.
@@ -199,3 +211,138 @@ cells), "sim" a `signoff sim` of one bench.
 | iq against the tool's branch currents | not built: the tool has no model of the LDO's branch currents (pending row unbuilt:sizing:subthreshold) | open |
 | fault divider_tap_missized | tests/faults/divider_tap_missized.patch (M6 eight times wider through the tool's per-device widths; schematic, sizes and layout follow); on the schematic VREG rises by 81 to 151 mV over the corners, 1.281 to 1.353 V, against the tool's predicted 100 to 175 mV | caught: faults 5 of 5 passed in `make` of 05:01 (272 s) and in .ci/run of 05:20 (264 s): under the fault VREG at DC is 1.275 to 1.360 V on the extracted cells, all 84 points above 1.26 V |
 | R13: run times | `.ci/run` on a clean clone: 25 min 51 s on two cores (spec 1204 s, faults 237 s), 838 s on six; under the 60 minutes. The LDO adds 84 regdc sweeps, 160 mismatch sweeps, 14 iq sweeps and 84 AC runs, and the divider fault 84 regdc sweeps on one core | recorded |
+
+### The re-simulation budget (issue 14)
+
+Runs of 2026-12-21 on this machine (eight cores, shared with other runs
+of this session). "make" is the full run of 06:58 to 07:05 on this issue's
+tree (SIGNOFF OPEN, faults 5 of 5). Every figure here is the extracted
+cells' at seed 1; no mismatch sample unless named.
+
+**The merge.** `tclsh tool/towcap.tcl merge CELL` (tool/merge.tcl; `make
+merged`) reads Magic's extraction, which `signoff extract` writes with the
+configuration's var merged emptied, and writes build/merged/CELL.spice:
+MOS fingers with the same model, gate, bulk and every parameter, and the
+same drain and source once the two are put in order (the lesser name first,
+ad/as and pd/ps swapped with them), become one instance with m; MIM units
+of one size between the same plates, in the same order, likewise; wiring,
+resistors and series chains pass through. It refuses a netlist whose MOS
+width per net quadruple it changed. signoff holds each merged netlist to the
+schematic (lvs of the pex netlist) and to Magic's capacitance (pex: the same
+wiring capacitance, as wiring passes through).
+
+| cell | MOS instances, Magic | merged | MIM units, Magic | merged | simulated |
+|---|---|---|---|---|---|
+| tc_div | 12 | 6 | 0 | 0 | merged |
+| tc_cin | 0 | 0 | 3 | 1 | merged |
+| tc_rect | 38 | 16 | 0 | 0 | merged |
+| tc_shunt | 20 | 2 | 0 | 0 | Magic's (below) |
+| tc_bias | 86 | 85 | 2 | 2 | Magic's (below) |
+| tc_ea | 31 | 28 | 1 | 1 | merged |
+| tc_ldo (with tc_ea and tc_div) | 46 | 36 | 93 | 4 | merged |
+
+tc_shunt keeps 2 instances, not 1: its two end fingers have a larger
+junction (3.4 against 1.9 fF of area) and merge only with each other.
+tc_bias's 86 are series chains, which do not merge; its rebuild with far
+fewer instances belongs to the clamp issue.
+
+Mismatch: the kit draws delvto and factuo per instance with a sigma over
+sqrt(m w l), so a merged device has the spread of its fingers' sum; it
+draws dw and dl once per instance, so the merged device's width and length
+spread is its one finger's, not the mean of m (pessimistic by up to
+sqrt(m) in that term; 3 to 4 nm against 0.3 to 10 um here). The samples'
+values change with the instance list: vreg_dc_mc_low and _high read 1.124
+to 1.287 V, 17 of 160 outside (make), where Magic's netlist gave 1.089 to
+1.272 V, 21 outside; div_tap_mc passes at -0.59 to +0.68% (limit 2%).
+
+| item | shown by | state |
+|---|---|---|
+| the merge's tests | tests/merge.test (27 cases): two equal fingers merge; m adds up; one parameter (ad), the gate, the bulk, the model or the length apart keeps them apart; drain and source swapped merge in either order, with the junctions swapped and the lesser name first, and without the junctions swapped stay apart; a series chain of three does not merge; MIM units merge plate for plate, and not with their plates the other way round or of another size; wiring, resistors and other subcircuits pass through; a finger over two lines; the counts; a bare word among the parameters, three nets on a MOS, a parameter with no value, a name alone, m of 0.5, an empty subcircuit, no .subckt, no .ends, a missing file, a width that is no number, and the command with no cell all fail naming the input; each drawn cell's merged netlist has Magic's MOS width on every quadruple and as many fingers by m, counted by the test's own reader after `make merged` | shown |
+| signoff on the merged netlists | make: drc 7 of 7, lvs 14 of 14 (tc_ldo 42 devices as merged), pex 7 of 7; every row that passed before passes | shown |
+| the faults | divider_tap_missized rebuilds the merged netlists (`make sizes netlists layout merged`) and is caught on vreg_dc_high as before; the three layout faults redraw the layout only, as their checks read it and signoff extract refuses a layout that does not match its schematic (guard_ring_removed and shunt_gate_open stopped `make merged` so in a trial run) | 5 of 5 caught (make) |
+
+**Equal within tolerance, by runs.** Each pair ran in one job: `signoff
+sim signoff/towcap.toml BENCH --corner C --samples 0` on the merged
+netlists and the same with `-D merged=` on Magic's, started together
+(06:29 to 06:35; the fe runs with tc_shunt and tc_bias on Magic's netlist
+at 06:56 to 06:58). Tolerances as the design review's R26 names them: 2 mV
+for VDC and VREG figures (and here VPRO), 1% for currents, times and
+powers; a margin in degrees to 0.1 deg.
+
+| bench, corner | largest difference, merged less Magic's | within |
+|---|---|---|
+| rect, tt | idc_ua 44.1665 both; vdc_open_v -0.04 mV; vdc_ld_avg +0.006 mV; hv_vds_max_v +0.02 mV; eff_rect_pct +0.0004 points | yes |
+| rect, ss_cold | idc_ua +0.0003%; vdc_open_v -0.05 mV; hv_vds_max_v +0.03 mV | yes |
+| fe, tt, every cell merged | zero load: vdc_min_v +2.86 mV, vdc_avg +2.77 mV, VPRO +2.96 mV; 30 uA: VPRO +2.26 mV | no: the cause is below |
+| fe, ss_cold, every cell merged | zero load: vdc_min_v +2.19 mV, vdc_avg +2.29 mV; 34 uA: VPRO +5.31 mV | no |
+| fe, tt, tc_shunt and tc_bias on Magic's netlist | zero load: every figure equal to the printed digit; 30 uA: vdc_min_v +1.5 mV, vdc_max_v +1.3 mV, VPRO +1.2 mV, idc -0.10%, ibias -0.08%; 34 uA: vdc_avg +1.1 mV, idc +0.11%, ibias +0.21%; t_up within 0.002% | yes, but for the shunt's off current (below) |
+| fe, ss_cold, the same | zero load: vdc_min_v -0.6 mV, idc -0.38%, ishunt -0.46%; 34 uA: ibias -0.66%, VDC figures equal; 30 uA: equal within 0.01% | yes, but for the shunt's off current |
+| regdc, tt, 12 points | VREG within 0.01 mV (1.19241 to 1.20835 V) | yes |
+| iq, tt, VDC 1.6 and 3.6 V | iq_na within 0.0008% (120.49 and 168.71 nA) | yes |
+| loop, tt, 12 points | pm_deg within 0.0002 deg, ugf_khz and ea_gbw_khz within 0.0006% | yes |
+
+Every re-run of a saved deck printed its signoff run's figures to the last
+digit: ngspice is deterministic here, so the differences are the netlists'.
+
+- **The fe bench's `.option rshunt=1e12`** puts 1 Tohm from every node to
+  ground, the PSP instances' inner nodes included: about four a finger at
+  VDC, 3 pA each. Merging tc_shunt removes 18 fingers and 0.24 nA of that
+  leak (tc_shunt alone at DC with rshunt; without it the two netlists agree
+  to 6e-14 A), and tc_bias's one merged pair sits on pA nodes. Without
+  rshunt the fe run at tt agrees to 0.09 mV at zero load. Expanding tc_shunt
+  alone closes half the gap and tc_bias alone the other half; tc_rect adds
+  nothing. So tc_shunt and tc_bias keep Magic's netlist ([[cell]]
+  `extracted = ""`) while the fe and bias benches carry rshunt. The same
+  probe found tc_bias's VPRO at DC, VDC 2.0 V, 1.82 V with rshunt and 1.27 V
+  without: the bench's leak props tc_bias's pA nodes. That is a weakness of
+  the front end's benches and of tc_bias, not of the merge; the clamp issue,
+  which rebuilds tc_bias and reads its figures from `.op`, is where it is to
+  be removed (listed in the closing note of issue 14).
+- **The shunt's off current** at 30 and 34 uA is 12 to 400 pA and moves 5
+  to 27% (3 to 30 pA) between the netlists, where its limit is 15 nA. At
+  that level the run's own tolerance rules: on one netlist, reltol 1e-4
+  against the default 1e-3 moves it by a factor of 1.8. No row's verdict
+  moves.
+- **The loop bench at the other corners** first disagreed: at ff_cold with
+  VDC 3.6 V the merged netlist gave no value at 0 and 10 nA and 74.4 deg,
+  359 kHz at 100 nA where Magic's gave 71.8 deg, 94 kHz; at sf with VDC 1.6
+  V Magic's gave none (`signoff sim ... loop --corner ff_cold,fs,sf`,
+  07:05). The deck's operating point did not converge by Newton there, and
+  ngspice's transient fallback ended at VREG 0.7 to 1.6 V, wherever the
+  instance order led it; where Newton did converge it stopped within its
+  tolerance at points that differed by up to 0.45 deg between the two
+  netlists (0.37 mV on the pass gate). With `noopiter` in the deck's
+  options (benches/tb_loop.sch) every operating point of both netlists is
+  found by gmin stepping, at all 84 points of the seven corners: pm_deg
+  agrees within 0.0006 deg, ugf within 0.001%, and VREG at the operating
+  point equals the regdc bench's within 0.07 mV (07:28 to 07:31). The row pm
+  now has a value at every point, 14.2 to 77.2 deg, 10 under 45 (`signoff
+  sim signoff/towcap.toml regdc iq loop --samples 0`, 07:36; pending row
+  towcap:spec:pm); the stretch row gbw is met at all 14 points, 38.9 to
+  79.2 MHz. regdc and iq still leave some first sweep points (VDC 0.3 V) to
+  the transient fallback (34 of 84 and 10 of 14 runs in that run); their
+  figures are read at the sweep's end, where the sweep has converged point
+  by point, and equal Magic's netlist's at tt within 0.01 mV and 0.0008%.
+
+**The maximum step and the saved vectors** (the fe and rect decks on the
+merged netlists at tt and ss_cold, each point's variants started together,
+06:29 to 06:37; every committed-step copy printed signoff's own figures):
+
+| bench | step | outcome |
+|---|---|---|
+| fe | 10 ns (committed) | 15 015 to 15 036 time points; 28 to 34 CPU-s a run |
+| fe | 20 ns | 5 of 6 points stop with "Timestep too small" (at node acp, 15.9 to 113.9 us); the one that ends (ss_cold, zero load) moves vdc_max_v by +6.17 mV, idc by +1.00%, pin_w by +1.04% and hv_vds_max_v by +6.84 mV: refused |
+| rect | 5 ns (committed) | 20 009 time points; 18 to 20 CPU-s |
+| rect | 10 ns | 0.52 to 0.60 of the CPU; vdc_open_v -2.17 mV at ss_cold and hv_vds_max_v +2.60 and -10.57 mV: refused |
+| rect | 20 ns | stops at tt (77.9 us); at ss_cold hv_vds_max_v +6.62 mV: refused |
+
+No deck takes a longer step. The peaks move by a few mV with the step in
+either direction, so they carry that much of the time grid themselves.
+
+Saving only the vectors that the measures read (a `save` line in each
+deck's control block: 16 of 817 vectors for fe, 25 of 373 for rect) left
+every figure and time-point count the same at all 8 points, cut the
+memory of a run from 118.5 to 23.2 to 24.1 MB (fe) and from 81 to 25 MB
+(rect), and changed no CPU time beyond the run-to-run spread (0.90 to 1.07
+times; one rect deck run twice took 19.8 and 17.7 CPU-s). benches/tb_fe.sch
+and benches/tb_rect.sch now save so.
