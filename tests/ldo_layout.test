@@ -15,10 +15,14 @@ if {[info commands ::towcap::ldo::all_sizes_lines] eq ""} {
 
 namespace eval ldo_layout_test {}
 
-# The sub-cells' layouts as make draws them: the case that draws the cell
-# runs only where they exist.
-testConstraint ldoSubcells [expr {[file exists [file join $::root build mag tc_ea.mag]]
-    && [file exists [file join $::root build mag tc_div.mag]]}]
+# The sub-cells' layouts as make draws them, drawn here where they are
+# missing (a clean clone runs make test before make); a failed make fails
+# the case that needs them rather than skipping it.
+proc ldo_layout_test::subcells {} {
+    if {[catch {exec make -C $::root -s build/mag/tc_ea.mag build/mag/tc_div.mag 2>@1} out]} {
+        error "make could not draw tc_ea and tc_div: $out"
+    }
+}
 
 # Today's sizes dict with the tc_ldo record as the tool writes it into
 # build/sizes.tcl.
@@ -78,7 +82,8 @@ proc ldo_layout_test::ports {d} {
     return [lsort $names]
 }
 
-test ldo-layout-today {today's record is drawn with both sub-cells, Magic finds nothing, the ports are VDC VREF VREG VSENSE VSS, and the sub-cells' files are left as they were} -constraints ldoSubcells -body {
+test ldo-layout-today {today's record is drawn with both sub-cells, Magic finds nothing, the ports are VDC VREF VREG VSENSE VSS, and the sub-cells' files are left as they were} -body {
+    ldo_layout_test::subcells
     set d [ldo_layout_test::folder today 1]
     set before [file mtime $d/mag/tc_div.mag]
     after 1100
@@ -119,7 +124,8 @@ test ldo-layout-subcell-missing {a sub-cell whose layout is not made yet is refu
         "*sub-cell xea of tc_ldo (tc_ea) has no layout %/mag/tc_ea.mag; make build/mag/tc_ea.mag first*"
 } -result {1 0 1}
 
-test ldo-layout-subcell-ports {a sub-cell given more or fewer nets than its layout has ports is refused} -constraints ldoSubcells -body {
+test ldo-layout-subcell-ports {a sub-cell given more or fewer nets than its layout has ports is refused} -body {
+    ldo_layout_test::subcells
     set sizes [ldo_layout_test::today]
     dict set sizes tc_ldo subcells xdiv {tc_div {VSENSE TAP}}
     ldo_layout_test::refused subcell_ports $sizes \

@@ -21,7 +21,7 @@ the test or run that shows it handled, or the part and issue that will.
 | R10 | lv MOS capacitors leak through the gate | only MIM and hv MOS capacitors in the block: with tc_ldo and tc_top, whose capacitors are not drawn yet | open |
 | R11 | Ripple uses most of the +-60 mV window | compensation referenced to VDC and CDC from a ripple budget, with tc_ldo (stretch row ripple) | open |
 | R12 | The divider's speed-up capacitors set a ratio error | the capacitors come with tc_ldo (issue 2 leaves them out of tc_div); see also the second review's case 2 below | open |
-| R13 | signoff run may not fit CI | timings below; with the front end's transients the whole `.ci/run` takes 19 min on 2 cores, under the 60 minutes | recorded through the front end |
+| R13 | signoff run may not fit CI | timings below, and the run table of issue 14: the whole `.ci/run` takes 21 min 55 s on 2 cores with the LDO's benches on merged netlists; the 101 whole-block transients get 26 CPU-s a run, 69 PSP instances at the 10 ns step | recorded; the whole block's runs budgeted, not yet run |
 | R14 | iq measured where the EA's supply is lowest | locked row iq at VDC 1.6 and 3.6 V (pending row towcap:spec:iq) | open: LDO not built |
 | R15 | Cin and shunt fault depend on the rectifier | the rectifier study: with variant c the zero-load VDC without a shunt is 4.33 to 4.58 V, above 3.6 V at every corner, while the comparator-gated variant b self-limits at 2.98 to 3.27 V (so its shunt would idle and its fault could not fail); the rect bench's vdc_open_v on the extracted cells at every corner (signoff, figure rect.vdc_open_v). With the shunt, the clamp holds 3.08 to 3.60 V at 150 us (fe bench), so a narrower shunt lifts VDC; the fault entry waits for fe_vdc_max to pass on the unfaulted design (pending row unbuilt:faults:shunt_width_cut) | rectifier half shown; fault not entered |
 
@@ -78,6 +78,9 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `.ci/run` on a clean clone with an empty HOME, with tc_shunt and its fault (356 tests; spec 347 s, drc 24 s and faults 26 s of the signoff run) | 2 | 473 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 9's tree (470 tests; spec 470 s, faults 264 s of the signoff run), held to six of the eight cores with `taskset -c 2-7` while the two-core run below used the other two | 6 | 838 s |
 | `.ci/run` on a clean clone with an empty HOME, issue 9's tree two commits earlier (the same code; only the docs and the open list's reasons changed since), held to two cores with `taskset -c 0,1` (470 tests; spec 1204 s, drc 21 s and faults 237 s of the signoff run) | 2 | 1551 s (25 min 51 s) |
+| `make` with the merged netlists (issue 14: sizes, netlists, benches, layout, merged, signoff: spec 191 s, faults 213 s) | 8 | 7 min 15 s (06:58 to 07:05) |
+| `.ci/run` on a clean clone with an empty HOME, issue 14's first commit a1a6316, held to two cores with `taskset -c 0,1` while docs/probes/run_costs.sh used two others (497 tests passed; 2 cases of tests/ldo_layout.test were skipped there, as in every clean clone since issue 9, because they waited for the sub-cells' layouts; they now draw them, and a clean clone runs 499; make test 133 s, make 1182 s: spec 959 s, drc 24 s, faults 217 s of the signoff run) | 2 | 1315 s (21 min 55 s) |
+| docs/probes/run_costs.sh on the 425 decks of the 07:05 run, two at a time (`taskset -c 2,3`) | 2 | 1867 CPU-s, 21 min (07:37 to 07:58) |
 
 The first transients in CI are the rect bench's: 7 runs (one a corner), each
 of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
@@ -281,6 +284,27 @@ powers; a margin in degrees to 0.1 deg.
 | iq, tt, VDC 1.6 and 3.6 V | iq_na within 0.0008% (120.49 and 168.71 nA) | yes |
 | loop, tt, 12 points | pm_deg within 0.0002 deg, ugf_khz and ea_gbw_khz within 0.0006% | yes |
 
+CPU time of one run, merged against Magic's, each pair re-run side by side
+from its signoff folder under /usr/bin/time (06:35 to 06:52, medians of two
+to four re-runs; the fe pair as adopted, with tc_shunt and tc_bias on
+Magic's netlist, at 08:08, four decks at once):
+
+| bench, point | PSP instances, merged / Magic's | CPU-s merged | CPU-s Magic's | ratio |
+|---|---|---|---|---|
+| rect, tt | 16 / 38 in each of 3 copies | 20.2 | 47.5 | 0.43 |
+| rect, ss_cold | the same | 20.9 | 43.9 | 0.48 |
+| fe, tt, zero load, every cell merged | 103 / 144 | 29.9 | 40.1 | 0.75 |
+| fe, tt, 34 uA, every cell merged | 103 / 144 | 27.1 | 43.1 | 0.63 |
+| fe, ss_cold, 0 / 34 / 30 uA, every cell merged | 103 / 144 | 28.3 / 30.2 / 28.0 | 39.5 / 37.4 / 36.5 | 0.72 / 0.81 / 0.77 |
+| fe, tt, zero load, as adopted | 122 / 144 | 40.7 | 47.1 | 0.86 |
+| fe, tt, 34 uA, as adopted | 122 / 144 | 36.2 | 42.8 | 0.85 |
+| iq, tt, VDC 1.6 / 3.6 V | 121 / 132 | 23.8 / 22.7 | 28.8 / 28.6 | 0.83 / 0.80 |
+| regdc, tt, 12 points | 36 / 46 | 7.1 in all | 11.3 in all | 0.63 |
+| loop, tt, 12 points | 36 / 46 | 7.7 in all | 8.9 in all | 0.87 |
+
+The DC and AC runs last under a second, of which loading the models takes
+0.25 s.
+
 Every re-run of a saved deck printed its signoff run's figures to the last
 digit: ngspice is deterministic here, so the differences are the netlists'.
 
@@ -346,3 +370,76 @@ memory of a run from 118.5 to 23.2 to 24.1 MB (fe) and from 81 to 25 MB
 (rect), and changed no CPU time beyond the run-to-run spread (0.90 to 1.07
 times; one rect deck run twice took 19.8 and 17.7 CPU-s). benches/tb_fe.sch
 and benches/tb_rect.sch now save so.
+
+**The run table.** Every row of signoff/towcap.toml and of the locked
+file, with the runs that signoff makes for it and their CPU time. The CPU
+figures are each run's own: `docs/probes/run_costs.sh` re-ran every deck
+of the full run of 07:05 (with the loop bench's decks of the 07:36 run,
+after noopiter) under /usr/bin/time, two at a time on two cores (`taskset
+-c 2,3`, 07:37 to 07:58), while the two-core .ci/run below used the other
+two; each re-run printed its signoff run's figures. Rows that share a bench
+share its runs, which are counted once. The whole-block rows have no bench
+yet; their runs are counted at the per-run budget set below.
+
+| rows | bench | corners | at | samples | runs | CPU-s a run | CPU-s |
+|---|---|---|---|---|---|---|---|
+| div_current, div_tap | div | 7 | VSENSE 1.2 V | | 7 | 0.18 to 0.31 | 1.6 |
+| div_tap_mc | div | tt | | 40 | 40 | 0.18 to 0.31 | 9.2 |
+| div_op_agreement | divop (the tool's opcheck) | 7 | | | 7 | not re-run: a tool command of .op runs | |
+| rect_idc, rect_pred_agreement, rect_open_agreement, rect_stress (stretch) | rect (three 100 us copies at 5 ns) | 7 | VDC 1.6 V | | 7 | 16.6 to 21.5 | 138.3 |
+| rect_guard_ring | guard (KLayout on the GDS) | none | | | 1 | not re-run | |
+| fe_vdc_max, fe_stress (stretch), fe_t_up, fe_vdc_min, fe_shunt_off | fe (150 us at 10 ns) | 7, and ff_hot at 30 uA | 0 and 34 uA | | 15 | 36.4 to 48.2 | 645.8 |
+| bias_current, bias_shunt_off | bias (150 us at 50 ns) | 7 | VDC 1.6 and 3.6 V | | 14 | 4.9 to 6.4 | 80.0 |
+| vreg_dc_low, vreg_dc_high | regdc (DC sweep of VDC) | 7 | 6 loads, VDC 1.6 and 3.6 V | | 84 | 0.27 to 9.5 | 198.2 |
+| vreg_dc_mc_low, vreg_dc_mc_high | regdc | tt | 0 and 30 uA, VDC 1.6 and 3.6 V | 40 | 160 | 0.27 to 1.9 | 146.6 |
+| iq | iq (DC sweep, tc_bias beside tc_ldo) | 7 | VDC 1.6 and 3.6 V | | 14 | 0.58 (ff_hot) to 87.3 (fs) | 589.8 |
+| pm, gbw (stretch) | loop (.op and two AC runs) | 7 | 6 loads, VDC 1.6 and 3.6 V | | 84 | 0.37 to 0.92 | 57.4 |
+| **today's rows** | | | | | **425** | | **1866.9** |
+| vreg_low, vreg_high, vreg_peak, vdc_max, cold_start, ripple, efficiency, stress_hv | reg (the whole block, 150 us) | 7 | 0 and 30 uA | | 14 | at most 26 (the budget) | 364 |
+| vreg_mc_low, vreg_mc_high | reg | tt | 0 and 30 uA | 40 | 80 | at most 26 | 2080 |
+| undershoot, overshoot (stretch) | step (the whole block) | 7 | 1 to 30 uA | | 7 | at most 26 | 182 |
+| op_agreement | op | 7 | | | 7 | .op runs, about 1 | 7 |
+| area | tc_top's layout | | | | | drc, lvs and pex of tc_top, estimated 60 CPU-s | 60 |
+
+Today's rows take 1867 CPU-s, 934 s on two cores if both stay busy;
+the two-core .ci/run measured spec at 959 s (below). iq costs as much as
+the fe bench: its DC sweep with tc_bias beside the LDO converges slowly at
+ss_cold, sf, fs and tt (35 to 87 CPU-s a run) and in 0.6 to 2.2 at ss_hot
+and ff_hot; it is the cheapest place to save next.
+
+**The whole CI on two cores, projected and measured.** `.ci/run` on a
+clean clone of this issue's first commit (a1a6316) with an empty HOME,
+held to two cores with `taskset -c 0,1` (07:37 to 08:00): make test 133 s
+(which now draws the layouts and merges the netlists for
+tests/merge.test), make 1182 s (signoff: spec 959 s, faults 217 s, drc
+24 s, lvs 7 s, pex 7 s, partly side by side), 1315 s (21 min 55 s) in
+all, against 1551 s (25 min 51 s) for issue 9's tree on Magic's netlists.
+Projected from the table: 133 + 934 + 217 = 1284 s, 2.4% under the
+measure (signoff's own work and the command benches).
+
+**The whole-block budget.** 60 minutes on two cores are 7200 CPU-s.
+Today's .ci/run takes 1315 s of them on both cores, 2630 CPU-s. What the
+clamp issue plans adds about 1870 CPU-s if its fe runs cost what they cost
+today: 40 fe transients for fe_vdc_max_mc at 43 CPU-s (1720) and the bias
+bench's `.op` rows at VDC 1.6, 2.81, 3.55 and 3.6 V, at every corner, four
+temperatures and 2 × 40 samples (about 150 `.op` runs, about 1 CPU-s
+each, 150). tc_top's drc, lvs and pex add about 60. That leaves
+7200 - 2630 - 1870 - 60 = 2640 CPU-s for the 101 whole-block transients:
+**26 CPU-s a run** (R26's about 30; 44 CPU-s if the clamp issue's fe
+mismatch run is cut to nothing, which it is not).
+
+The cost of a transient goes with PSP instances times time points: 20.6
+to 21.0 us an instance and time point on the rect bench (48 instances as
+merged, 114 as Magic's, 20 009 points: 19.7 to 20.2 and 47.5 CPU-s), 18.5
+to 19.3 us on the fe bench in the quieter pair runs of 06:35 to 06:52 (103
+and 144 instances, 15 030 points), and 25.3 us on the fe bench in the
+two-core measure above (122 instances, its MIM array, sources and wiring
+included). A 150 us whole-block run at the 10 ns step takes about 15 000
+time points (the fe bench's count), so 26 CPU-s allow **69 PSP instances**
+at 25 us (83 at 21 us). Today's cells as signoff simulates them would be
+16 (tc_rect) + 20 (tc_shunt) + 86 (tc_bias) + 36 (tc_ldo) = 158, about 59
+CPU-s a run: twice the budget. The budget is met with tc_shunt merged (2,
+once the fe and bias benches drop their global rshunt) and tc_bias rebuilt
+at 15 instances or fewer (16 + 2 + 15 + 36 = 69): the clamp issue's
+targets. CREG and CDC as hv MOS capacitors under the MIM cost one instance
+per distinct finger group once merged.
