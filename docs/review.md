@@ -405,7 +405,14 @@ Today's rows take 1867 CPU-s, 934 s on two cores if both stay busy;
 the two-core .ci/run measured spec at 959 s (below). iq costs as much as
 the fe bench: its DC sweep with tc_bias beside the LDO converges slowly at
 ss_cold, sf, fs and tt (35 to 87 CPU-s a run) and in 0.6 to 2.2 at ss_hot
-and ff_hot; it is the cheapest place to save next.
+and ff_hot. At fs, ss_cold, sf, tt and ff_cold 4 to 9 of its sweep points
+below 1.6 V go through every stepping method to ngspice's transient
+fallback, tc_bias's nA nodes being afloat at low VDC; the end points
+converge on the sweep. On the fs, 1.6 V deck (08:17, four variants side by
+side) noopiter took 0.86 of the time, a 0.05 V sweep step 0.76 and a
+1e14 ohm rshunt 0.59, with iq within 0.06%; none is adopted (a global leak
+is what the fe bench's rshunt shows not to be trusted). The saving belongs
+with tc_bias's rebuild in the clamp issue.
 
 **The whole CI on two cores, projected and measured.** `.ci/run` on a
 clean clone of this issue's first commit (a1a6316) with an empty HOME,
