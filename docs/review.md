@@ -321,7 +321,14 @@ digit: ngspice is deterministic here, so the differences are the netlists'.
   without: the bench's leak props tc_bias's pA nodes. That is a weakness of
   the front end's benches and of tc_bias, not of the merge; the clamp issue,
   which rebuilds tc_bias and reads its figures from `.op`, is where it is to
-  be removed (listed in the closing note of issue 14).
+  be removed (listed in the closing note of issue 14). It also reaches a
+  row: the bias bench's 14 decks of the 07:05 run re-run with rshunt taken
+  out (08:20) read tc_bias's current 0.3 to 5.9 nA lower, as the leaks of
+  its nodes return through the current probe: at ff_cold and VDC 1.6 V
+  18.3 nA against the 24.2 nA that bias_current fails on (limit 20), and at
+  3.6 V 14.5 to 17.2 against 15.6 to 18.4 nA; VPRO 1.4 to 26.5 mV higher;
+  the shunt's current at 1.6 V at most 0.70 nA against 0.72 (limit 15), at
+  3.6 V 10 to 42% lower.
 - **The shunt's off current** at 30 and 34 uA is 12 to 400 pA and moves 5
   to 27% (3 to 30 pA) between the netlists, where its limit is 15 nA. At
   that level the run's own tolerance rules: on one netlist, reltol 1e-4
