@@ -287,7 +287,7 @@ powers; a margin in degrees to 0.1 deg.
 CPU time of one run, merged against Magic's, each pair re-run side by side
 from its signoff folder under /usr/bin/time (06:35 to 06:52, medians of two
 to four re-runs; the fe pair as adopted, with tc_shunt and tc_bias on
-Magic's netlist, at 08:08, four decks at once):
+Magic's netlist, at about 08:05, four decks at once):
 
 | bench, point | PSP instances, merged / Magic's | CPU-s merged | CPU-s Magic's | ratio |
 |---|---|---|---|---|
