@@ -10,7 +10,10 @@
 #     plate comes first) and every parameter equal.
 # Everything else (wiring capacitances, resistors, series chains, comments)
 # passes through as it was written. m is a sum: the kit's models take it as
-# the multiplier and scale each instance's mismatch by sqrt(m*w*l).
+# the multiplier and scale each instance's delvto and factuo spread by
+# sqrt(m*w*l), as for the fingers apart; dw and dl are drawn once an
+# instance, so a merged device's width and length spread is one finger's,
+# larger than the fingers' mean by up to sqrt(m) (docs/review.md, issue 14).
 #
 #   ::towcap::merge::file_merge IN OUT CELL   writes OUT, returns the counts
 namespace eval ::towcap::merge {
