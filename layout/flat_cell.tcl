@@ -972,22 +972,29 @@ proc towcap_flat::draw_block {b x_um y_um} {
 # plate's east margin to a stack from Metal3 up to Metal5. DEV is the cap's
 # placed record (dx_um, dy_um absolute).
 proc towcap_flat::draw_pin {dev side x_um y_um} {
-    variable m6_width_um
-    variable pad_um
     set dx [dict get $dev dx_um]
     set dy [dict get $dev dy_um]
+    lassign [dict get $dev [expr {$side eq "top" ? "tm1" : "m5"}]] x0 y0 x1 y1
+    draw_plate_pin $side $x_um $y_um \
+        [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# The same pin from the plate's box in place: BOX is the plate's TopMetal1
+# (top) or its Metal5 tab (bottom). tc_ldo draws its caps' pins with it.
+proc towcap_flat::draw_plate_pin {side x_um y_um box} {
+    variable m6_width_um
+    variable pad_um
+    lassign $box bx0 by0 bx1 by1
     if {$side eq "top"} {
-        lassign [dict get $dev tm1] tx0 ty0 tx1 ty1
         set h [expr {$m6_width_um / 2.0}]
-        set ys [expr {min(max($y_um, $ty0 + $dy + $h), $ty1 + $dy - $h)}]
+        set ys [expr {min(max($y_um, $by0 + $h), $by1 - $h)}]
         paint_um m6 [expr {$x_um - $h}] [expr {min($y_um, $ys) - $h}] \
-            [expr {$tx0 + $dx + $m6_width_um}] [expr {max($y_um, $ys) + $h}]
+            [expr {$bx0 + $m6_width_um}] [expr {max($y_um, $ys) + $h}]
         towcap_layout::via_stack m3 m6 $x_um $y_um
     } else {
-        lassign [dict get $dev m5] mx0 my0 mx1 my1
         set h [expr {$pad_um / 2.0}]
-        set ys [expr {min(max($y_um, $my0 + $dy + $h), $my1 + $dy - $h)}]
-        paint_um m5 [expr {$mx1 + $dx - $pad_um}] [expr {min($y_um, $ys) - $h}] \
+        set ys [expr {min(max($y_um, $by0 + $h), $by1 - $h)}]
+        paint_um m5 [expr {$bx1 - $pad_um}] [expr {min($y_um, $ys) - $h}] \
             [expr {$x_um + $h}] [expr {max($y_um, $ys) + $h}]
         towcap_layout::via_stack m3 m5 $x_um $y_um
     }

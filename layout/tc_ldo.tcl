@@ -74,7 +74,6 @@ namespace eval tc_ldo {
     variable cap_tab_um 0.40
     variable m6_width_um 1.64     ;# TM1.a
     variable m6_space_um 1.64     ;# TM1.b
-    variable track_min_um 0.40    ;# M3.d 0.144 um2 at 0.4 wide
     # Metal4 drops from a sub-cell's ports: 0.3 wide at 0.7 pitch (M4.b
     # 0.21 between their via pads), the first 0.8 out from the cell's edge;
     # a south port's stub reaches 0.4 under the edge.
@@ -753,19 +752,6 @@ proc tc_ldo::quiet_track {track_of n_tracks net} {
     return [list $out [expr {$n_tracks + 2}]]
 }
 
-# Spans no shorter than track_min_um, grown about their middles.
-proc tc_ldo::min_spans {spans} {
-    variable track_min_um
-    dict for {net span} $spans {
-        lassign $span a b
-        if {$b - $a < $track_min_um} {
-            set grow [expr {($track_min_um - ($b - $a)) / 2.0}]
-            dict set spans $net [list [expr {$a - $grow}] [expr {$b + $grow}]]
-        }
-    }
-    return $spans
-}
-
 # --- drawing ------------------------------------------------------------------
 
 # A block at (x, y), its frame's origin there.
@@ -844,30 +830,6 @@ proc tc_ldo::draw_array {b x_um y_um} {
     }
 }
 
-# A cap's pin at (x, y_track), as tc_bias draws it: the top plate's
-# TopMetal1 from the pin to the plate's west edge at the height on it
-# nearest the track, over a stack from Metal3 up to TopMetal1; the bottom
-# plate's Metal5 tab from the plate's east margin to a stack from Metal3 up
-# to Metal5. BOX is the plate's TopMetal1 (top) or Metal5 (bottom).
-proc tc_ldo::draw_pin {side x_um y_um box} {
-    variable m6_width_um
-    variable pad_um
-    lassign $box bx0 by0 bx1 by1
-    if {$side eq "top"} {
-        set h [expr {$m6_width_um / 2.0}]
-        set ys [expr {min(max($y_um, $by0 + $h), $by1 - $h)}]
-        paint_um m6 [expr {$x_um - $h}] [expr {min($y_um, $ys) - $h}] \
-            [expr {$bx0 + $m6_width_um}] [expr {max($y_um, $ys) + $h}]
-        towcap_layout::via_stack m3 m6 $x_um $y_um
-    } else {
-        set h [expr {$pad_um / 2.0}]
-        set ys [expr {min(max($y_um, $by0 + $h), $by1 - $h)}]
-        paint_um m5 [expr {$bx1 - $pad_um}] [expr {min($y_um, $ys) - $h}] \
-            [expr {$x_um + $h}] [expr {max($y_um, $ys) + $h}]
-        towcap_layout::via_stack m3 m5 $x_um $y_um
-    }
-}
-
 # A point's way to its track at y_track.
 proc tc_ldo::draw_point {p y_track} {
     variable riser_um
@@ -887,7 +849,7 @@ proc tc_ldo::draw_point {p y_track} {
             towcap_layout::ring_tie_m3 $x [lindex $p 3] $y_track $riser_um $riser_min_um
         }
         pin {
-            draw_pin [lindex $p 3] $x $y_track [lindex $p 4]
+            towcap_flat::draw_plate_pin [lindex $p 3] $x $y_track [lindex $p 4]
         }
     }
 }
@@ -955,7 +917,7 @@ proc tc_ldo::generate {sizes_file build} {
         }
     }
     lassign [port_exits $draw $pack $edge_w $edge_e] draw pack exits
-    set draw [min_spans $draw]
+    set draw [towcap_flat::min_spans $draw]
     lassign [towcap_layout::pack_tracks $pack $track_gap_um] track_of n_tracks
     lassign [quiet_track $track_of $n_tracks TAP] track_of n_tracks
 
