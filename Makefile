@@ -61,8 +61,8 @@ build/mag/tc_bias.mag build/mag/tc_ea.mag build/mag/tc_ldo.mag: layout/flat_cell
 # The netlists signoff simulates (architecture section 5, design review
 # R24): Magic's extraction, one instance a finger, with identical parallel
 # fingers merged into one instance with m by the tool. signoff/towcap.toml
-# names build/merged/CELL.spice as the extracted netlist of every cell but
-# the two it keeps on Magic's (see there), through the var merged; emptying
+# names build/merged/CELL.spice as the extracted netlist of every cell,
+# through the var merged; emptying
 # it here makes signoff extract run Magic rather than read the merged file
 # back. Every cell is merged, so that its netlist is there to compare.
 merged: $(CELLS:%=build/merged/%.spice)

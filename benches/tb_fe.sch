@@ -45,9 +45,15 @@ vmsh shs 0 0
 vmb vdc vdcb 0
 bload vdc ld i = \{iload\} * tanh(max(v(vdc), 0) / 0.1)
 vml ld 0 0
-* 5 pA a node at 5 V: the floating source's nodes hang on capacitors
-* alone while every switch is off, where the step control gives up.
-.option rshunt=1e12 gmin=1e-15
+* 5 pA at 5 V on each of the floating source's nodes: they hang on
+* capacitors alone while every switch is off, where the step control gives
+* up. Only there: a leak on every node (.option rshunt) would hold up
+* tc_bias's nA nodes and make the figures depend on the instance count
+* (docs/review.md, issue 14).
+racp acp 0 1e12
+racm acm 0 1e12
+rrin rin 0 1e12
+.option gmin=1e-15
 .control
 set num_threads=1
 * Only the vectors that the measures below read: 16 of 817, 118 MB to 24 MB
@@ -57,6 +63,10 @@ tran 2n 150u 0 10n
 meas tran vdc_max_v max v(vdc)
 meas tran vdc_min_v min v(vdc) from=145u to=150u
 meas tran vdc_avg avg v(vdc) from=145u to=150u
+* How far VDC still moved over the last 10 us: the deck runs until the
+* clamp has settled, since at zero load VDC reaches it from below.
+meas tran vdc_avg1 avg v(vdc) from=135u to=140u
+let dvdc_mv = (vdc_avg - vdc_avg1) * 1000
 meas tran t_up when v(vdc)=1.6 cross=1
 meas tran idc_a avg i(vmr) from=145u to=150u
 meas tran ish_a avg i(vmsh) from=145u to=150u
@@ -92,5 +102,7 @@ echo \\"ibias_na = $&ibias_na\\"
 echo \\"vpro_v = $&vpro_v\\"
 echo \\"eff_rect_pct = $&eff_rect_pct\\"
 echo \\"hv_vds_max_v = $&hv_vds_max_v\\"
+echo \\"dvdc_mv = $&dvdc_mv\\"
+echo \\"vdc_avg_v = $&vdc_avg\\"
 .endc
 "}

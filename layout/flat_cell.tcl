@@ -626,8 +626,12 @@ proc towcap_flat::cap_block {devs pcells key_of name inst} {
 # The blocks: one well per PMOS bulk net in the order the nets first
 # appear (the pair, PAIR's names, in a well of its own where its first
 # device appears, grouped with the NMOS block east of it), the NMOS on
-# SUB_NET, then each cap's units.
-proc towcap_flat::blocks {devs order pcells key_of sub_net pair} {
+# SUB_NET, then each cap's units. SUB_GROUPS, when given, parts the NMOS
+# into blocks of their own, each in its own p+ ring: a list of glob
+# patterns per block (a chain's devices are NAME_1 ...); NMOS that no
+# group names form a last block. A cell whose NMOS line would be many
+# times its other blocks' width so keeps its outline near square.
+proc towcap_flat::blocks {devs order pcells key_of sub_net pair {sub_groups {}}} {
     set wells [dict create]
     set nmos {}
     set caps {}
@@ -649,6 +653,24 @@ proc towcap_flat::blocks {devs order pcells key_of sub_net pair} {
     # tracks stay short and their wiring capacitance small.
     set near [lsort -unique [lmap name $pair { dict get $devs $name d }]]
     set sub ""
+    set extra_subs {}
+    if {[llength $sub_groups]} {
+        set rest $nmos
+        foreach patterns $sub_groups {
+            set part {}
+            foreach name $rest {
+                foreach pat $patterns {
+                    if {[string match $pat $name]} { lappend part $name; break }
+                }
+            }
+            if {![llength $part]} {
+                error "an NMOS group of the floorplan ($patterns) names no NMOS of the cell"
+            }
+            set rest [lmap name $rest { expr {$name in $part ? [continue] : $name} }]
+            lappend extra_subs [sub_block $devs $pcells $key_of $sub_net $part $near]
+        }
+        set nmos $rest
+    }
     if {[llength $nmos]} {
         set sub [sub_block $devs $pcells $key_of $sub_net $nmos $near]
     }
@@ -665,6 +687,7 @@ proc towcap_flat::blocks {devs order pcells key_of sub_net pair} {
     if {$sub ne ""} {
         lappend out $sub
     }
+    lappend out {*}$extra_subs
     foreach name $caps {
         foreach inst [unit_names $name [dict get $devs $name units]] {
             lappend out [cap_block $devs $pcells $key_of $name $inst]
@@ -1040,7 +1063,9 @@ proc towcap_flat::generate {spec sizes_file build} {
 
     # The p+ ring's inner edge is x = 0 and y = 0; the rows stand
     # sub_clear_um inside it.
-    set rows [pack_rows [blocks $devs $order $pcells $key_of $sub_net $pair_names] $sub_clear_um]
+    set sub_groups [expr {[dict exists $spec sub_groups] ? [dict get $spec sub_groups] : {}}]
+    set quiet_nets [expr {[dict exists $spec quiet_nets] ? [dict get $spec quiet_nets] : {}}]
+    set rows [pack_rows [blocks $devs $order $pcells $key_of $sub_net $pair_names $sub_groups] $sub_clear_um]
     set x_east 0.0
     foreach row $rows {
         lassign [lindex $row end] b x
@@ -1073,7 +1098,16 @@ proc towcap_flat::generate {spec sizes_file build} {
     set row_track_y {}
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]
-        lassign [towcap_layout::pack_tracks [lindex $spans $r] $track_gap_um] track_of n
+        # A quiet net (the spec's quiet_nets, a high-impedance node that
+        # other nets must not couple into) takes a track of its own above
+        # the others, with an empty track between.
+        set row_spans [lindex $spans $r]
+        set quiet [lmap q $quiet_nets { expr {[dict exists $row_spans $q] ? $q : [continue]} }]
+        lassign [towcap_layout::pack_tracks [dict remove $row_spans {*}$quiet] $track_gap_um] track_of n
+        foreach q $quiet {
+            dict set track_of $q [expr {$n + 1}]
+            incr n 2
+        }
         set top 0.0
         set lo 0.0
         set hi 0.0

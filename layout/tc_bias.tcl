@@ -15,8 +15,16 @@ source [file join [file dirname [file normalize [info script]]] flat_cell.tcl]
 
 namespace eval tc_bias {
     # The cell's ports (signoff/towcap.toml), and the net of the substrate,
-    # which every NMOS body must be (architecture section 1).
-    variable spec [dict create cell tc_bias ports {VDC VPRO VSS} sub_net VSS pair 0]
+    # which every NMOS body must be (architecture section 1). The NMOS
+    # stand in three p+ rings: in one line, their gates of 10 um would make
+    # the cell 14 times as wide as it is high. PG, the reference's mirror
+    # gate, and H, the pair's gate, are quiet: their tracks keep a track's
+    # space from every other net. Drawn beside the others, PG took 26 fF
+    # from H and 16 fF from X; that coupling held the reference at tens of
+    # nA for some 40 us after its start, and the fe bench overshot to 3.9 V
+    # on the extracted cell (docs/front-end.md).
+    variable spec [dict create cell tc_bias ports {VDC VPRO VSS} sub_net VSS pair 0 \
+        sub_groups {{MNL_*} {MNT_* MND MNPA} {MNPB MNPC MNPD}} quiet_nets {PG H}]
 }
 
 towcap_layout::run tc_bias [list towcap_flat::generate $tc_bias::spec]

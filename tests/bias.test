@@ -16,8 +16,8 @@ proc with_design {d body} {
 
 test bias-groups-today {today's design reads, and its ports are the cell's} -body {
     set g [::towcap::bias::groups]
-    list [dict get $g MPR nser] [dict get $g MF device] [dict get $g CA kind] $::towcap::bias::ports
-} -result {26 sg13_hv_pmos cap {VDC VPRO VSS}}
+    list [dict get $g MNL nser] [dict get $g MF device] [dict get $g CA kind] $::towcap::bias::ports
+} -result {6 sg13_hv_pmos cap {VDC VPRO VSS}}
 
 test bias-groups-fields {a MOS group with a field missing is refused, naming it} -body {
     with_design {MX {mos sg13_hv_pmos A B C D 0.3 10 1}} { ::towcap::bias::groups }
@@ -56,7 +56,7 @@ test bias-sizes-agree {every device of the sizes lines is in the schematic, once
         if {[regexp -all -- "\nname=$name\n|\{name=$name\n" $sch] != 1} { lappend missing $name }
     }
     list [llength [::towcap::bias::sizes_lines $g]] $missing
-} -result {86 {}}
+} -result {44 {}}
 
 set bench "* tb\nvs a b sin(0 {vdd} 1e6)\nbl v 0 i = {iload}\n.control\ntran 2n 150u 0 10n\nmeas tran x max v(v)\n.endc\n.end"
 set corners [::towcap::limits::corners $::limits_file]

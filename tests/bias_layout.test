@@ -96,9 +96,9 @@ test bias-layout-no-record {a sizes file without a tc_bias record is refused} -b
 test bias-layout-not-in-order {a device missing from the order is refused} -body {
     set sizes [bias_layout_test::today]
     set order [dict get $sizes tc_bias order]
-    dict set sizes tc_bias order [lsearch -all -inline -not -exact $order MPR_7]
+    dict set sizes tc_bias order [lsearch -all -inline -not -exact $order MNL_4]
     bias_layout_test::refused not_in_order $sizes \
-        "*device MPR_7 of tc_bias in @ is missing from its order*"
+        "*device MNL_4 of tc_bias in @ is missing from its order*"
 } -result {1 0 1}
 
 test bias-layout-order-unknown {an order naming a device without a record is refused} -body {
@@ -113,30 +113,41 @@ test bias-layout-unknown-kind {a device of a kind the generator does not draw is
         "*device MS3 of tc_bias in @ is of kind 'res'; the generator draws kinds mos and cap*"
 } -result {1 0 1}
 
+test bias-layout-group-empty {a floorplan group of NMOS that names no device of the record is refused} -body {
+    set sizes [bias_layout_test::today]
+    set order [lsearch -all -inline -not -glob [dict get $sizes tc_bias order] MNL_*]
+    dict set sizes tc_bias order $order
+    foreach name [dict keys [dict get $sizes tc_bias dev]] {
+        if {[string match MNL_* $name]} { dict unset sizes tc_bias dev $name }
+    }
+    bias_layout_test::refused group_empty $sizes \
+        "*an NMOS group of the floorplan (MNL_*) names no NMOS of the cell*"
+} -result {1 0 1}
+
 test bias-layout-unknown-device {a MOS the generator does not draw is refused} -body {
-    bias_layout_test::refused unknown_device [bias_layout_test::with MPB1 device sg13_lv_pmos] \
-        "*device MPB1 of tc_bias in @ is a 'sg13_lv_pmos'; the generator draws*"
+    bias_layout_test::refused unknown_device [bias_layout_test::with MPR1 device sg13_lv_pmos] \
+        "*device MPR1 of tc_bias in @ is a 'sg13_lv_pmos'; the generator draws*"
 } -result {1 0 1}
 
 test bias-layout-garbled-size {a finger width that is not a number is refused} -body {
-    bias_layout_test::refused garbled_size [bias_layout_test::with MPB1 w_um 0.3u] \
-        "*MPB1 w_um of tc_bias in @ is '0.3u'; sg13_hv_pmos needs a number from 0.30 to 10.0 um*"
+    bias_layout_test::refused garbled_size [bias_layout_test::with MPR1 w_um 0.3u] \
+        "*MPR1 w_um of tc_bias in @ is '0.3u'; sg13_hv_pmos needs a number from 0.30 to 10.0 um*"
 } -result {1 0 1}
 
 test bias-layout-garbled-net {a net that is not one word is refused} -body {
-    bias_layout_test::refused garbled_net [bias_layout_test::with MPB1 d {P G}] \
-        "*d of MPB1 of tc_bias in @ is 'P G'; a net is one word*"
+    bias_layout_test::refused garbled_net [bias_layout_test::with MPR1 d {P G}] \
+        "*d of MPR1 of tc_bias in @ is 'P G'; a net is one word*"
 } -result {1 0 1}
 
 test bias-layout-no-length {a MOS record without l_um is refused} -body {
     set sizes [bias_layout_test::today]
-    dict unset sizes tc_bias dev MNA l_um
-    bias_layout_test::refused no_length $sizes "*device MNA of tc_bias in @ gives no l_um*"
+    dict unset sizes tc_bias dev MND l_um
+    bias_layout_test::refused no_length $sizes "*device MND of tc_bias in @ gives no l_um*"
 } -result {1 0 1}
 
 test bias-layout-w-narrow {a finger of 0.295 um, one grid step under the kit's 0.30, is refused} -body {
-    bias_layout_test::refused w_narrow [bias_layout_test::with MNA w_um 0.295] \
-        "*MNA w_um of tc_bias in @ is '0.295'; sg13_hv_nmos needs a number from 0.30 to 10.0 um*"
+    bias_layout_test::refused w_narrow [bias_layout_test::with MND w_um 0.295] \
+        "*MND w_um of tc_bias in @ is '0.295'; sg13_hv_nmos needs a number from 0.30 to 10.0 um*"
 } -result {1 0 1}
 
 test bias-layout-nmos-l-short {an NMOS l of 0.445 um, one grid step under the kit's hv 0.45, is refused} -body {
@@ -175,8 +186,8 @@ test bias-layout-cap-large {a MIM side of 30.005 um, one grid step over cap_cmim
 } -result {1 0 1}
 
 test bias-layout-nmos-body {an NMOS body off the substrate's VSS is refused} -body {
-    bias_layout_test::refused nmos_body [bias_layout_test::with MNA b NG] \
-        "*device MNA of tc_bias in @ has its body on NG; an NMOS body is the substrate, VSS*"
+    bias_layout_test::refused nmos_body [bias_layout_test::with MND b H] \
+        "*device MND of tc_bias in @ has its body on H; an NMOS body is the substrate, VSS*"
 } -result {1 0 1}
 
 test bias-layout-port-missing {a record in which no device meets a port is refused} -body {

@@ -108,8 +108,9 @@ test shunt-sweep-garbled-output {an ngspice sweep that prints no figure is an er
 
 # Design review R18: the shunt cut after sizing (1 finger of the 20 it was
 # sized with, a twentieth), VPRO left where the sizing allows it at
-# ss_cold. The predicted clamp there must exceed 3.6 V, or the planted
-# fault shunt_width_cut could not fail fe_vdc_max.
+# ss_cold. The predicted clamp there must exceed 3.6 V: the tool's half of
+# R18. The planted fault shunt_width_cut (a quarter, 5 fingers) is caught
+# on spec:bias_clamp, the DC clamp row (signoff/towcap.toml).
 test shunt-r18-cut {R18: with 1 of 20 fingers the ss_cold clamp at the sized VPRO is above 3.6 V} -body {
     set d [scratch shunt_r18]
     set corners [::towcap::limits::corners $::limits_file]

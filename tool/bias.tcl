@@ -1,61 +1,71 @@
 # tc_bias, the VPRO generator (architecture section 1; second review,
-# case 1; design review R17), as groups of devices from which the tool
-# writes xschem/tc_bias.sch (generated) and the layout's sizes.
+# case 1; design review R17, R21), as groups of devices from which the
+# tool writes xschem/tc_bias.sch (generated) and the layout's sizes.
 #
-# Topology (docs/front-end.md gives the study that chose it):
-# - a PMOS beta multiplier: MPB1 and MPB2, two diodes below VDC, gate MPR,
-#   a chain of sg13_hv_pmos in triode from VDC to Y; MPA (two fingers) in
-#   its own well on Y against MPB1 sets 25 mV or so across MPR; MNA and MNB
-#   mirror it. Its current is nearly flat over the corners, where a
-#   leakage-fed node spreads by decades (docs/front-end.md gives tc_bias's
-#   whole current per corner from the bias bench). MS1 to MS3 start
-#   it: MS3's leakage and its gate coupling lift ZS while the reference is
-#   off, MS1 then pulls PG2 down; MS2 drops ZS once NG is up.
-# - the stack: three diode-connected chains of sg13_hv_pmos, each in its
-#   own well on its top node, fed from the reference (MPX, three fingers)
-#   at Z. Long chains put each element near the zero-temperature point.
-# - two wide replicas MR1, MR2 hanging from Z to W2, sunk by MNW, a mirror
-#   of MPW through MNWD: MNW takes current only when the PMOS side of the
-#   reference runs, so W2 stays up and the shunt off while it does not.
+# Topology (docs/front-end.md gives the start-up study that chose it):
+# - a specific-current reference, on the principle of Camacho-Galeano,
+#   Galup-Montoro and Schneider's "A 2-nW 1.1-V self-biased current
+#   reference in CMOS technology" (recalled, not re-read here; the sizes are
+#   this project's own): the weak-inversion pair MND and MNPA to MNPD (16
+#   fingers of MND's 0.3/10 um in four devices, so that the layout stays
+#   compact; the merge step joins them again) holds X at n VT ln 16 above
+#   VSS, across the triode chain MNL of the self-cascode MNT/MNL; that fixes the current at a multiple of
+#   MNL's specific current, which has no threshold in it. Its spread over
+#   the corners is 0.8 to 1.8 nA a branch, rising with temperature (the
+#   bias bench gives it per corner). MPR1 to MPR3 mirror it on PG. MS1 to
+#   MS3 and CS start it: CS lifts ZS while VDC rises, MS1 then pulls PG
+#   down; MS2 drops ZS once H is up; MS3's leakage does the same at DC.
+# - the stack: four diode-connected chains of sg13_hv_pmos (3, 3, 3 and 2
+#   devices), each in its own well on its top node, fed from the reference
+#   (MPX, three times a branch) at Z. CZ on Z slows Z's rise so that the
+#   reference's start-up, which runs it at tens of nA for some 20 us, cannot
+#   lift Z above its settled value: Z lags low, towards clamping (R21).
+# - two replicas MR1, MR2 hanging from Z to W2, sunk by MNW, a mirror of
+#   MPW through MNWD: MNW takes current only when the reference runs, so W2
+#   stays up and the shunt off while it does not.
 # - the output follower MF (gate W2, source VPRO, drain VSS): it sinks on
 #   demand, exponentially in VPRO's rise (design review R17); MPF feeds it.
-#   MF is narrow and long so that its VSG at nA exceeds the two wide
-#   replicas' together: while VDC is below the stack, Z follows VDC and
-#   VPRO = VDC - 2 VSG(MR) + VSG(MF) stays at VDC, the shunt off (second
-#   review, case 1). MK1 and MK2 hold VPRO and W2 at VDC by their leakage
-#   while nothing else drives them.
+#   MF is 1/10 um: wide enough to sink the shunt's gate current while VDC
+#   rises, long enough that its VSG at nA keeps the replicas' PTAT term.
 # - CA and CB, a MIM divider on W2: while VDC rises faster than the nA
-#   currents can settle W2, it holds W2 at a fixed fraction of VDC.
-# VPRO = Z - VSG(MR1) - VSG(MR2) + VSG(MF): subtracting two wide replicas
-# puts the shunt's own threshold into VPRO with the opposite sign.
+#   currents can settle W2, it holds W2 near its settled fraction of VDC.
+# VPRO = Z - VSG(MR1) - VSG(MR2) + VSG(MF): subtracting two replicas puts
+# the shunt's own threshold into VPRO with the opposite sign. 39 MOS
+# devices and four MIM capacitors (issue 8's had 88 MOS devices, 65 of them
+# in series chains).
 
 namespace eval ::towcap::bias {
     # name {kind device d g s b w_um l_um ng nser} for MOS (a chain of nser
     # devices in series with one gate, from s to d); name {kind cap plus
     # minus w_um l_um} for MIM.
     variable design {
-        MPB1 {mos sg13_hv_pmos PG PG VDC VDC 0.3 10 1 1}
-        MPB2 {mos sg13_hv_pmos PG2 PG2 PG PG 0.3 10 1 1}
-        MNB  {mos sg13_hv_nmos PG2 NG VSS VSS 0.3 10 1 1}
-        MPR  {mos sg13_hv_pmos Y PG2 VDC VDC 0.3 10 1 26}
-        MPA  {mos sg13_hv_pmos NG PG Y Y 0.3 10 2 1}
-        MNA  {mos sg13_hv_nmos NG NG VSS VSS 0.3 10 1 1}
-        MS1  {mos sg13_hv_nmos PG2 ZS VSS VSS 0.3 1 1 1}
-        MS2  {mos sg13_hv_nmos ZS NG VSS VSS 0.3 10 1 1}
+        MPR1 {mos sg13_hv_pmos PG PG VDC VDC 0.3 10 1 1}
+        MPR2 {mos sg13_hv_pmos G PG VDC VDC 0.3 10 1 1}
+        MPR3 {mos sg13_hv_pmos H PG VDC VDC 0.3 10 1 1}
+        MNPA {mos sg13_hv_nmos PG H X VSS 0.3 10 4 1}
+        MNPB {mos sg13_hv_nmos PG H X VSS 0.3 10 4 1}
+        MNPC {mos sg13_hv_nmos PG H X VSS 0.3 10 4 1}
+        MNPD {mos sg13_hv_nmos PG H X VSS 0.3 10 4 1}
+        MND  {mos sg13_hv_nmos H H VSS VSS 0.3 10 1 1}
+        MNT  {mos sg13_hv_nmos G G X VSS 0.3 10 1 3}
+        MNL  {mos sg13_hv_nmos X G VSS VSS 0.3 10 1 6}
+        MS1  {mos sg13_hv_nmos PG ZS VSS VSS 0.3 10 1 1}
+        MS2  {mos sg13_hv_nmos ZS H VSS VSS 0.3 10 1 1}
         MS3  {mos sg13_hv_pmos ZS VDC VDC VDC 1.0 1 1 1}
+        CS   {cap cap_cmim VDC ZS 5 5}
         MPX  {mos sg13_hv_pmos Z PG VDC VDC 0.3 10 3 1}
-        MPF  {mos sg13_hv_pmos VPRO PG VDC VDC 0.3 10 1 1}
+        MZ1  {mos sg13_hv_pmos N1 N1 Z Z 0.3 10 1 3}
+        MZ2  {mos sg13_hv_pmos N2 N2 N1 N1 0.3 10 1 3}
+        MZ3  {mos sg13_hv_pmos N3 N3 N2 N2 0.3 10 1 3}
+        MZ4  {mos sg13_hv_pmos VSS VSS N3 N3 0.3 10 1 2}
+        CZ   {cap cap_cmim Z VSS 12 12}
+        MR1  {mos sg13_hv_pmos W1 W1 Z Z 4 1 1 1}
+        MR2  {mos sg13_hv_pmos W2 W2 W1 W1 4 1 1 1}
         MPW  {mos sg13_hv_pmos WD PG VDC VDC 0.3 10 1 1}
         MNWD {mos sg13_hv_nmos WD WD VSS VSS 0.3 10 1 1}
         MNW  {mos sg13_hv_nmos W2 WD VSS VSS 0.3 10 1 1}
-        MK1  {mos sg13_hv_pmos VPRO VDC VDC VDC 0.3 10 1 1}
-        MK2  {mos sg13_hv_pmos W2 VDC VDC VDC 0.3 10 1 1}
-        MZ1  {mos sg13_hv_pmos N1 N1 Z Z 0.3 10 1 13}
-        MZ2  {mos sg13_hv_pmos N2 N2 N1 N1 0.3 10 1 13}
-        MZ3  {mos sg13_hv_pmos VSS VSS N2 N2 0.3 10 1 13}
-        MR1  {mos sg13_hv_pmos W1 W1 Z Z 10 1 1 1}
-        MR2  {mos sg13_hv_pmos W2 W2 W1 W1 10 1 1 1}
-        MF   {mos sg13_hv_pmos VSS W2 VPRO VPRO 0.3 10 1 1}
+        MPF  {mos sg13_hv_pmos VPRO PG VDC VDC 0.3 10 1 1}
+        MF   {mos sg13_hv_pmos VSS W2 VPRO VPRO 1 10 1 1}
         CA   {cap cap_cmim VDC W2 6 6}
         CB   {cap cap_cmim W2 VSS 5 5}
     }
@@ -135,8 +145,8 @@ proc ::towcap::bias::schematic_text {groups command} {
     set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     set note [list \
         "tc_bias: the VPRO generator (tool/bias.tcl). Generated by $command: do not edit, change tool/bias.tcl." \
-        "Beta-multiplier reference (MPB1, MPB2, MNB, MPR chain, MPA, MNA, start-up MS1 to MS3); stack MZ1 to MZ3 fed by MPX;" \
-        "wide replicas MR1, MR2 sunk by MNW (mirror of MPW); follower MF fed by MPF; keepers MK1, MK2; MIM divider CA, CB on W2."]
+        "Specific-current reference (mirror MPR1 to MPR3, pair MND, MNPA to MNPD, self-cascode MNT, MNL; start-up MS1 to MS3, CS); stack MZ1 to MZ4 fed by MPX, CZ on Z;" \
+        "replicas MR1, MR2 sunk by MNW (mirror of MPW); follower MF fed by MPF; MIM divider CA, CB on W2."]
     set y -300
     foreach t $note {
         lappend lines "T {$t} -400 $y 0 0 0.3 0.3 {}"

@@ -12,6 +12,7 @@
 #   tclsh tool/towcap.tcl study        the model's domain at the mains and on chip (ngspice)
 #   tclsh tool/towcap.tcl rect-study   rectifier variants at every corner (ngspice)
 #   tclsh tool/towcap.tcl fe-study     the front end's cold start at three corners (ngspice)
+#   tclsh tool/towcap.tcl fe-clamp     the fe bench's settled VDC against the DC clamp (ngspice)
 #   tclsh tool/towcap.tcl merge CELL   identical parallel fingers of CELL's extracted
 #                                      netlist as one instance with m (build/merged/CELL.spice)
 #
@@ -21,7 +22,8 @@
 # --corner NAME|all, or --signoff to run as a signoff bench command.
 # model: --vrms V --f HZ --cin F --vout V (plain numbers). sweep: the same
 # with lists for --cin and --vout, and --csv FILE. check-model: --rundir.
-# study: --rundir --csv FILE. merge: --in FILE (default build/magic/CELL.spice,
+# study: --rundir --csv FILE. fe-clamp: the sizing's options with
+# --bias-bench, --fe-bench, --corner NAME and --rundir. merge: --in FILE (default build/magic/CELL.spice,
 # Magic's extraction as `make merged` has signoff extract write it) --out FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
@@ -69,6 +71,8 @@ namespace eval ::towcap::cli {
         fe-study {--limits signoff/towcap.limits.toml --bench benches/tb_fe.spice
                   --rundir build/fe_study --jobs 2 --corners {ss_cold tt ff_hot} --loads {0 34e-6}} \
         study {--rundir build/runs --csv build/model_study.csv} \
+        fe-clamp [dict merge $sizing_defaults {--bias-bench benches/tb_bias.spice
+                  --fe-bench benches/tb_fe.spice --corner tt --rundir build/fe_clamp}] \
         merge {--in "" --out ""} \
         rect-pred [dict merge $sizing_defaults {--log "" --vdcf 1.6}] \
         rect-study {--limits signoff/towcap.limits.toml --fit tool/data/subvt_fit.tcl
@@ -288,6 +292,33 @@ proc ::towcap::cli::cmd_fe_study {opts} {
             dict for {k v} $figs { emit $tag.$k $v %.5g }
         }
     }
+}
+
+# The second simulation of the settled clamp (design review R21): the fe
+# bench's zero-load VDC at --corner against the crossing of the bias
+# bench's shunt current with the sizing's rectifier line, from 3.0 to
+# 3.6 V in 10 mV steps; within 50 mV, or the command fails.
+proc ::towcap::cli::cmd_fe_clamp {opts} {
+    set in [inputs $opts]
+    set corner [dict get $opts --corner]
+    if {![dict exists [dict get $in corners] $corner]} {
+        error "unknown corner '$corner'; corners are [dict keys [dict get $in corners]]"
+    }
+    set front [sized_front $opts $in]
+    set rows [::towcap::rect::load_record [dict get $opts --study] [dict get $in corners]]
+    set row [::towcap::rect::chosen_row $rows $corner]
+    set scale [expr {double([dict get $front cin units]) / [lindex $::towcap::rect::study_cin 2]}]
+    set vdcs {}
+    for {set k 0} {$k <= 60} {incr k} { lappend vdcs [format %.2f [expr {3.0 + 0.01 * $k}]] }
+    file mkdir [dict get $opts --rundir]
+    lassign [::towcap::fe::clamp_check [dict get $opts --bias-bench] [dict get $opts --fe-bench] \
+        [dict get [dict get $in corners] $corner] [list ::towcap::shunt::line_a $row $scale] $vdcs \
+        [dict get $opts --rundir]] dc fe diff
+    emit fe_clamp.$corner.dc_v $dc %.4f
+    emit fe_clamp.$corner.fe_v $fe %.4f
+    emit fe_clamp.$corner.diff_mv $diff %.1f
+    ::towcap::fe::clamp_agree $dc $fe
+    puts PASS
 }
 
 # The rectifier study: every variant at every corner, its record for the

@@ -30,22 +30,22 @@ the test or run that shows it handled, or the part and issue that will.
 | id | finding | shown by | state |
 |---|---|---|---|
 | R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | the adaptive bias comes with tc_ea and tc_ldo; the rectifier's target counts its 1.3 uA (tool/rect.tcl, target) | open: LDO not built |
-| R17 | tc_bias had no share of iq and cannot hold VPRO at start-up | tc_bias (tool/bias.tcl) is fed from a beta-multiplier reference, and drives VPRO through a follower that sinks on demand. Its whole current on the extracted cells at VDC 3.6 V spans 15.6 to 18.4 nA over the seven corners (the bias bench, make of 2026-12-20 23:48), where a leakage-fed node spreads by decades; it is 24.2 nA at ff_cold at 1.6 V (row bias_current, pending). vdc_max and hv_vds_max_v are read from t = 0 in the fe bench: 4.17 to 4.42 V, VDC overshoots while the reference starts (row fe_vdc_max, pending; docs/front-end.md gives the analysis and five attempts) | measured, not met |
-| R18 | The shunt width fault may not fail | tests/shunt.test, shunt-r18-cut: the shunt cut after sizing to 1 of its 20 fingers, VPRO at the top of the sized window, gives a predicted ss_cold clamp above 3.6 V (a quarter adds only 68 mV); the [[fault]] is not entered while fe_vdc_max fails on the unfaulted design (pending row unbuilt:faults:shunt_width_cut) | tool half shown |
+| R17 | tc_bias had no share of iq and cannot hold VPRO at start-up | tc_bias (tool/bias.tcl) is fed from a specific-current reference and drives VPRO through a follower that sinks on demand (MF, 1/10 um). Its whole current at DC on the extracted cells: 4.6 to 14.5 nA over the corners at 1.6 and 3.6 V (bias_current), 5.9 to 12.5 nA at tt from -15 to 60 degC (bias_current_temp), at most 17.0 nA over 40 samples (bias_current_mc); VDC from t = 0 at most 3.534 V at the corners and 3.510 V over 40 samples (fe_vdc_max, fe_vdc_max_mc); `make` of 2026-12-21 11:46 | met |
+| R18 | The shunt width fault may not fail | tests/shunt.test, shunt-r18-cut (the tool's prediction), and the [[fault]] shunt_width_cut (tests/faults/shunt_width_cut.patch): the shunt cut to 5 of its 20 fingers after sizing, tc_bias left as it is, fails spec:bias_clamp, the DC clamp row: 7.24 uA at ss_cold with VDC held at 3.55 V, at least 17 (`make` of 11:46) | caught |
 | R19 | The bench reference chatters at the front end's design point | the rectifier's half: Cin is sized for 30 uA plus the LDO's adaptive bias (about 1.3 uA) plus the soft start's charge of CREG (about 2.4 uA), 34 uA, with VDC's mean set 1.6 V plus half the ripple on CDC (tool/rect.tcl, `size`; tests/rect.test, rect-ripple-hand, rect-size-meets-target); the own row rect_idc (34 uA or more with VDC held at 1.6 V) on the extracted cells at every corner (signoff). fe_vdc_min on the extracted cells with a 34 uA sink: 1.751 V or more at every corner (make, 2026-12-20 23:48). The bench VREF with hysteresis comes with the reg bench | front end shown |
-| R20 | The CI budget breaks once faults move to the whole block | the front end's faults run on their cheapest checks: cin_spacing_cut on drc, guard_ring_removed on the guard ring check, shunt_gate_open on lvs, no transient (signoff/towcap.toml); fe_shunt_off runs at ff_hot only; the 40-sample mismatch run of fe_vdc_max is not entered (about an hour of CI on 2 cores; pending row towcap:spec:fe_vdc_max); timings below | shown for the front end |
+| R20 | The CI budget breaks once faults move to the whole block | the front end's faults run on their cheapest checks: cin_spacing_cut on drc, guard_ring_removed on the guard ring check, shunt_gate_open on lvs, shunt_width_cut on the bias bench's `.op` (spec:bias_clamp), no transient (signoff/towcap.toml); fe_shunt_off runs at ff_hot only; fe_vdc_max over 40 samples runs on merged netlists (run table below) | shown for the front end |
 
 ### Third round of the design review (R21 to R27)
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| R21 | The clamp acts 40 us late: VDC overshoots at every corner | the clamp issue (tc_bias reworked); fe_vdc_max still 4.17 to 4.42 V on the extracted cells (`make` of 2026-12-21 07:05) | open |
-| R22 | A whole-block transient costs 4 times what R13 assumed | the run table and the budget below (issue 14): the fe run measured at 29.6 to 42.6 CPU-s a run, the cost per PSP instance and time point measured on two benches, the 20 ns step refused, only measured vectors saved; short decks from fast settling come with the clamp issue | budget set; decks not yet shortened |
-| R23 | A DC clamp read from a transient's end passes a clamp that is too weak | the clamp issue (DC rows from `.op`) | open |
-| R24 | The budget counted devices, but the extracted netlist holds fingers | `tclsh tool/towcap.tcl merge CELL` (`make merged`) and tests/merge.test; signoff simulates the merged netlists of tc_div, tc_cin, tc_rect, tc_ea and tc_ldo; runs below show them equal to Magic's; tc_shunt and tc_bias keep Magic's (the fe bench's rshunt, below). hv MOS capacitors under the MIM are not drawn yet | merge shown; MOS capacitors open |
-| R25 | The soft start that the 34 uA interface pays for cannot also settle by 100 us | the clamp issue and tc_top | open |
+| R21 | The clamp acts 40 us late: VDC overshoots at every corner | fe_vdc_max and fe_vdc_max_mc on the extracted cells from t = 0: 3.16 to 3.53 V at the corners, 3.17 to 3.51 V over 40 samples (`make` of 11:46); the start-up study of docs/front-end.md (docs/probes/bias_study.sh: issue 8's tc_bias, today's, and today's without CZ and with issue 8's follower), which shows Z and VPRO reaching their settled values from below | met |
+| R22 | A whole-block transient costs 4 times what R13 assumed | the run table and the budget below (issue 14): the fe run measured at 29.6 to 42.6 CPU-s a run, the cost per PSP instance and time point measured on two benches, the 20 ns step refused, only measured vectors saved. Issue 15: tc_bias down from 88 to 39 PSP instances merged; the fe deck stays at 150 us, since at zero load VDC reaches its clamp from below and at 100 us still rose 38 mV in 10 us at ss_cold (docs/front-end.md); it prints how far VDC moved in its last 10 us (at most 7.8 mV) | budget set; fe deck kept at the length its settling needs |
+| R23 | A DC clamp read from a transient's end passes a clamp that is too weak | the bias bench at `.op` with VDC held: bias_clamp (29.0 uA at least at 3.55 V, every corner) and bias_clamp_mc (68.3 uA, 40 samples), with bias_ref_alive and bias_ref_alive_mc (a reference branch 0.80 and 0.70 nA at least) so that a dead reference fails; the second simulation `tclsh tool/towcap.tcl fe-clamp` (tests/fe_clamp.test) compares the fe bench's settled VDC with the clamp from these operating points (at tt, run of 12:10: DC clamp 3.2857 V, fe 3.2832 V, 2.5 mV apart; at most 50) | shown |
+| R24 | The budget counted devices, but the extracted netlist holds fingers | `tclsh tool/towcap.tcl merge CELL` (`make merged`) and tests/merge.test; signoff simulates the merged netlists of every drawn cell, tc_shunt and tc_bias too since issue 15 took the fe and bias benches' global rshunt out; hv MOS capacitors under the MIM are not drawn yet | merge shown; MOS capacitors open |
+| R25 | The soft start that the 34 uA interface pays for cannot also settle by 100 us | fe_vdc_min sinks 34 uA, the floor of the interface current (1.751 V at ss_cold, at least 1.6; `make` of 11:46); the tool does not yet compute the interface current from the amplifier's adaptive bias and CREG over the shortest soft start, which comes with tc_top's soft start | floor shown; the tool's figure open |
 | R26 | 45 CPU-s a run does not fit 60 minutes | the run table below: every row, its runs and their measured CPU-s; the per-run budget of a whole-block run and the PSP instances it allows; each figure's tolerance as R26 names it | shown |
-| R27 | Every steady figure of the front end was read before tc_bias settled | the clamp issue | open |
+| R27 | Every steady figure of the front end was read before tc_bias settled | tc_bias's current, VPRO and the shunt's current at 1.6, 2.81, 3.55 and 3.6 V come from the bias bench's `.op` (rows bias_*); the fe transient gives only VDC's peak, t_up and the trough with ripple; fe_shunt_off stays as the transient's view and reads 22.5 nA at ff_hot where issue 8's 150 us read gave 1.46 nA, in line with bias_off_30 at DC (244.6 nA) | shown; bias_off_30 not met |
 
 ### R13: run times on this machine
 
@@ -457,3 +457,66 @@ once the fe and bias benches drop their global rshunt) and tc_bias rebuilt
 at 15 instances or fewer (16 + 2 + 15 + 36 = 69): the clamp issue's
 targets. CREG and CDC as hv MOS capacitors under the MIM cost one instance
 per distinct finger group once merged.
+
+### The clamp from t = 0 (issue 15)
+
+The design review's R17, R18, R21, R22, R23, R25 and R27 rows above name
+the rows and runs; docs/front-end.md gives the study, the per-corner table
+on the extracted cells, the DC window and the attempts. What changed:
+
+- **tc_bias** rebuilt on a specific-current reference with a four-element
+  stack and CZ on the stack's top: 39 hv MOS devices, 39 PSP instances as
+  merged (88 before, 65 of them in series chains); 142.95 by 43.13 um
+  (450 by 28 um before). Its layout generator parts the NMOS into three
+  p+ rings and keeps the reference's mirror gate PG and the pair's gate H
+  on tracks of their own (layout/flat_cell.tcl's sub_groups and
+  quiet_nets, options that no other cell sets).
+- **Benches.** The bias bench reads every steady figure from `.op` with
+  VDC held (R23, R27); the fe bench keeps its 150 us (R22: at zero load VDC
+  reaches its clamp from below) and prints how far VDC moved in its last
+  10 us. Neither puts a leak on every node any more: the fe bench's 1 Tohm
+  leaks sit on the floating source's three nodes only. So tc_shunt and
+  tc_bias are simulated merged, as every other drawn cell (issue 14's
+  finding: the global rshunt held up tc_bias and made figures depend on
+  the instance count).
+- **Rows.** fe_vdc_max_mc, bias_current_temp, bias_current_mc, bias_off_30,
+  bias_clamp, bias_clamp_mc, bias_ref_alive and bias_ref_alive_mc are new;
+  bias_current and bias_shunt_off now read `.op`. The fault shunt_width_cut
+  is entered on spec:bias_clamp.
+- **Second simulation.** `tclsh tool/towcap.tcl fe-clamp` and
+  tests/fe_clamp.test: the fe bench's settled zero-load VDC at tt against
+  the crossing of the bias bench's shunt current with the sizing's
+  rectifier line (run of 12:10 at tt on the schematic cells, the fe deck run for 300 us: the DC clamp at 3.2857 V, the fe bench at 3.2832 V, 2.5 mV apart, against 50 mV allowed; at 150 us the schematic fe read 46 mV low, still settling).
+- **Not met:** bias_off_30 at ff_hot (244.6 nA at 2.81 V, at most 15) and
+  with it fe_shunt_off (22.5 nA with 30 uA): VPRO's spread from ss to ff at
+  one temperature, 0.27 V, exceeds what the window leaves once the clamp
+  holds at ss (docs/front-end.md, "The DC window"). The VPRO trim is for
+  the next release.
+
+**The run table's new and changed rows** (`docs/probes/run_costs.sh` on
+the fe and bias decks of the `make` of 11:46, three at a time, 11:58 to
+12:11, on a machine also running the faults of `make` and the study):
+
+| rows | bench | corners | at | samples | runs | CPU-s a run | CPU-s |
+|---|---|---|---|---|---|---|---|
+| fe_vdc_max, fe_stress (stretch), fe_t_up, fe_vdc_min, fe_shunt_off | fe (150 us at 10 ns) | 7, and ff_hot at 30 uA | 0 and 34 uA | | 15 | 33.8 to 43.7 | 599.2 (645.8 in issue 14) |
+| fe_vdc_max_mc | fe | tt | 0 uA | 40 | 40 | 34.9 to 40.9 | 1529.8 |
+| bias_current, bias_shunt_off, bias_off_30, bias_clamp, bias_ref_alive | bias (`.op`) | 7 | VDC 1.6, 2.81, 3.55 and 3.6 V | | 28 | 0.56 to 0.86 | 19.3 (80.0 for issue 14's 14 transients) |
+| bias_current_temp | bias | tt | VDC 1.6 and 3.6 V, -15, 10, 35 and 60 degC | | 8 | 0.57 to 0.79 | 5.3 |
+| bias_current_mc, bias_clamp_mc, bias_ref_alive_mc | bias | tt | VDC 1.6, 3.55 and 3.6 V | 40 | 120 | 0.56 to 0.96 | 87.4 |
+
+The fe and bias rows together take 2241 CPU-s, against issue 14's 726:
+the 40 fe transients of fe_vdc_max_mc are 1530 of them, as issue 14's
+budget foresaw (1720 at 43 CPU-s a run). The `.op` rows cost a tenth of
+the transients they replace.
+
+**The whole-block budget, again.** tc_bias as merged is 39 PSP instances,
+where the budget of issue 14 allowed 15: today's cells as signoff
+simulates them are 16 (tc_rect) + 2 (tc_shunt) + 39 (tc_bias) + 36
+(tc_ldo) = 93, against the 69 that 26 CPU-s a run allow at 25 us an
+instance and time point, about 35 CPU-s a run at today's step, 9 over the budget. The fe run,
+whose cells the whole block shares, fell from 43 to 38 CPU-s at the
+median as tc_bias went from Magic's 86 instances to 39. The gap is the
+reference's 12 devices and the stack's 11: a reference that needs fewer
+series devices, or a stack of fewer elements, is the next saving; neither
+is found here (docs/front-end.md, the DC window).
