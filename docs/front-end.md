@@ -16,9 +16,9 @@ analysis below.
   one sg13_hv_pmos, 20 fingers of 10/1 um, from VDC to VSS, gate on VPRO.
   555.7 um2. Unchanged by issue 15.
 - **tc_bias** (tool/bias.tcl, xschem/tc_bias.sch generated from it,
-  layout/tc_bias.tcl): 39 hv MOS devices (39 PSP instances as merged: the 16 fingers of the pair
-  join into two, MPX's three stay apart by their junctions) and
-  four MIM capacitors, 142.95 by 43.13 um (6165 um2, 3.3 times as wide as
+  layout/tc_bias.tcl): 39 hv MOS devices (39 PSP instances as merged:
+  the pair's 16 fingers join into two, MPX's three stay apart by their
+  junctions) and four MIM capacitors, 142.95 by 43.13 um (6165 um2, 3.3 times as wide as
   high). Issue 8's had 88 PSP instances, 65 of them in series chains, and
   measured 450 by 28 um.
   - A specific-current reference, on the principle of Camacho-Galeano,
@@ -128,11 +128,11 @@ tc_bias's current 3.9 to 12.1 nA at 1.6 V and 5.7 to 17.0 nA at 3.6 V
   the 30 uA sink. Analysis under "The DC window" below.
 - **The deck's length:** 150 us. At zero load VDC reaches its clamp from
   below (the stack's top Z rises on CZ); on the extracted cells every
-  corner and sample moves 7.8 mV or less in the last 10 us at 150 us. At
-  100 us the first layout's cell still rose 38 mV in 10 us at ss_cold
-  (probe run of 11:16 with CZ at 8 um), and the schematic cells are slower
-  still (the study below). A shorter deck would read vdc_max before VDC
-  has reached it, so the deck is not shortened; this is a weakness of the
+  corner and sample moves 7.8 mV or less in the last 10 us at 150 us. A
+  100 us deck on the schematic cells, CZ then at 8 um, still rose 38 mV in
+  its last 10 us at ss_cold (probe run of 11:16), and with CZ at 12 um the
+  schematic cells are slower still (the study below). A shorter deck would
+  read vdc_max before VDC has reached it, so the deck is not shortened; this is a weakness of the
   design for the whole-block budget (R22), named in docs/review.md.
 
 ## Start-up study
@@ -151,7 +151,8 @@ hundreds of nA into the stack, VPRO rode to 3.6 to 4.2 V and VDC peaked at
 
 `docs/probes/bias_study.sh` (run of 11:53 to 12:03, schematic cells, zero
 load, two runs at a time on a machine busy with `make`; PSP counts the
-schematic's MOS devices, 39 for B where the merged extraction has 32) puts
+schematic's MOS devices, 39 for B, as its merged extraction has; 83 for A,
+whose extraction had 86 and whose count in the issue is 88) puts
 the candidates side by side:
 
 | candidate | PSP | corner | vdc_max from t = 0 (V) | VDC moved in the last 10 us (mV) | fe CPU (s) | shunt at 3.55 V, .op (uA) | VPRO at 3.55 V (V) | tc_bias at 1.6 / 3.6 V (nA) |
@@ -203,8 +204,8 @@ and on the extracted cell (a Python harness under build/, not kept):
 ## The DC window: why bias_off_30 is not met at ff_hot
 
 With VDC held at 2.81 V the shunt must draw at most 15 nA, and at 3.55 V
-at least 17 uA. The shunt's sweep at each corner (tool/shunt.tcl's deck,
-run of 10:31) gives VSG at 15 nA and at 17 uA; VPRO must lie between 2.81 V
+at least 17 uA. A DC sweep of the shunt alone at each corner (probe run of
+09:34, deck not kept) gives VSG at 15 nA and at 17 uA; VPRO must lie between 2.81 V
 less the first and 3.55 V less the second:
 
 | corner | VPRO window (V) |
@@ -226,14 +227,15 @@ ff at one temperature it moves 0.27 V, against the windows' 0.38 V at
 rising with temperature, holds VPRO's temperature slope at the windows'
 (+1.7 mV/K); a current higher at ff than at ss would take up the process
 part, and no lean reference here gives one. The best centring on the
-schematic misses by 0.03 V (probe runs of 10:45 to 11:05); the design is
+schematic misses by 0.03 V (probe runs of 10:30 to 11:10); the design is
 centred so that the clamp holds everywhere (bias_clamp, fe_vdc_max), and
 the shunt draws 245 nA at ff_hot at 2.81 V. Attempts, all on the schematic
 cells in probe runs of this session:
 1. Issue 8's tc_bias: at DC VPRO 2.20 V at ff_hot, the shunt 51 uA at
    2.81 V.
-2. The stack of three 8-device elements on an ideal current, flat over the
-   corners: every current that passes ss_hot fails ff_hot, by 2%.
+2. A stack of three 8-device elements on an ideal current, the same at
+   every corner, under one replica: ss_hot passes up to about 11.5 nA and
+   ff_hot from about 12 nA, so no single current passes both.
 3. Issue 8's beta-multiplier reference under stacks of 1 to 13 devices an
    element: 0.23 to 0.27 V short, the reference's current falling by half
    from -40 to 85 degC.
