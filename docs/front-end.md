@@ -299,4 +299,5 @@ catches it without a transient (design review R20).
 | docs/probes/bias_study.sh (12 fe transients and 36 `.op` runs, schematic cells) | 2 | 10 min (11:53 to 12:03) |
 | `tclsh tool/towcap.tcl fe-clamp` (61 `.op` points and one fe transient of 300 us) | 1 | about 1.5 min |
 | docs/probes/run_costs.sh on the fe and bias decks of the `make` above (211 runs, 2241 CPU-s) | 3 | 13 min (11:58 to 12:11) |
-| `.ci/run` on a clean clone with an empty HOME, two cores | 2 | CIRUN |
+| `.ci/run` on a clean clone of 81526f3 with a copy of shared/ beside it and an empty HOME, held to two cores with `taskset -c 0,1` (make test 283 s; make 2250 s: spec 1783 s, faults 459 s) | 2 | 42 min 13 s (12:12:56 to 12:55:09) |
+| the same on 21f8101 (the docs changed since), held to six cores with `taskset -c 2-7` while the two-core run went on (make test 288 s; make 1071 s: spec 642 s, faults 422 s) | 6 | 22 min 40 s |

@@ -81,6 +81,8 @@ of the machine's eight cores with `taskset -c 0,1`, as CI has.
 | `make` with the merged netlists (issue 14: sizes, netlists, benches, layout, merged, signoff: spec 191 s, faults 213 s) | 8 | 7 min 15 s (06:58 to 07:05) |
 | `.ci/run` on a clean clone with an empty HOME, issue 14's first commit a1a6316, held to two cores with `taskset -c 0,1` while docs/probes/run_costs.sh used two others (497 tests passed; 2 cases of tests/ldo_layout.test were skipped there, as in every clean clone since issue 9, because they waited for the sub-cells' layouts; they now draw them, and a clean clone runs 499; make test 133 s, make 1182 s: spec 959 s, drc 24 s, faults 217 s of the signoff run) | 2 | 1315 s (21 min 55 s) |
 | docs/probes/run_costs.sh on the 425 decks of the 07:05 run, two at a time (`taskset -c 2,3`) | 2 | 1867 CPU-s, 21 min (07:37 to 07:58) |
+| `make` with tc_bias rebuilt (issue 15: sizes, netlists, benches, layout, merged, signoff: spec 503 s, faults 530 s), shared with two probes | 8 | about 20 min (11:46 to 12:06) |
+| `.ci/run` on a clean clone of 81526f3 (issue 15) with an empty HOME, `taskset -c 0,1` (514 tests passed and the listed miss; make 2250 s: spec 1783 s, faults 459 s) | 2 | 42 min 13 s |
 
 The first transients in CI are the rect bench's: 7 runs (one a corner), each
 of three 100 us copies of the extracted tc_cin and tc_rect, about 100 s
@@ -505,7 +507,10 @@ the fe and bias decks of the `make` of 11:46, three at a time, 11:58 to
 | bias_current_temp | bias | tt | VDC 1.6 and 3.6 V, -15, 10, 35 and 60 degC | | 8 | 0.57 to 0.79 | 5.3 |
 | bias_current_mc, bias_clamp_mc, bias_ref_alive_mc | bias | tt | VDC 1.6, 3.55 and 3.6 V | 40 | 120 | 0.56 to 0.96 | 87.4 |
 
-The fe and bias rows together take 2241 CPU-s, against issue 14's 726:
+The two-core `.ci/run` of 81526f3 took 42 min 13 s (spec 1783 s, where
+issue 14's took 959 s; faults 459 s; make test 283 s), within the
+60 minutes of architecture section 5 and the 120 that CI allows. The fe
+and bias rows together take 2241 CPU-s, against issue 14's 726:
 the 40 fe transients of fe_vdc_max_mc are 1530 of them, as issue 14's
 budget foresaw (1720 at 43 CPU-s a run). The `.op` rows cost a tenth of
 the transients they replace.
