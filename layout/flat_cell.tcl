@@ -1096,6 +1096,11 @@ proc towcap_flat::generate {spec sizes_file build} {
     set row_y {}
     set row_tracks {}
     set row_track_y {}
+    foreach q $quiet_nets {
+        if {![llength [lsearch -all -inline [lmap sp $spans { dict exists $sp $q }] 1]]} {
+            error "the floorplan's quiet net $q is no net of the cell"
+        }
+    }
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]
         # A quiet net (the spec's quiet_nets, a high-impedance node that

@@ -124,6 +124,19 @@ test bias-layout-group-empty {a floorplan group of NMOS that names no device of 
         "*an NMOS group of the floorplan (MNL_*) names no NMOS of the cell*"
 } -result {1 0 1}
 
+test bias-layout-quiet-missing {a quiet net of the floorplan that no device of the record is on is refused} -body {
+    set sizes [bias_layout_test::today]
+    dict for {name d} [dict get $sizes tc_bias dev] {
+        foreach key {d g s b p m} {
+            if {[dict exists $d $key] && [dict get $d $key] eq "H"} {
+                dict set sizes tc_bias dev $name $key HX
+            }
+        }
+    }
+    bias_layout_test::refused quiet_missing $sizes \
+        "*the floorplan's quiet net H is no net of the cell*"
+} -result {1 0 1}
+
 test bias-layout-unknown-device {a MOS the generator does not draw is refused} -body {
     bias_layout_test::refused unknown_device [bias_layout_test::with MPR1 device sg13_lv_pmos] \
         "*device MPR1 of tc_bias in @ is a 'sg13_lv_pmos'; the generator draws*"
