@@ -136,8 +136,9 @@ proc ::towcap::fe::clamp_agree {dc_v fe_v {limit_mv 50.0}} {
 }
 
 # Runs the comparison at CORNER: the bias sweep over VDCS and the fe bench
-# at zero load for 300 us, both on the benches' schematic cells, in RUNDIR. LINE as
-# in clamp_crossing. Returns {dc_v fe_v diff_mv}.
+# at zero load for 300 us, both on the benches' schematic cells, in
+# RUNDIR. LINE as in clamp_crossing. Returns {dc_v fe_v}; clamp_agree
+# judges them.
 proc ::towcap::fe::clamp_check {bias_bench fe_bench corner line vdcs rundir} {
     set bias [::towcap::spice::read_text $bias_bench "the bias bench"]
     set fe [::towcap::spice::read_text $fe_bench "the fe bench"]
@@ -162,6 +163,5 @@ proc ::towcap::fe::clamp_check {bias_bench fe_bench corner line vdcs rundir} {
     set text [string map [list "{vdd}" 5.0 "{iload}" 0] $fe]
     set deck [join [linsert [split $text \n] 1 [::towcap::spice::corner_header $corner]] \n]
     set ff [::towcap::spice::run $rundir clamp_fe $deck {vdc_avg_v}]
-    set fev [dict get $ff vdc_avg_v]
-    return [list $dc $fev [expr {($fev - $dc) * 1000.0}]]
+    return [list $dc [dict get $ff vdc_avg_v]]
 }

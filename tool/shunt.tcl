@@ -70,11 +70,17 @@ proc ::towcap::shunt::line_vdc {row scale i_a} {
 # Per corner: zero-load VDC without the shunt, surplus at 3.6 V, VDC with
 # the 30 and 34 uA sinks and the ripple on CDC. ROWS are the study's rows
 # (rect::load_record), FRONT what rect::size returned.
+# The sized Cin over the study's, by which the study's currents scale;
+# FRONT is what rect::size returned.
+proc ::towcap::shunt::cin_scale {front} {
+    set study_units [lindex $::towcap::rect::study_cin 2]
+    return [expr {double([dict get $front cin units]) / $study_units}]
+}
+
 proc ::towcap::shunt::rectifier_points {corners rows front} {
     variable setting
     set out [dict create]
-    set study_units [lindex $::towcap::rect::study_cin 2]
-    set scale [expr {double([dict get $front cin units]) / $study_units}]
+    set scale [cin_scale $front]
     dict for {name corner} $corners {
         set row [::towcap::rect::chosen_row $rows $name]
         set cdc [::towcap::rect::cmim_farad [dict get $corner cap] [dict get $setting cdc_w_um] \

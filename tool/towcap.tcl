@@ -23,8 +23,9 @@
 # model: --vrms V --f HZ --cin F --vout V (plain numbers). sweep: the same
 # with lists for --cin and --vout, and --csv FILE. check-model: --rundir.
 # study: --rundir --csv FILE. fe-clamp: the sizing's options with
-# --bias-bench, --fe-bench, --corner NAME and --rundir. merge: --in FILE (default build/magic/CELL.spice,
-# Magic's extraction as `make merged` has signoff extract write it) --out FILE.
+# --bias-bench, --fe-bench, --corner NAME and --rundir. merge: --in FILE
+# (default build/magic/CELL.spice, Magic's extraction as `make merged` has
+# signoff extract write it) --out FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
 foreach f {limits spice subvt fit size rect shunt bias ldo poles fe xschem opcheck model modelcheck merge} {
@@ -307,16 +308,16 @@ proc ::towcap::cli::cmd_fe_clamp {opts} {
     set front [sized_front $opts $in]
     set rows [::towcap::rect::load_record [dict get $opts --study] [dict get $in corners]]
     set row [::towcap::rect::chosen_row $rows $corner]
-    set scale [expr {double([dict get $front cin units]) / [lindex $::towcap::rect::study_cin 2]}]
+    set scale [::towcap::shunt::cin_scale $front]
     set vdcs {}
     for {set k 0} {$k <= 60} {incr k} { lappend vdcs [format %.2f [expr {3.0 + 0.01 * $k}]] }
     file mkdir [dict get $opts --rundir]
     lassign [::towcap::fe::clamp_check [dict get $opts --bias-bench] [dict get $opts --fe-bench] \
         [dict get [dict get $in corners] $corner] [list ::towcap::shunt::line_a $row $scale] $vdcs \
-        [dict get $opts --rundir]] dc fe diff
+        [dict get $opts --rundir]] dc fe
     emit fe_clamp.$corner.dc_v $dc %.4f
     emit fe_clamp.$corner.fe_v $fe %.4f
-    emit fe_clamp.$corner.diff_mv $diff %.1f
+    emit fe_clamp.$corner.diff_mv [expr {($fe - $dc) * 1000.0}] %.1f
     ::towcap::fe::clamp_agree $dc $fe
     puts PASS
 }
