@@ -9,8 +9,10 @@ xsh vdc vpro shs tc_shunt
 * no current), vmsh the shunt's drain current. Every branch of tc_bias is a
 * mirror of its reference's (MPR1 to MPR3, MPX's three fingers, MPW and MPF),
 * so an eighth of its current is a branch's: a dead reference reads pA.
-* gmin stepping finds every operating point (noopiter); the start-up's
-* leakage path (MS3) keeps the zero-current state from being a solution.
+* gmin stepping finds the operating points (noopiter). The reference's
+* zero-current state may be a solution too; the start-up's leakage path
+* (MS3) pulls away from it, and bias_ref_alive fails a point that lands
+* there.
 vdd vdc 0 {vdcf}
 vmb vdc vdcb 0
 vmsh shs 0 0
