@@ -13,8 +13,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem in batch: its own rc (the kit's plus the project's folders), and an
 # undo store in memory so that several can start at once.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-CELLS := tc_div tc_cin tc_rect tc_shunt tc_bias tc_ea tc_ldo
-BENCHES := tb_div tb_rect tb_fe tb_bias tb_regdc tb_iq tb_loop
+CELLS := tc_div tc_cin tc_rect tc_shunt tc_bias tc_ea tc_ldo tc_creg
+BENCHES := tb_div tb_rect tb_fe tb_bias tb_regdc tb_iq tb_loop tb_start
 
 .PHONY: all sizes schematics netlists benches layout merged centroid guard-ring opcheck signoff test fit check-fit check-model study rect-study fe-study ldo-bode clean
 
@@ -53,7 +53,7 @@ build/mag/%.mag: layout/%.tcl layout/lib.tcl build/sizes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
 # The LDO places the error amplifier and the divider as they are drawn.
-build/mag/tc_ldo.mag: build/mag/tc_ea.mag build/mag/tc_div.mag
+build/mag/tc_ldo.mag: build/mag/tc_ea.mag build/mag/tc_div.mag build/mag/tc_creg.mag
 # The cells whose generator is layout/flat_cell.tcl's, parameterised, and
 # tc_ldo, which reads its own devices through it.
 build/mag/tc_bias.mag build/mag/tc_ea.mag build/mag/tc_ldo.mag: layout/flat_cell.tcl

@@ -709,3 +709,88 @@ proc towcap_layout::mag_ports {path lambda_um} {
     }
     return $out
 }
+
+# --- MIM arrays (tc_cin, tc_creg) ---
+
+# Columns and rows of about square aspect for UNITS units of the given
+# pitches; the top row holds what is left.
+proc towcap_layout::array_grid {units pitch_x_um pitch_y_um} {
+    set ncols [expr {max(1, min($units, int(ceil(sqrt($units * $pitch_y_um / $pitch_x_um) - 1e-9))))}]
+    set nrows [expr {($units + $ncols - 1) / $ncols}]
+    set per_row {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        lappend per_row [expr {min($ncols, $units - $r * $ncols)}]
+    }
+    return [dict create ncols $ncols nrows $nrows per_row $per_row]
+}
+
+# Draws one cap_cmim unit of W_UM x L_UM with the kit's generator as
+# instance INST, its bounding box (the Metal5 plate) at the origin, and
+# returns its cell and the boxes of its Metal5, MIM and TopMetal1,
+# measured from what the kit drew.
+proc towcap_layout::draw_mim_unit {w_um l_um inst} {
+    box values 0 0 0 0
+    # guard stays 0: it would make the unit a cap_rfcmim.
+    magic::gencell sg13g2::cap_cmim $inst w $w_um l $l_um nx 1 ny 1 doports 0
+    set unit_cell [instance list celldef $inst]
+    if {$unit_cell eq ""} {
+        error "the kit's cap_cmim generator drew no unit for $w_um x $l_um um"
+    }
+    select cell $inst
+    move to 0 0
+    select clear
+    set big 1000
+    set m5 [measure m5 -$big -$big $big $big "bottom plate"]
+    set mim [measure mimcap -$big -$big $big $big "MIM"]
+    set tm1 [measure mimcc,m6 -$big -$big $big $big "top plate"]
+    return [dict create cell $unit_cell m5 $m5 mim $mim tm1 $tm1]
+}
+
+# Places the other units of grid GR, each by its bounding box's lower left
+# corner, so that every edge lands on the grid whatever the unit's size.
+# Units are named PREFIX<i>, row by row from the bottom left; the first is
+# the one draw_mim_unit drew.
+proc towcap_layout::place_mim_units {unit gr pitch_x_um pitch_y_um prefix} {
+    set i 0
+    set r 0
+    foreach k [dict get $gr per_row] {
+        for {set c 0} {$c < $k} {incr c} {
+            if {$i > 0} {
+                place_cell [dict get $unit cell] $prefix$i \
+                    [expr {$c * $pitch_x_um}] [expr {$r * $pitch_y_um}]
+            }
+            incr i
+        }
+        incr r
+    }
+}
+
+# The box of LAYER (m5, mim or tm1 of the unit record) of the unit in row
+# r, column c.
+proc towcap_layout::mim_unit_box {unit layer r c pitch_x_um pitch_y_um} {
+    lassign [dict get $unit $layer] x0 y0 x1 y1
+    set dx [expr {$c * $pitch_x_um}]
+    set dy [expr {$r * $pitch_y_um}]
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Joins one plate of every unit on TYPE: each row as one strip across its
+# units, and each row to the row below across the gap over the row's
+# columns (the row above is never longer). LAYER names the plate's box in
+# the unit record; the gap between rows is taken between the units' MIMs
+# when GAP_LAYER says so, so that it is filled whatever the plate's margin.
+proc towcap_layout::join_mim_plates {type layer gap_layer unit gr pitch_x_um pitch_y_um} {
+    set r 0
+    foreach k [dict get $gr per_row] {
+        set last [expr {$k - 1}]
+        lassign [mim_unit_box $unit $layer $r 0 $pitch_x_um $pitch_y_um] x0 y0 - y1
+        lassign [mim_unit_box $unit $layer $r $last $pitch_x_um $pitch_y_um] - - x1 -
+        paint_um $type $x0 $y0 $x1 $y1
+        if {$r > 0} {
+            lassign [mim_unit_box $unit $gap_layer [expr {$r - 1}] 0 $pitch_x_um $pitch_y_um] - - - gy0
+            lassign [mim_unit_box $unit $gap_layer $r 0 $pitch_x_um $pitch_y_um] - gy1 - -
+            paint_um $type $x0 $gy0 $x1 $gy1
+        }
+        incr r
+    }
+}

@@ -1,11 +1,12 @@
 # tool/merge.tcl: identical parallel fingers become one instance with m;
 # fingers that differ in one parameter, one net or their length stay apart;
-# drain and source in either order merge with their junctions swapped; a
-# series chain does not merge; MIM units merge only plate for plate; a
-# garbled instance, a missing file and an empty subcircuit fail naming the
-# input; and each drawn cell's merged netlist holds the same MOS width on
-# each net quadruple as Magic's extraction (`make merged`, counted here by
-# the test's own reading, not the tool's).
+# drain and source in either order merge with their junctions swapped; MOS
+# capacitors merge whatever their shorted junctions; a series chain does
+# not merge; MIM units merge only plate for plate; a garbled instance, a
+# missing file and an empty subcircuit fail naming the input; and each
+# drawn cell's merged netlist holds the same MOS width on each net
+# quadruple as Magic's extraction (`make merged`, counted here by the
+# test's own reading, not the tool's).
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -51,6 +52,18 @@ test merge-bulk {fingers that differ in the bulk alone stay apart} -body {
 test merge-length {a parallel pair of different lengths does not merge} -body {
     llength [merge_test::devices [list "X0 A B C A $p1" \
         "X1 A B C A sg13_hv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=2u pre_layout=0"]]
+} -result 2
+
+test merge-mos-capacitor {fingers with drain, source and bulk on one net merge whatever their junctions, whose totals stay} -body {
+    merge_test::devices [list \
+        "X0 VSS B VSS VSS sg13_hv_nmos ad=3p pd=18u as=9p ps=60u w=9u l=9u pre_layout=0" \
+        "X1 VSS B VSS VSS sg13_hv_nmos ad=3p pd=18u as=0 ps=0 w=9u l=9u pre_layout=0 m=2"]
+} -result {{X0 VSS B VSS VSS sg13_hv_nmos ad=3e-12 pd=1.8e-05 as=3e-12 ps=2e-05 w=9u l=9u pre_layout=0 m=3}}
+
+test merge-mos-capacitor-bulk {drain and source on one net, the bulk on another: junctions that differ stay apart} -body {
+    llength [merge_test::devices [list \
+        "X0 A B A VSS sg13_hv_nmos ad=3p pd=18u as=9p ps=60u w=9u l=9u pre_layout=0" \
+        "X1 A B A VSS sg13_hv_nmos ad=3p pd=18u as=0 ps=0 w=9u l=9u pre_layout=0"]]
 } -result 2
 
 test merge-model {an NMOS and a PMOS of the same size on the same nets stay apart} -body {
@@ -176,7 +189,7 @@ test merge-cells {each drawn cell: the merged netlist has Magic's MOS width on e
     set rc [catch {exec make -C $::root -s merged 2>@1} out]
     if {$rc} { error "make merged failed: $out" }
     set bad {}
-    foreach cell {tc_div tc_cin tc_rect tc_shunt tc_bias tc_ea tc_ldo} {
+    foreach cell {tc_div tc_cin tc_rect tc_shunt tc_bias tc_ea tc_ldo tc_creg} {
         lassign [merge_test::widths [file join $::root build magic $cell.spice]] n_magic w_magic
         lassign [merge_test::widths [file join $::root build merged $cell.spice]] n_merged w_merged
         if {$n_magic != $n_merged} { lappend bad "$cell: $n_magic fingers against $n_merged" }

@@ -1,41 +1,51 @@
-# The LDO (architecture sections 1 and 3, steps 3 to 6; design review R2,
-# R7, R10, R11, R12, R16): tc_ea, the error amplifier with its bias, and
-# tc_ldo around it, as groups of devices in tc_bias's form
-# (tool/bias.tcl), from which the tool writes xschem/tc_ea.sch and
-# xschem/tc_ldo.sch (generated) and the layout's sizes.
+# The LDO: tc_ea, the error amplifier with its bias, and tc_ldo around it,
+# as groups of devices in tc_bias's form (tool/bias.tcl), from which the
+# tool writes xschem/tc_ea.sch and xschem/tc_ldo.sch (generated) and the
+# layout's sizes. docs/ldo.md gives the study that chose the topology.
 #
 # tc_ea:
 # - bias: a PMOS beta multiplier (MPB1, MPB2, MNB, the triode chain MPR,
-#   MPA, MNA) as in tc_bias, with a shorter chain for a few nA a unit;
-#   MS1 to MS3 start it. NB, its NMOS gate, leaves the cell for the bleed.
+#   MPA, MNA) as in tc_bias; MS1 to MS3 start it. NB, its NMOS gate,
+#   leaves the cell for the bleed.
 # - the amplifier: a PMOS pair (the input common mode is VREF = 0.4 V, too
 #   low for NMOS), MP1A/MP1B on the reference, MP2A/MP2B on the tap, drawn
-#   A B B A in one well on their tail T (common centroid); NMOS mirror MN1,
-#   MN2; tail MPT from the bias.
+#   A B B A in one well on their tail T (common centroid); the NMOS mirror
+#   MN1, MN2, long for matching; tail MPT from the bias.
+# - X's conductance: MXL, a diode on X sized against the mirror, sets the
+#   amplifier's gain where the load is heavy. The long mirror alone leaves
+#   X a gain of 130 to 160, which puts X's pole under the crossover; MXL's
+#   current follows MX's, so its conductance rises with the load and X's
+#   pole follows the crossover. Its current is the price: a systematic
+#   offset of MXL's current over the pair's gm.
 # - the gate drive, in current: X drives MX, whose current, through the
-#   cascode ML, flows in the diode MD from VDC. The pass device in tc_ldo
-#   mirrors MD (ratio pass_ratio): the pass gate is a low-impedance node
-#   whose pole moves up with the load, and the gate stays one VSG below
-#   VDC, so VDC's ripple reaches the pass current only through its drain
-#   (R11: the gate is referenced to VDC by MD itself).
-# - adaptive bias (R16): MA mirrors MD into the tail, so the tail grows by
-#   the pass current over the same ratio (about 1.3 uA at 30 uA) and is
-#   MPT's alone at zero load. MAL, a wide short mirror of the bias in
-#   series with MA, caps that current at a few uA: without it the
-#   adaptive loop has a second DC state (found by .op with the mirror at
-#   1/4 um: MA feeding the tail tens of uA, X high, the pass fully on and
-#   VREG at VDC), a latch that a start-up could fall into.
-# - start-up hold and soft start (R2): SG is charged from VDC by MPS, a
-#   unit of the bias, into CSG. Until the bias runs SG stays at VSS, ML is
-#   off and MD holds the pass gate at VDC; as SG rises, ML lets MX drive
-#   and MSS, a follower from the VREF pin, lets the pair's reference input
-#   VREFS rise behind SG. At DC SG sits at VDC and VREFS equals VREF: no
-#   current flows through MSS.
+#   cascode MXC (gate T), flows in the diode MD from VDC. The pass device
+#   in tc_ldo mirrors MD: the pass gate is a low-impedance node whose pole
+#   moves up with the load, referenced to VDC by MD itself. MXC holds MX's
+#   drain near T less a VGS at every VDC: with MX's drain near the gate,
+#   its DIBL moved X by tens of mV between 1.6 and 3.6 V, and MXL's current
+#   with it.
+# - adaptive bias, low-passed: MAC copies MD at about a 1/40 scale into
+#   the diode MAN, whose node NA carries CF; MAT and MAP scale it up again
+#   and MA feeds it into the tail, so the tail grows with the pass current
+#   at DC while above the filter's corner (gm(MAN)/CF, which tracks the
+#   load) the tail holds still. Unfiltered, the adaptive current is a
+#   common-mode input that the long mirror cancels only below its own pole,
+#   and above it the loop through X, MX, MD and MA is positive. MAL, a
+#   mirror of the bias in series with MA, caps the adaptive current.
+# - reset and soft start: SG is charged from VDC by MPS, a unit of the
+#   bias, into CSG. Until SG rises, RST, lifted with VDC by CRST, holds X
+#   (MRX: the pass stays off) and TAP (MRT) at VSS, so that the speed-up
+#   capacitors keep no charge from the rising tail and TAP = VREG / 3 when
+#   RST falls. As SG rises MRN pulls RST down, and MSS, a follower from the
+#   VREF pin, lets the pair's reference input VREFS rise behind SG; CVR
+#   keeps VREFS from riding up with the tail through the pair's gates. At
+#   DC SG sits at VDC, RST at VSS and VREFS at VREF.
 #
 # tc_ldo: tc_ea, the pass device MPP, tc_div with its speed-up capacitors
 # C1 (VSENSE to TAP) and C2 (TAP to VSS), 1 : 2 with their bottom plates
-# on VSENSE and VSS and C2 less the tap's own capacitance (R12), CREG of
-# cap_cmim only (R10), and the bleed MBL, a unit mirror of NB on VREG (R2).
+# on VSENSE and VSS and C2 less the tap's own capacitance (R12), CREG as
+# the cell tc_creg (tool/creg.tcl: MIM over hv MOS capacitors), and the
+# bleed MBL, a unit mirror of NB on VREG (R2).
 
 namespace eval ::towcap::ldo {
     # name {mos device d g s b w_um l_um ng nser} or
@@ -55,16 +65,27 @@ namespace eval ::towcap::ldo {
         MP2A {mos sg13_hv_pmos X TAP T T 4 1 1 1}
         MP2B {mos sg13_hv_pmos X TAP T T 4 1 1 1}
         MP1B {mos sg13_hv_pmos D1 VREFS T T 4 1 1 1}
-        MN1  {mos sg13_hv_nmos D1 D1 VSS VSS 2 0.5 1 1}
-        MN2  {mos sg13_hv_nmos X D1 VSS VSS 2 0.5 1 1}
-        MX   {mos sg13_hv_nmos XD X VSS VSS 1 0.5 1 1}
-        ML   {mos sg13_hv_nmos GATE SG XD VSS 1 0.45 1 1}
-        MD   {mos sg13_hv_pmos GATE GATE VDC VDC 0.87 0.5 1 1}
-        MAL  {mos sg13_hv_pmos TA PG VDC VDC 3 0.5 1 1}
-        MA   {mos sg13_hv_pmos T GATE TA VDC 0.87 0.5 1 1}
+        MN1  {mos sg13_hv_nmos D1 D1 VSS VSS 2 4 1 1}
+        MN2  {mos sg13_hv_nmos X D1 VSS VSS 2 4 1 1}
+        MXL  {mos sg13_hv_nmos X X VSS VSS 0.3 4 1 1}
+        MX   {mos sg13_hv_nmos XC X VSS VSS 1 1 1 1}
+        MXC  {mos sg13_hv_nmos GATE T XC VSS 1 0.5 1 1}
+        MD   {mos sg13_hv_pmos GATE GATE VDC VDC 0.6 0.5 1 1}
+        MAC  {mos sg13_hv_pmos NA GATE VDC VDC 0.3 10 1 1}
+        MAN  {mos sg13_hv_nmos NA NA VSS VSS 0.3 10 1 1}
+        CF   {cap cap_cmim NA VSS 15 15 1}
+        MAT  {mos sg13_hv_nmos PA NA VSS VSS 0.3 1.7 1 1}
+        MAP  {mos sg13_hv_pmos PA PA VDC VDC 0.3 1.7 1 1}
+        MAL  {mos sg13_hv_pmos TA PG VDC VDC 6 0.5 2 1}
+        MA   {mos sg13_hv_pmos T PA TA VDC 0.87 0.5 1 1}
         MPS  {mos sg13_hv_pmos SG PG VDC VDC 0.3 10 1 1}
-        CSG  {cap cap_cmim SG VSS 10 10 1}
+        CSG  {cap cap_cmim SG VSS 20 20 1}
         MSS  {mos sg13_hv_nmos VREF SG VREFS VSS 0.3 1 1 1}
+        CVR  {cap cap_cmim VREFS VSS 15 15 1}
+        MRN  {mos sg13_hv_nmos RST SG VSS VSS 1 0.45 1 1}
+        CRST {cap cap_cmim RST VDC 6 6 1}
+        MRT  {mos sg13_hv_nmos TAP RST VSS VSS 0.3 1 1 1}
+        MRX  {mos sg13_hv_nmos X RST VSS VSS 0.3 1 1 1}
     }
     variable ea_ports {VDC VREF TAP GATE NB VSS}
     # The common-centroid pair, in its drawn order (checks/centroid.py).
@@ -74,9 +95,8 @@ namespace eval ::towcap::ldo {
     variable ldo_design {
         MPP  {mos sg13_hv_pmos VREG GATE VDC VDC 10 0.5 2 1}
         MBL  {mos sg13_hv_nmos VREG NB VSS VSS 1.2 10 1 1}
-        C1   {cap cap_cmim TAP VSENSE 8 8 1}
-        C2   {cap cap_cmim TAP VSS 8.85 8.85 1}
-        CREG {cap cap_cmim VREG VSS 30 30 90}
+        C1   {cap cap_cmim TAP VSENSE 11.3 11.3 1}
+        C2   {cap cap_cmim TAP VSS 15.85 15.85 1}
     }
     variable ldo_ports {VDC VREF VREG VSENSE VSS}
     # The tap's own capacitance to AC ground, fF, that C2 gives up so that
@@ -90,12 +110,14 @@ namespace eval ::towcap::ldo {
     variable ldo_subcells {
         xea  {tc_ea {VDC VREF TAP GATE NB VSS}}
         xdiv {tc_div {VSENSE TAP VSS}}
+        xcreg {tc_creg {VREG VSS}}
     }
     # Symbols' pins, in order, for the generated symbols and schematics.
     variable symbol_pins {
         tc_ea  {VDC VREF TAP GATE NB VSS}
         tc_ldo {VDC VREF VREG VSENSE VSS}
         tc_div {VSENSE TAP VSS}
+        tc_creg {VREG VSS}
     }
 }
 
@@ -279,8 +301,8 @@ proc ::towcap::ldo::ea_schematic_text {groups command} {
     variable ea_ports
     set lines [Header $ea_ports [list \
         "tc_ea: the LDO's error amplifier with its bias (tool/ldo.tcl). Generated by $command: do not edit, change tool/ldo.tcl." \
-        "Bias MPB1, MPB2, MNB, chain MPR, MPA, MNA, start-up MS1 to MS3; tail MPT and adaptive tail MA; pair MP1A/B (VREFS), MP2A/B (TAP);" \
-        "mirror MN1, MN2; gate drive MX, cascode ML, diode MD; soft start MPS, CSG, MSS."]]
+        "Bias MPB1, MPB2, MNB, chain MPR, MPA, MNA, start-up MS1 to MS3; tail MPT; pair MP1A/B (VREFS), MP2A/B (TAP); mirror MN1, MN2; X's diode MXL;" \
+        "gate drive MX, cascode MXC, diode MD; adaptive tail MAC, MAN, CF, MAT, MAP, MAL, MA; soft start MPS, CSG, MSS, CVR; reset MRN, CRST, MRT, MRX."]]
     set i 0
     dict for {name dev} [devices $groups] {
         lappend lines [SchDevice $name $dev [expr {($i % 10) * 200}] [expr {($i / 10) * 200}]]
@@ -295,7 +317,7 @@ proc ::towcap::ldo::ldo_schematic_text {groups command {symdir xschem}} {
     set lines [Header $ldo_ports [list \
         "tc_ldo: the LDO (tool/ldo.tcl). Generated by $command: do not edit, change tool/ldo.tcl." \
         "tc_ea drives the gate of the pass device MPP; tc_div feeds back VSENSE/3 with speed-up capacitors C1, C2 (1 : 2);" \
-        "CREG on VREG; bleed MBL, a mirror of tc_ea's bias."]]
+        "CREG (tc_creg) on VREG; bleed MBL, a mirror of tc_ea's bias."]]
     set x 0
     dict for {inst sub} $ldo_subcells {
         lassign $sub cell nets

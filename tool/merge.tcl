@@ -6,6 +6,10 @@
 #     gate and bulk, the same drain and source once the two are put in
 #     order (the lesser name first; ad/as and pd/ps swap with them, as the
 #     PSP model is symmetric), and every other parameter equal as written;
+#     a MOS capacitor, its drain, source and bulk on one net, merges
+#     whatever its ad, as, pd and ps, which Magic gives unevenly there (the
+#     net's whole diffusion on one finger's source): its junctions are
+#     shorted, and the merged instance takes their mean, so their totals stay;
 #   - MIM units (cap_cmim): the same two nets in the same order (the top
 #     plate comes first) and every parameter equal.
 # Everything else (wiring capacitances, resistors, series chains, comments)
@@ -19,6 +23,7 @@
 namespace eval ::towcap::merge {
     variable mos_models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
     variable cap_models {cap_cmim}
+    variable junctions {ad as pd ps}
 }
 
 # The file's logical lines: each is {text physical_lines}, a '+' line joined
@@ -108,12 +113,38 @@ proc ::towcap::merge::ordered_mos {inst} {
 }
 
 # What must be equal for two instances to merge: model, nets, and every
-# parameter but m.
+# parameter but m (and but a MOS capacitor's junctions).
 proc ::towcap::merge::key {inst} {
+    variable junctions
     set p [dict remove [dict get $inst params] m]
+    if {[shorted $inst]} {
+        set p [dict remove $p {*}$junctions]
+    }
     set sorted {}
     foreach k [lsort [dict keys $p]] { lappend sorted $k [dict get $p $k] }
     return [list [dict get $inst model] [dict get $inst nets] $sorted]
+}
+
+# Whether INST is a MOS capacitor: drain, source and bulk on one net.
+proc ::towcap::merge::shorted {inst} {
+    set nets [dict get $inst nets]
+    if {[llength $nets] != 4} { return 0 }
+    lassign $nets d g s b
+    return [expr {$d eq $s && $s eq $b}]
+}
+
+# The junction parameters of INST times its multiplier M, as numbers.
+proc ::towcap::merge::junction_sums {inst m what} {
+    variable junctions
+    set out [dict create]
+    foreach k $junctions {
+        set v 0.0
+        if {[dict exists $inst params $k]} {
+            set v [si [dict get $inst params $k] $what]
+        }
+        dict set out $k [expr {$v * $m}]
+    }
+    return $out
 }
 
 proc ::towcap::merge::format_instance {inst m} {
@@ -185,15 +216,17 @@ proc ::towcap::merge::merge_text {text what} {
         dict incr counts ${kind}_in
         set m [multiplier $inst $what]
         set k [list $subs {*}[key $inst]]
+        set sums [expr {$kind eq "mos" && [shorted $inst] ? [junction_sums $inst $m $what] : {}}]
         if {[dict exists $groups $k]} {
             set g [dict get $groups $k]
             dict set g m [expr {[dict get $g m] + $m}]
             dict set g fingers [expr {[dict get $g fingers] + 1}]
+            dict for {j v} $sums { dict set g sums $j [expr {[dict get $g sums $j] + $v}] }
             dict set groups $k $g
             lappend plan [list none]
         } else {
             dict incr counts ${kind}_out
-            dict set groups $k [dict create inst $inst m $m fingers 1 phys $phys]
+            dict set groups $k [dict create inst $inst m $m fingers 1 phys $phys sums $sums]
             lappend plan [list group $k]
         }
     }
@@ -209,7 +242,11 @@ proc ::towcap::merge::merge_text {text what} {
                 if {[dict get $g fingers] == 1} {
                     lappend out {*}[dict get $g phys]
                 } else {
-                    lappend out [format_instance [dict get $g inst] [dict get $g m]]
+                    set inst [dict get $g inst]
+                    dict for {j v} [dict get $g sums] {
+                        dict set inst params $j [format %.6g [expr {$v / [dict get $g m]}]]
+                    }
+                    lappend out [format_instance $inst [dict get $g m]]
                 }
             }
         }

@@ -28,7 +28,7 @@
 # signoff extract write it) --out FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size rect shunt bias ldo poles fe xschem opcheck model modelcheck merge} {
+foreach f {limits spice subvt fit size rect shunt bias ldo creg poles fe xschem opcheck model modelcheck merge} {
     source [file join $towcap_dir $f.tcl]
 }
 
@@ -447,10 +447,12 @@ proc ::towcap::cli::cmd_schematics {opts} {
     ::towcap::xschem::write_views $schematics [dict get $opts --sizes] \
         [::towcap::xschem::sizes_text $div "tclsh tool/towcap.tcl schematics" \
             [concat [::towcap::xschem::front_sizes_lines $cin $rect $shunt] \
-                [::towcap::bias::sizes_lines $bias] [::towcap::ldo::all_sizes_lines]]]
+                [::towcap::bias::sizes_lines $bias] [::towcap::ldo::all_sizes_lines] \
+                [::towcap::creg::sizes_lines [::towcap::creg::design]]]]
     ::towcap::bias::write_schematic [dict get $opts --bias-sch] $bias "tclsh tool/towcap.tcl schematics"
     ::towcap::ldo::write_views [file dirname [dict get $opts --bias-sch]] "tclsh tool/towcap.tcl schematics"
-    puts "wrote [join [dict keys $schematics] {, }], [dict get $opts --bias-sch], the LDO's schematics and symbols and [dict get $opts --sizes]"
+    ::towcap::creg::write_views [file dirname [dict get $opts --bias-sch]] "tclsh tool/towcap.tcl schematics"
+    puts "wrote [join [dict keys $schematics] {, }], [dict get $opts --bias-sch], the LDO's and CREG's schematics and symbols and [dict get $opts --sizes]"
 }
 
 # opcheck on a netlist at one or all corners; under signoff, on the netlist

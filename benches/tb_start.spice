@@ -1,0 +1,130 @@
+* tb_start: netlisted by xschem from benches/tb_start.sch (make benches); do not edit
+**.subckt tb_start
+xdut vdc vref vreg vreg GND tc_ldo
+**** begin user architecture code
+
+
+* VDC after the fe bench's zero-load VDC at ss_cold, the corner that climbs
+* furthest (2.72 V at 10 us, 3.49 V at 100 us on the extracted cells):
+* 0.26 V/us to 2.6 V, then 10 mV/us to 3.5 V. With 30 uA the same first
+* slope to 1.85 V, then held.
+.param vdc_knee = {iload > 0 ? 1.85 : 2.6}
+.param vdc_top = {iload > 0 ? 1.85 : 3.5}
+vdd vdc 0 pwl(0 0 {vdc_knee / 0.26e6} {vdc_knee} 100u {vdc_top})
+
+* Bench VREF with hysteresis
+* hm holds the state between 1.3 and 1.8 V; its 100 ns sets VREF's edge.
+bon von 0 v = v(vdc) > 1.8 ? 1 : (v(vdc) < 1.3 ? 0 : v(hm))
+rhm von hm 100k
+chm hm 0 1p
+bref vref 0 v = 0.4 * v(hm)
+
+* Load
+* It needs voltage, as a load does: an ideal sink would pull the
+* uncharged CREG below ground while the pass device is still off.
+bload vreg 0 i = {iload} * tanh(max(v(vreg), 0) / 0.1)
+
+.option gmin=1e-15
+.control
+set num_threads=1
+save v(vreg)
+* 10 ns steps: at 20 ns VREG's peak and end moved by 49 and 44 mV (tt,
+* zero load).
+tran 10n 120u 0 10n
+meas tran vreg_peak_v max v(vreg)
+meas tran vreg_110us_v find v(vreg) at=110u
+let vreg_end_v = v(vreg)[length(v(vreg)) - 1]
+let vreg_drift_mv = (vreg_end_v - vreg_110us_v) * 1000
+* The last time point with VREG outside 1.14 to 1.26 V: the run's end,
+* which fails the row, if VREG never enters or leaves again.
+let outside = (v(vreg) lt 1.14) or (v(vreg) gt 1.26)
+let t_settle_us = vecmax(time * outside) * 1e6
+echo "t_settle_us = $&t_settle_us"
+echo "vreg_end_v = $&vreg_end_v"
+echo "vreg_drift_mv = $&vreg_drift_mv"
+echo "vreg_peak_v = $&vreg_peak_v"
+.endc
+
+
+**** end user architecture code
+**.ends
+
+* expanding   symbol:  xschem/tc_ldo.sym # of pins=5
+** from xschem/tc_ldo.sym
+** from xschem/tc_ldo.sch
+.subckt tc_ldo VDC VREF VREG VSENSE VSS
+*.iopin VDC
+*.iopin VREF
+*.iopin VREG
+*.iopin VSENSE
+*.iopin VSS
+xea VDC VREF TAP GATE NB VSS tc_ea
+xdiv VSENSE TAP VSS tc_div
+XMPP VREG GATE VDC VDC sg13_hv_pmos w=20u l=0.5u ng=2 m=1
+XMBL VREG NB VSS VSS sg13_hv_nmos w=1.2u l=10u ng=1 m=1
+XC1 TAP VSENSE cap_cmim w=8u l=8u m=1
+XC2 TAP VSS cap_cmim w=8.85u l=8.85u m=1
+XCREG VREG VSS cap_cmim w=30u l=30u m=90
+.ends
+
+
+* expanding   symbol:  xschem/tc_ea.sym # of pins=6
+** from xschem/tc_ea.sym
+** from xschem/tc_ea.sch
+.subckt tc_ea VDC VREF TAP GATE NB VSS
+*.iopin VDC
+*.iopin VREF
+*.iopin TAP
+*.iopin GATE
+*.iopin NB
+*.iopin VSS
+XMPB1 PG PG VDC VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPB2 PG2 PG2 PG PG sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMNB PG2 NB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XMPR_1 MPR_1_2 PG2 VDC VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_2 MPR_2_3 PG2 MPR_1_2 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_3 MPR_3_4 PG2 MPR_2_3 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_4 MPR_4_5 PG2 MPR_3_4 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_5 MPR_5_6 PG2 MPR_4_5 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_6 MPR_6_7 PG2 MPR_5_6 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_7 MPR_7_8 PG2 MPR_6_7 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPR_8 Y PG2 MPR_7_8 VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMPA NB PG Y Y sg13_hv_pmos w=0.6u l=10u ng=2 m=1
+XMNA NB NB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XMS1 PG2 ZS VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+XMS2 ZS NB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XMS3 ZS VDC VDC VDC sg13_hv_pmos w=10u l=0.4u ng=1 m=1
+XMPT T PG VDC VDC sg13_hv_pmos w=6u l=10u ng=1 m=1
+XMP1A D1 VREFS T T sg13_hv_pmos w=4u l=1u ng=1 m=1
+XMP2A X TAP T T sg13_hv_pmos w=4u l=1u ng=1 m=1
+XMP2B X TAP T T sg13_hv_pmos w=4u l=1u ng=1 m=1
+XMP1B D1 VREFS T T sg13_hv_pmos w=4u l=1u ng=1 m=1
+XMN1 D1 D1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMN2 X D1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMX XD X VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XML GATE SG XD VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMD GATE GATE VDC VDC sg13_hv_pmos w=0.87u l=0.5u ng=1 m=1
+XMAL TA PG VDC VDC sg13_hv_pmos w=3u l=0.5u ng=1 m=1
+XMA T GATE TA VDC sg13_hv_pmos w=0.87u l=0.5u ng=1 m=1
+XMPS SG PG VDC VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XCSG SG VSS cap_cmim w=10u l=10u m=1
+XMSS VREF SG VREFS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+.ends
+
+
+* expanding   symbol:  xschem/tc_div.sym # of pins=3
+** from xschem/tc_div.sym
+** from xschem/tc_div.sch
+.subckt tc_div VSENSE TAP VSS
+*.iopin VSENSE
+*.iopin TAP
+*.iopin VSS
+XM1 N1 N1 VSENSE VSENSE sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+XM2 N2 N2 N1 N1 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+XM3 N3 N3 N2 N2 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+XM4 TAP TAP N3 N3 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+XM5 N5 N5 TAP TAP sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+XM6 VSS VSS N5 N5 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+.ends
+
+.end

@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""The LDO loop-and-offset study (docs/ldo.md, "Study"): candidates side by side on the schematic cells.
+
+Per candidate: the worst phase margin of the loop bench over loads 0, 10 nA,
+100 nA, 1, 10 and 30 uA and VDC 1.6 and 3.6 V at ss_cold, ss_hot, tt and
+ff_hot; VREG's standard deviation over 16 fixed seeds at tt (regdc, VDC 3.6 V,
+zero load); iq of tc_ldo at ss_cold and VDC 3.6 V; the PSP instances once
+identical parallel fingers merge. Each candidate is a cells file
+(tc_ldo, tc_ea, tc_div subcircuits) under build/ldo_study/cand/.
+
+    python3 docs/probes/ldo_study.py CAND [CAND ...] [--jobs N] [--full]
+
+--full adds the loop at the other three corners and the regdc bench at every
+corner, load and VDC (VREG's range and the largest iq of tc_ldo).
+
+Run from the project root; writes build/ldo_study/CAND/ and prints a
+markdown table. One thread per ngspice run.
+"""
+import os
+import re
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+CORNERS = {
+    "tt": ("tt", "typ", "typ", "tt", 27),
+    "ss_cold": ("ss", "wcs", "bcs", "ss", -40),
+    "ss_hot": ("ss", "wcs", "bcs", "ss", 85),
+    "ff_cold": ("ff", "bcs", "wcs", "ff", -40),
+    "ff_hot": ("ff", "bcs", "wcs", "ff", 85),
+    "sf": ("sf", "typ", "typ", "tt", 27),
+    "fs": ("fs", "typ", "typ", "tt", 27),
+}
+LOADS = ["0", "10n", "100n", "1u", "10u", "30u"]
+VDCS = ["1.6", "3.6"]
+PM_CORNERS = ["ss_cold", "ss_hot", "tt", "ff_hot"]
+SEEDS = list(range(1, 17))
+# Wiring that the schematic lacks, fF, from the merged extraction of
+# 77e5101's tc_ldo (tc_ea's nets), with the pass gate at the 20 fF that a
+# GATE port beside MD allows: added to every candidate alike.
+WIRING = {"GATE": 20, "X": 10, "D1": 10, "T": 48, "TAP": 60}
+
+
+def header(corner, seed=None):
+    mos, res, cap, dio, temp = CORNERS[corner]
+    mm = "_mismatch" if seed is not None else ""
+    lines = [f"* {corner}",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{mos}{mm}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{mos}{mm}",
+             f".lib {MODELS}/cornerRES.lib res_{res}",
+             f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+             f".lib {MODELS}/cornerDIO.lib dio_{dio}",
+             f".temp {temp}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+LOOP = """xdut vdc vref vreg vsense 0 tc_ldo
+vdd vdc 0 {vdc}
+vref vref 0 0.4
+iload vreg 0 {load}
+vi vreg vsense dc 0 ac 1
+ii 0 vreg dc 0 ac 0
+.option gmin=1e-15 itl1=500 noopiter
+.nodeset v(vreg)=1.2
+.control
+set num_threads=1
+ac dec 20 1 1g
+alter vi acmag=0
+alter ii acmag=1
+ac dec 20 1 1g
+let v1 = ac1.v(vreg)
+let i1 = ac1.i(vi)
+let v2 = ac2.v(vreg)
+let i2 = ac2.i(vi)
+let tloop = -1/(1-1/(2*(i1*v2 - v1*i2) + v1 + i2))
+let tmag = abs(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ph_ugf find tph when tmag=1 fall=1
+let f_hi = 10 * ugf_hz
+meas ac ph_hi find tph at=$&f_hi
+let pm_deg = 180 + ph_ugf
+if ph_hi - ph_ugf > 10
+  let pm_deg = -90
+end
+let ugf_khz = ugf_hz / 1e3
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+.endc
+.end
+"""
+
+REGDC = """xdut vdc vref vreg vreg 0 tc_ldo
+vdd vdc 0 {vdc}
+vref vref 0 0.4
+bload vreg 0 i = {load} * pwr(v(vdc) / {vdc}, 4)
+.option gmin=1e-15 itl1=500
+.control
+set num_threads=1
+dc vdd 0.3 {vdc} 0.1
+let last = length(v(vreg)) - 1
+let vreg = v(vreg)[last]
+let iq_na = -i(vdd)[last] * 1e9
+echo "vreg = $&vreg"
+echo "iq_na = $&iq_na"
+.endc
+.end
+"""
+
+
+def psp_instances(cells):
+    """MOS instances once identical parallel fingers merge (tool/merge.tcl's rule)."""
+    seen = set()
+    for line in cells.splitlines():
+        m = re.match(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", line)
+        if not m:
+            continue
+        d, g, s, b, model, params = m.groups()
+        d, s = sorted((d, s))
+        sub = current_subckt(cells, line)
+        seen.add((sub, d, g, s, b, model, params))
+    # Flattened: each subcircuit is used once in tc_ldo.
+    return len(seen)
+
+
+def current_subckt(cells, line):
+    name = None
+    for l in cells.splitlines():
+        m = re.match(r"^\.subckt\s+(\S+)", l, re.I)
+        if m:
+            name = m.group(1)
+        if l == line:
+            return name
+    return name
+
+
+def run(path):
+    out = path[:-3] + ".out"
+    with open(out, "w") as fh:
+        subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=os.path.dirname(path),
+                       stdout=fh, stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
+    figs = {}
+    with open(out) as fh:
+        for l in fh:
+            m = re.match(r"^(\w+) = (\S+)$", l.strip())
+            if m:
+                try:
+                    figs[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    pass
+    return path, figs
+
+
+def study(cand, jobs, full=False):
+    src = os.path.join("build/ldo_study/cand", cand + ".spice")
+    with open(src) as fh:
+        cells = fh.read()
+    d = os.path.join("build/ldo_study", cand)
+    os.makedirs(d, exist_ok=True)
+    subprocess.run(["cp", SPICEINIT, d])
+    wired = []
+    sub = None
+    for l in cells.splitlines():
+        m = re.match(r"^\.subckt\s+(\S+)", l, re.I)
+        if m:
+            sub = m.group(1)
+        if sub == "tc_ea" and re.match(r"^\.ends", l, re.I):
+            for net, ff in WIRING.items():
+                wired.append(f"Cwire_{net} {net} VSS {ff}f")
+        wired.append(l)
+    with open(os.path.join(d, "cells.spice"), "w") as fh:
+        fh.write("\n".join(wired) + "\n")
+    decks = []
+    for c in PM_CORNERS:
+        for v in VDCS:
+            for ld in LOADS:
+                p = os.path.join(d, f"loop_{c}_{v}_{ld}.sp")
+                with open(p, "w") as fh:
+                    fh.write(header(c) + ".include cells.spice\n" + LOOP.format(vdc=v, load=ld))
+                decks.append(p)
+    pm_corners = list(CORNERS) if full else PM_CORNERS
+    for c in pm_corners:
+        if c in PM_CORNERS:
+            continue
+        for v in VDCS:
+            for ld in LOADS:
+                p = os.path.join(d, f"loop_{c}_{v}_{ld}.sp")
+                with open(p, "w") as fh:
+                    fh.write(header(c) + ".include cells.spice\n" + LOOP.format(vdc=v, load=ld))
+                decks.append(p)
+    if full:
+        for c in CORNERS:
+            for v in VDCS:
+                for ld in LOADS:
+                    p = os.path.join(d, f"regdc_{c}_{v}_{ld}.sp")
+                    with open(p, "w") as fh:
+                        fh.write(header(c) + ".include cells.spice\n" + REGDC.format(vdc=v, load=ld))
+                    decks.append(p)
+    for s in SEEDS:
+        p = os.path.join(d, f"mc_{s}.sp")
+        with open(p, "w") as fh:
+            fh.write(header("tt", s) + ".include cells.spice\n" + REGDC.format(vdc="3.6", load="0"))
+        decks.append(p)
+    p = os.path.join(d, "iq_ss_cold.sp")
+    with open(p, "w") as fh:
+        fh.write(header("ss_cold") + ".include cells.spice\n" + REGDC.format(vdc="3.6", load="0"))
+    decks.append(p)
+    with ThreadPoolExecutor(jobs) as ex:
+        res = dict(ex.map(run, decks))
+    worst = None
+    failed = []
+    for c in pm_corners:
+        for v in VDCS:
+            for ld in LOADS:
+                f = res[os.path.join(d, f"loop_{c}_{v}_{ld}.sp")]
+                if "pm_deg" not in f:
+                    failed.append(f"{c} {v} V {ld}")
+                    continue
+                pm = f["pm_deg"]
+                if worst is None or pm < worst[0]:
+                    worst = (pm, c, v, ld, f.get("ugf_khz", float("nan")))
+    if worst is None:
+        raise SystemExit(f"ldo_study: {cand}: no loop run printed pm_deg")
+    vregs = []
+    for s in SEEDS:
+        f = res[os.path.join(d, f"mc_{s}.sp")]
+        if "vreg" not in f:
+            raise SystemExit(f"ldo_study: {cand} seed {s} printed no vreg")
+        vregs.append(f["vreg"])
+    iq = res[os.path.join(d, "iq_ss_cold.sp")].get("iq_na")
+    if iq is None:
+        raise SystemExit(f"ldo_study: {cand}: the iq run printed no iq_na")
+    pm30 = {c: res[os.path.join(d, f"loop_{c}_1.6_30u.sp")].get("pm_deg", float("nan")) for c in PM_CORNERS}
+    dc = None
+    if full:
+        vr = [res[os.path.join(d, f"regdc_{c}_{v}_{ld}.sp")].get("vreg", float("nan"))
+              for c in CORNERS for v in VDCS for ld in LOADS]
+        iqs = [res[os.path.join(d, f"regdc_{c}_{v}_0.sp")].get("iq_na", float("nan"))
+               for c in CORNERS for v in VDCS]
+        ok = [x for x in vr if x == x]
+        if not ok:
+            raise SystemExit(f"ldo_study: {cand}: no regdc run printed vreg")
+        dc = (min(ok), max(ok), max(x for x in iqs if x == x), len(vr) - len(ok))
+    return dict(cand=cand, worst=worst, dc=dc, failed=failed, sigma=statistics.stdev(vregs) * 1e3,
+                mean=statistics.mean(vregs), lo=min(vregs), hi=max(vregs), iq=iq,
+                psp=psp_instances(cells), pm30=pm30, res=res, d=d)
+
+
+def main():
+    args = sys.argv[1:]
+    jobs = 2
+    full = "--full" in args
+    if full:
+        args.remove("--full")
+    if "--jobs" in args:
+        i = args.index("--jobs")
+        jobs = int(args[i + 1])
+        del args[i:i + 2]
+    if not args:
+        raise SystemExit(__doc__)
+    print("| candidate | worst pm (deg) | at | UGF there (kHz) | pm at 30 uA, 1.6 V: ss_cold / ss_hot / tt / ff_hot | sigma VREG, 16 seeds (mV) | VREG range (V) | iq ss_cold 3.6 V (nA) | PSP |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for cand in args:
+        r = study(cand, jobs, full)
+        pm, c, v, ld, ugf = r["worst"]
+        p30 = " / ".join(f"{r['pm30'][c]:.1f}" for c in PM_CORNERS)
+        print(f"| {cand} | {pm:.1f} | {c}, {v} V, {ld} | {ugf:.0f} | {p30} | {r['sigma']:.1f} | "
+              f"{r['lo']:.3f} to {r['hi']:.3f} | {r['iq']:.1f} | {r['psp']} |", flush=True)
+        if r["failed"]:
+            print(f"|  | loop runs that printed no pm_deg (a failed operating point or no crossover): {', '.join(r['failed'])} |", flush=True)
+        if r["dc"]:
+            print(f"|  | regdc every corner, load, VDC: {r['dc'][0]:.4f} to {r['dc'][1]:.4f} V, failed {r['dc'][3]}; iq at most {r['dc'][2]:.1f} nA |", flush=True)
+
+
+if __name__ == "__main__":
+    main()
