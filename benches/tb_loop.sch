@@ -47,6 +47,14 @@ meas ac gbw_hz when gea=1 fall=1
 let f_hi = 10 * ugf_hz
 meas ac ph_hi find tph at=$&f_hi
 let pm_deg = 180 + ph_ugf
+* cph unwraps from 1 Hz and may start a turn off: the margin is taken in
+* (-180, 180] deg (ff_hot, 10 uA, 1.6 V read 439.5 for 79.5 deg).
+while pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg <= -180
+  let pm_deg = pm_deg + 360
+end
 if ph_hi - ph_ugf > 10
   let pm_deg = -90
 end

@@ -35,6 +35,14 @@ meas ac gbw_hz when gea=1 fall=1
 let f_hi = 10 * ugf_hz
 meas ac ph_hi find tph at=$&f_hi
 let pm_deg = 180 + ph_ugf
+* cph unwraps from 1 Hz and may start a turn off: the margin is taken in
+* (-180, 180] deg (ff_hot, 10 uA, 1.6 V read 439.5 for 79.5 deg).
+while pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg <= -180
+  let pm_deg = pm_deg + 360
+end
 if ph_hi - ph_ugf > 10
   let pm_deg = -90
 end
@@ -60,11 +68,11 @@ echo "ea_gbw_khz = $&ea_gbw_khz"
 *.iopin VSS
 xea VDC VREF TAP GATE NB VSS tc_ea
 xdiv VSENSE TAP VSS tc_div
+xcreg VREG VSS tc_creg
 XMPP VREG GATE VDC VDC sg13_hv_pmos w=20u l=0.5u ng=2 m=1
 XMBL VREG NB VSS VSS sg13_hv_nmos w=1.2u l=10u ng=1 m=1
-XC1 TAP VSENSE cap_cmim w=8u l=8u m=1
-XC2 TAP VSS cap_cmim w=8.85u l=8.85u m=1
-XCREG VREG VSS cap_cmim w=30u l=30u m=90
+XC1 TAP VSENSE cap_cmim w=11.3u l=11.3u m=1
+XC2 TAP VSS cap_cmim w=15.85u l=15.85u m=1
 .ends
 
 
@@ -99,16 +107,27 @@ XMP1A D1 VREFS T T sg13_hv_pmos w=4u l=1u ng=1 m=1
 XMP2A X TAP T T sg13_hv_pmos w=4u l=1u ng=1 m=1
 XMP2B X TAP T T sg13_hv_pmos w=4u l=1u ng=1 m=1
 XMP1B D1 VREFS T T sg13_hv_pmos w=4u l=1u ng=1 m=1
-XMN1 D1 D1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-XMN2 X D1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-XMX XD X VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XML GATE SG XD VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMD GATE GATE VDC VDC sg13_hv_pmos w=0.87u l=0.5u ng=1 m=1
-XMAL TA PG VDC VDC sg13_hv_pmos w=3u l=0.5u ng=1 m=1
-XMA T GATE TA VDC sg13_hv_pmos w=0.87u l=0.5u ng=1 m=1
+XMN1 D1 D1 VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XMN2 X D1 VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XMXL X X VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1
+XMX XC X VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMXC GATE T XC VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMD GATE GATE VDC VDC sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+XMAC NA GATE VDC VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMAN NA NA VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XCF NA VSS cap_cmim w=15u l=15u m=1
+XMAT PA NA VSS VSS sg13_hv_nmos w=0.3u l=1.7u ng=1 m=1
+XMAP PA PA VDC VDC sg13_hv_pmos w=0.3u l=1.7u ng=1 m=1
+XMAL TA PG VDC VDC sg13_hv_pmos w=12u l=0.5u ng=2 m=1
+XMA T PA TA VDC sg13_hv_pmos w=0.87u l=0.5u ng=1 m=1
 XMPS SG PG VDC VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XCSG SG VSS cap_cmim w=10u l=10u m=1
+XCSG SG VSS cap_cmim w=20u l=20u m=1
 XMSS VREF SG VREFS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+XCVR VREFS VSS cap_cmim w=15u l=15u m=1
+XMRN RST SG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XCRST RST VDC cap_cmim w=6u l=6u m=1
+XMRT TAP RST VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+XMRX X RST VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 .ends
 
 
@@ -125,6 +144,17 @@ XM3 N3 N3 N2 N2 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
 XM4 TAP TAP N3 N3 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
 XM5 N5 N5 TAP TAP sg13_lv_pmos w=1u l=3.5u ng=1 m=2
 XM6 VSS VSS N5 N5 sg13_lv_pmos w=1u l=3.5u ng=1 m=2
+.ends
+
+
+* expanding   symbol:  xschem/tc_creg.sym # of pins=2
+** from xschem/tc_creg.sym
+** from xschem/tc_creg.sch
+.subckt tc_creg VREG VSS
+*.iopin VREG
+*.iopin VSS
+XCMIM VREG VSS cap_cmim w=30u l=30u m=36
+XMCAP VSS VREG VSS VSS sg13_hv_nmos w=2912.76u l=9.31u ng=324 m=1
 .ends
 
 .end

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {tb_regdc: tc_ldo at DC, VDC held at {vdcf}, a current sink {iload} on VREG, VSENSE tied to VREG as the level above ties it.}  -300 -420 0 0 0.3 0.3 {}
-T {vreg: VREG at DC at the end of a DC sweep of VDC from 0.3 V, each point started from the last (a plain .op fails to converge on}  -300 -395 0 0 0.3 0.3 {}
-T {some mismatch samples). DC benches hold no rectifier (design review R4). A sink, not a resistor, as the benches load VREG (R16).}  -300 -370 0 0 0.3 0.3 {}
+T {vreg: VREG by .op, found by gmin stepping from a nodeset of VREG at 1.2 V (plain Newton and a DC sweep of VDC both failed on}  -300 -395 0 0 0.3 0.3 {}
+T {some corners or samples). DC benches hold no rectifier (design review R4). A sink, not a resistor, as the benches load VREG (R16).}  -300 -370 0 0 0.3 0.3 {}
 C {xschem/tc_ldo.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -60 0 0 0 {name=l_xdut_VDC sig_type=std_logic lab=vdc}
 C {lab_pin.sym} -60 20 0 0 {name=l_xdut_VREF sig_type=std_logic lab=vref}
@@ -18,13 +18,15 @@ value="
 vdd vdc 0 \{vdcf\}
 vref vref 0 0.4
 iload vreg 0 \{iload\}
-.option gmin=1e-15 itl1=500
+* noopiter: straight to gmin stepping from VREG's nodeset. A DC sweep of
+* VDC from 0.3 V lost its operating point at ss_cold, 30 uA, 1.6 V; where
+* both converge the two agree within 0.03 mV.
+.option gmin=1e-15 itl1=500 noopiter
+.nodeset v(vreg)=1.2
 .control
 set num_threads=1
-let vend = @vdd[dc]
-dc vdd 0.3 $&vend 0.1
-let last = length(v(vreg)) - 1
-let vreg = v(vreg)[last]
+op
+let vreg = v(vreg)
 echo \\"vreg = $&vreg\\"
 .endc
 "}

@@ -29,7 +29,20 @@ test ldo-adaptive-limit {MA's source is MAL's drain, and MAL is a mirror of the 
     set g [::towcap::ldo::ea_groups]
     list [expr {[dict get $g MA s] eq [dict get $g MAL d]}] [dict get $g MAL g] [dict get $g MAL s] \
         [dict get $g MA g] [dict get $g MA d]
-} -result {1 PG VDC GATE T}
+} -result {1 PG VDC PA T}
+
+test ldo-adaptive-filter {the adaptive path copies MD into a diode that carries CF, and MA mirrors the diode that MAT feeds} -body {
+    set g [::towcap::ldo::ea_groups]
+    list [dict get $g MAC g] [dict get $g MAC s] [dict get $g MAC d] \
+        [dict get $g MAN d] [dict get $g MAN g] [dict get $g CF p] [dict get $g CF m] \
+        [dict get $g MAT g] [dict get $g MAT d] [dict get $g MAP d] [dict get $g MAP g] [dict get $g MA g]
+} -result {GATE VDC NA NA NA NA VSS NA PA PA PA PA}
+
+test ldo-reset-targets {RST holds X and TAP at VSS, lifted by CRST from VDC and pulled down by MRN on SG} -body {
+    set g [::towcap::ldo::ea_groups]
+    list [dict get $g MRX d] [dict get $g MRX g] [dict get $g MRX s] [dict get $g MRT d] [dict get $g MRT g] \
+        [dict get $g MRT s] [dict get $g CRST p] [dict get $g CRST m] [dict get $g MRN d] [dict get $g MRN g]
+} -result {X RST VSS TAP RST VSS RST VDC RST SG}
 
 test ldo-pair-matched {the centroid pair: four equal PMOS on the tail, two on each input} -body {
     set g [::towcap::ldo::ea_groups]
@@ -93,6 +106,7 @@ test ldo-design-finger-range {an hv finger outside the kit's range names the gro
 test ldo-schematics-agree {every device of each design is in its schematic and its sizes, the symbols hold the ports in order} -body {
     set d [scratch ldo-views]
     file copy -force [file join $::root xschem tc_div.sym] [file join $d tc_div.sym]
+    file copy -force [file join $::root xschem tc_creg.sym] [file join $d tc_creg.sym]
     ::towcap::ldo::write_views $d test
     set missing [list]
     foreach {cell groups} [list tc_ea [::towcap::ldo::ea_groups] tc_ldo [::towcap::ldo::ldo_groups]] {

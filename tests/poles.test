@@ -7,12 +7,13 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 foreach f {ldo poles} { source [file join $::root tool $f.tcl] }
 
 # A made-up point: A1 = 200e-6 / 2e-8 = 1e4; gm(MX)/gm(MD) = 1; T0 =
-# 1e4 * 1e-4 / (3 * g_out). Every capacitance is zero but the few set.
+# 1e4 * 1e-4 / (3 * g_out). Every capacitance is zero but the few set;
+# CREG is its MIM part alone, 1 pF, and CF 1 pF.
 proc op_point {args} {
     set op [dict create mp2a_gm 100e-6 mp2b_gm 100e-6 mp2a_gds 0.5e-8 mp2b_gds 0.5e-8 \
-        mn2_gds 1e-8 mx_gm 10e-6 md_gm 10e-6 mpp_gm 1e-4 mpp_gds 1e-7 mbl_gds 0 \
-        idiv_a 1e-15 vreg_v 1.2]
-    foreach dev {mp2a mp2b mn2 mx ml md ma mpp mbl} {
+        mn2_gds 1e-8 mxl_gm 0 mxl_gds 0 mx_gm 10e-6 md_gm 10e-6 mpp_gm 1e-4 mpp_gds 1e-7 mbl_gds 0 \
+        mn1_gm 1e-6 mn2_gm 1e-6 man_gm 1e-8 idiv_a 1e-15 vreg_v 1.2]
+    foreach dev {mp2a mp2b mn1 mn2 mxl mx mxc md mac man mat mpp mbl mcap} {
         foreach p {cgg cdd cjd cgdol cgsol} { dict set op ${dev}_$p 0 }
     }
     dict set op mx_cgg 1e-15
@@ -24,7 +25,7 @@ test poles-model-hand {T0, the output pole and the crossover by hand} -body {
     # g_out = 1e-7 S (the divider's 1 fA adds nothing); T0 = 1e4 * 1e-4 /
     # 3e-7 = 3.33e6; p_o = 1e-7 / 1 pF = 1e5 rad/s; p_x = 2e-8 / 1 fF =
     # 2e7 rad/s and p_g = 1e-5 / 1 fF = 1e10 rad/s, far above.
-    set h [::towcap::poles::model [op_point] 1e-12 27]
+    set h [::towcap::poles::model [op_point] 1e-12 1e-12 27]
     list [format %.4g [dict get $h t0]] [format %.4g [dict get $h p_o_rad]] \
         [format %.4g [dict get $h p_x_rad]] [format %.4g [dict get $h p_g_rad]]
 } -result {3.333e+06 1e+05 2e+07 1e+10}
@@ -33,7 +34,7 @@ test poles-model-hand {T0, the output pole and the crossover by hand} -body {
 # margin is 45 deg where p_x equals the crossover, p_x = GBW / sqrt(2) =
 # 3.333e11 / 1.414 = 2.357e11 rad/s, C_x = 2e-8 / 2.357e11 = 8.49e-20 F.
 proc pm_at {c_x} {
-    set h [::towcap::poles::model [op_point mx_cgg $c_x mpp_cgg 1e-21] 1e-12 27]
+    set h [::towcap::poles::model [op_point mx_cgg $c_x mpp_cgg 1e-21] 1e-12 1e-12 27]
     return [dict get $h pm_deg]
 }
 
@@ -62,19 +63,33 @@ test poles-crossover-none {T0 of 1 or less has no crossover} -body {
 test poles-missing {a missing figure is refused, named} -body {
     set op [op_point]
     dict unset op mn2_gds
-    ::towcap::poles::model $op 1e-12 27
+    ::towcap::poles::model $op 1e-12 1e-12 27
 } -returnCodes error -match glob -result {*no figure 'mn2_gds'*}
 
+test poles-mxl {MXL's gm adds to X's conductance: g_x doubles, p_x doubles and A1 halves} -body {
+    set h [::towcap::poles::model [op_point mxl_gm 2e-8] 1e-12 1e-12 27]
+    list [format %.4g [dict get $h p_x_rad]] [format %.4g [dict get $h a1]]
+} -result {4e+07 5000}
+
+test poles-adaptive-hand {the filter's corner and the mirror's pole by hand} -body {
+    # p_f = gm(MAN) / CF = 1e-8 / 1e-12 = 1e4 rad/s. C_D1 = cgg(MN1) +
+    # (1 + gm(MN2)/g_x) cgdol(MN2) = 1e-15 + (1 + 1e-6/2e-8) 1e-16 = 6.1e-15 F,
+    # p_m = 1e-6 / 6.1e-15 = 1.639e8 rad/s.
+    set h [::towcap::poles::model [op_point mn1_cgg 1e-15 mn2_cgdol 1e-16] 1e-12 1e-12 27]
+    list [format %.4g [dict get $h p_f_rad]] [format %.4g [dict get $h p_m_rad]] \
+        [format %.4g [dict get $h pf_over_pm]]
+} -result {1e+04 1.639e+08 6.1e-05}
+
 test poles-garbled {a garbled figure is refused, named} -body {
-    ::towcap::poles::model [op_point md_gm 1o.0e-6] 1e-12 27
+    ::towcap::poles::model [op_point md_gm 1o.0e-6] 1e-12 1e-12 27
 } -returnCodes error -match glob -result {*'md_gm' is '1o.0e-6', not a number*}
 
 test poles-nan {nan is not a number} -body {
-    ::towcap::poles::model [op_point mpp_gm nan] 1e-12 27
+    ::towcap::poles::model [op_point mpp_gm nan] 1e-12 1e-12 27
 } -returnCodes error -match glob -result {*'mpp_gm' is 'nan'*}
 
 test poles-zero-gm {a zero transconductance is refused, not divided by} -body {
-    ::towcap::poles::model [op_point md_gm 0] 1e-12 27
+    ::towcap::poles::model [op_point md_gm 0] 1e-12 1e-12 27
 } -returnCodes error -match glob -result {*gm(MD) = 0*}
 
 set rows [list \

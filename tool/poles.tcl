@@ -11,23 +11,25 @@
 # small-signal figures are read there.
 #
 # The hand model, the output pole the lowest:
-#   A1   = gm(MP2) / (gds(MP2) + gds(MN2))            the pair into X
+#   g_x  = gds(MP2) + gds(MN2) + gm(MXL)              X's conductance
+#   A1   = gm(MP2) / g_x                              the pair into X
 #   the gate drive in current: gm(MX) / gm(MD) times gm(MPP)
 #   g_out = gds(MPP) + gds(MBL) + g_div                at VREG
 #   T0   = A1 gm(MX)/gm(MD) gm(MPP) / (3 g_out)        tap = VSENSE / 3
-#   p_o  = g_out / CREG,  GBW = T0 p_o
-#   p_x  = (gds(MP2) + gds(MN2)) / C_x                 X: MP2's and MN2's
-#                                                      drains, MX's gate
+#   p_o  = g_out / CREG,  GBW = T0 p_o                 CREG: MIM and MOS
+#   p_x  = g_x / C_x                                   X: MP2's, MN2's and
+#                                                      MXL's drains, MX's
+#                                                      and MXL's gates
 #   p_g  = gm(MD) / C_gate                             GATE: MPP's, MD's and
-#                                                      MA's gates, MD's and
-#                                                      ML's drains
+#                                                      MAC's gates, MD's and
+#                                                      MXC's drains
 #   UGF  where |T| = 1 with all three poles, and
 #   PM   = 180 - atan(UGF/p_o) - atan(UGF/p_x) - atan(UGF/p_g)
-# The simpler form, UGF = GBW and PM = 90 - atan(UGF/p_x) -
-# atan(UGF/p_g), holds only while p_x and p_g lie above GBW; at every
-# point of the table p_x lies below it (at tt, 1.6 V, no load: p_x 74 kHz,
-# GBW 361 kHz, the loop bench's UGF 114 kHz), so the crossover is solved
-# with all three poles.
+# Beside the loop, the adaptive path's two figures: the mirror's pole
+# p_m = gm(MN1) / C_D1 (both mirror gates, MN1's drain, and MN2's overlap
+# to X times 1 + gm(MN2)/g_x) and the filter's corner p_f = gm(MAN) / C_NA
+# (CF, MAN's and MAT's gates, MAC's drain), which must stay a tenth of p_m
+# or less at 30 uA.
 # PSP reports its intrinsic charges (cgg, cdd) apart from the overlaps
 # (cgsol, cgdol) and the junctions (cjd); a gate's capacitance is taken as
 # cgg + cgsol + cgdol and a drain's as cdd + cjd + cgdol. At the diode MD,
@@ -65,17 +67,22 @@ namespace eval ::towcap::poles {
     variable probes {
         mp2a {xdut.xea.xmp2a sg13_hv_pmos}
         mp2b {xdut.xea.xmp2b sg13_hv_pmos}
+        mn1  {xdut.xea.xmn1 sg13_hv_nmos}
         mn2  {xdut.xea.xmn2 sg13_hv_nmos}
+        mxl  {xdut.xea.xmxl sg13_hv_nmos}
         mx   {xdut.xea.xmx sg13_hv_nmos}
-        ml   {xdut.xea.xml sg13_hv_nmos}
+        mxc  {xdut.xea.xmxc sg13_hv_nmos}
         md   {xdut.xea.xmd sg13_hv_pmos}
-        ma   {xdut.xea.xma sg13_hv_pmos}
+        mac  {xdut.xea.xmac sg13_hv_pmos}
+        man  {xdut.xea.xman sg13_hv_nmos}
+        mat  {xdut.xea.xmat sg13_hv_nmos}
         mpp  {xdut.xmpp sg13_hv_pmos}
         mbl  {xdut.xmbl sg13_hv_nmos}
+        mcap {xdut.xcreg.xmcap sg13_hv_nmos}
     }
     variable params {gm gds cgg cdd cjd cgdol cgsol}
     # The netlists the runs read, each with the subcircuit of its name.
-    variable cells {tc_ldo tc_ea tc_div}
+    variable cells {tc_ldo tc_ea tc_div tc_creg}
 }
 
 # --- the runs ---------------------------------------------------------------
@@ -120,7 +127,7 @@ proc ::towcap::poles::NetlistDevice {text name where} {
 # a netlist older than the design would make the two disagree unseen.
 proc ::towcap::poles::check_netlists {blocks dir} {
     set want [list tc_ea [::towcap::ldo::ea_groups] tc_ldo [::towcap::ldo::ldo_groups]]
-    set read {tc_ea {MP2A MP2B MN2 MX ML MD MA} tc_ldo {MPP MBL}}
+    set read {tc_ea {MP2A MP2B MN1 MN2 MXL MX MXC MD MAC MAN MAT} tc_ldo {MPP MBL}}
     dict for {cell names} $read {
         set where [file join $dir $cell.spice]
         foreach name $names {
@@ -136,15 +143,25 @@ proc ::towcap::poles::check_netlists {blocks dir} {
             }
         }
     }
-    set creg [dict get $want tc_ldo CREG]
-    set re "(?im)^XCREG\\s+(\\S+)\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+m=(\\d+)"
-    set where [file join $dir tc_ldo.spice]
-    if {![regexp $re [dict get $blocks tc_ldo] -> p m w l units]} {
-        error "netlist $where has no capacitor XCREG"
+    set cf [dict get $want tc_ea CF]
+    set re "(?im)^XCF\\s+(\\S+)\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+m=(\\d+)"
+    set where [file join $dir tc_ea.spice]
+    if {![regexp $re [dict get $blocks tc_ea] -> p m w l units]} {
+        error "netlist $where has no capacitor XCF"
     }
-    if {abs($w - [dict get $creg w_um]) > 1e-6 || abs($l - [dict get $creg l_um]) > 1e-6
-        || $units != [dict get $creg units]} {
-        error "netlist $where has XCREG of $units x $w x $l um, not tool/ldo.tcl's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`"
+    if {abs($w - [dict get $cf w_um]) > 1e-6 || abs($l - [dict get $cf l_um]) > 1e-6
+        || $units != [dict get $cf units]} {
+        error "netlist $where has XCF of $units x $w x $l um, not tool/ldo.tcl's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`"
+    }
+    set mim [dict get [::towcap::creg::design] groups CMIM]
+    set re "(?im)^XCMIM\\s+(\\S+)\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+m=(\\d+)"
+    set where [file join $dir tc_creg.spice]
+    if {![regexp $re [dict get $blocks tc_creg] -> p m w l units]} {
+        error "netlist $where has no capacitor XCMIM"
+    }
+    if {abs($w - [dict get $mim w_um]) > 1e-6 || abs($l - [dict get $mim l_um]) > 1e-6
+        || $units != [dict get $mim units]} {
+        error "netlist $where has XCMIM of $units x $w x $l um, not tool/creg.tcl's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`"
     }
 }
 
@@ -188,7 +205,7 @@ proc ::towcap::poles::deck {corner vdc load blocks} {
     variable params
     set lines [list "* LDO operating point for the pole table (generated by tool/poles.tcl)" \
         [::towcap::spice::corner_header $corner] \
-        [dict get $blocks tc_ldo] [dict get $blocks tc_ea] [dict get $blocks tc_div] \
+        [dict get $blocks tc_ldo] [dict get $blocks tc_ea] [dict get $blocks tc_div] [dict get $blocks tc_creg] \
         "xdut vdc vref vreg vsense 0 tc_ldo" \
         "vdd vdc 0 $vdc" "vref vref 0 $vref_v" \
         "iload vreg 0 [load_amps $load]" \
@@ -345,36 +362,47 @@ proc ::towcap::poles::g_div {idiv_a temp_c} {
 # The hand model of one point: OP the run's figures, CREG_F the output
 # capacitor in F, TEMP_C the corner's temperature. Returns a dict of the
 # model's figures (rad/s and kHz, dB, degrees).
-proc ::towcap::poles::model {op creg_f temp_c} {
+proc ::towcap::poles::model {op mim_f cf_f temp_c} {
     set pi [expr {acos(-1.0)}]
     set gm_p2 [positive gm(MP2) [expr {[figure $op mp2a_gm] + [figure $op mp2b_gm]}]]
-    set gds_x [positive "gds(MP2) + gds(MN2)" \
-        [expr {[figure $op mp2a_gds] + [figure $op mp2b_gds] + [figure $op mn2_gds]}]]
+    set gm_xl [figure $op mxl_gm]
+    set g_x [positive "gds(MP2) + gds(MN2) + gm(MXL)" \
+        [expr {[figure $op mp2a_gds] + [figure $op mp2b_gds] + [figure $op mn2_gds] + $gm_xl + [figure $op mxl_gds]}]]
     set gm_x [positive gm(MX) [figure $op mx_gm]]
     set gm_d [positive gm(MD) [figure $op md_gm]]
     set gm_pp [positive gm(MPP) [figure $op mpp_gm]]
     set idiv [positive "the divider's current" [figure $op idiv_a]]
     set gdiv [g_div $idiv $temp_c]
     set g_out [positive g_out [expr {[figure $op mpp_gds] + [figure $op mbl_gds] + $gdiv}]]
-    set creg_f [positive CREG $creg_f]
+    set creg_f [positive CREG [expr {$mim_f + [gate_cap $op mcap]}]]
     set c_x [positive C_x [expr {[drain_cap $op mp2a] + [drain_cap $op mp2b] + [drain_cap $op mn2]
-        + [gate_cap $op mx]}]]
-    set c_g [positive C_gate [expr {[gate_cap $op mpp] + [gate_cap $op md] + [gate_cap $op ma]
-        + [drain_cap $op md] + [drain_cap $op ml]}]]
-    set a1 [expr {$gm_p2 / $gds_x}]
+        + [drain_cap $op mxl] + [gate_cap $op mxl] + [gate_cap $op mx]}]]
+    set c_g [positive C_gate [expr {[gate_cap $op mpp] + [gate_cap $op md] + [gate_cap $op mac]
+        + [drain_cap $op md] + [drain_cap $op mxc]}]]
+    set a1 [expr {$gm_p2 / $g_x}]
     set t0 [expr {$a1 * $gm_x / $gm_d * $gm_pp / (3.0 * $g_out)}]
     set p_o [expr {$g_out / $creg_f}]
     set gbw [expr {$t0 * $p_o}]
-    set p_x [expr {$gds_x / $c_x}]
+    set p_x [expr {$g_x / $c_x}]
     set p_g [expr {$gm_d / $c_g}]
     set ugf [crossover $t0 [list $p_o $p_x $p_g]]
     set pm [expr {180.0 - 180.0 / $pi * (atan($ugf / $p_o) + atan($ugf / $p_x) + atan($ugf / $p_g))}]
+    # The adaptive path: the mirror's pole, MN2's overlap to X by Miller
+    set miller [expr {1.0 + [figure $op mn2_gm] / $g_x}]
+    set c_d1 [positive C_D1 [expr {[gate_cap $op mn1] + [drain_cap $op mn1] + [figure $op mn2_cgg]
+        + [figure $op mn2_cgsol] + $miller * [figure $op mn2_cgdol]}]]
+    set p_m [expr {[positive gm(MN1) [figure $op mn1_gm]] / $c_d1}]
+    set c_na [positive C_NA [expr {$cf_f + [gate_cap $op man] + [drain_cap $op man] + [gate_cap $op mat]
+        + [drain_cap $op mac]}]]
+    set p_f [expr {[positive gm(MAN) [figure $op man_gm]] / $c_na}]
     set khz [expr {1.0 / (2.0 * $pi * 1e3)}]
     return [dict create a1 $a1 t0 $t0 t0_db [expr {20.0 * log10($t0)}] g_out_s $g_out g_div_s $gdiv \
-        c_x_f $c_x c_gate_f $c_g creg_f $creg_f \
-        p_o_rad $p_o gbw_rad $gbw ugf_rad $ugf p_x_rad $p_x p_g_rad $p_g \
+        g_x_s $g_x c_x_f $c_x c_gate_f $c_g creg_f $creg_f c_d1_f $c_d1 c_na_f $c_na \
+        p_o_rad $p_o gbw_rad $gbw ugf_rad $ugf p_x_rad $p_x p_g_rad $p_g p_m_rad $p_m p_f_rad $p_f \
         gbw_khz [expr {$gbw * $khz}] ugf_khz [expr {$ugf * $khz}] px_khz [expr {$p_x * $khz}] \
-        pg_khz [expr {$p_g * $khz}] po_khz [expr {$p_o * $khz}] pm_deg $pm]
+        pg_khz [expr {$p_g * $khz}] po_khz [expr {$p_o * $khz}] pm_khz [expr {$p_m * $khz}] \
+        pf_khz [expr {$p_f * $khz}] pf_over_pm [expr {$p_f / $p_m}] px_over_ugf [expr {$p_x / $ugf}] \
+        pm_deg $pm creg_pf [expr {$creg_f * 1e12}]]
 }
 
 # The angular frequency in rad/s at which T0 over POLES (rad/s) falls to 1,
@@ -396,10 +424,17 @@ proc ::towcap::poles::crossover {t0 poles} {
     return [expr {exp(($lo + $hi) / 2.0)}]
 }
 
-# CREG in F at CORNER's capacitor corner, from tc_ldo's design and the
-# kit's MIM density.
-proc ::towcap::poles::creg_f {corner} {
-    set c [dict get [::towcap::ldo::ldo_groups] CREG]
+# The MIM parts at CORNER's capacitor corner, in F: CREG's (tool/creg.tcl)
+# and the filter's CF (tc_ea's design). CREG's MOS part comes from each
+# point's operating point.
+proc ::towcap::poles::creg_mim_f {corner} {
+    set c [dict get [::towcap::creg::design] groups CMIM]
+    return [::towcap::rect::cmim_farad [dict get $corner cap] [dict get $c w_um] [dict get $c l_um] \
+        [dict get $c units]]
+}
+
+proc ::towcap::poles::cf_f {corner} {
+    set c [dict get [::towcap::ldo::ea_groups] CF]
     return [::towcap::rect::cmim_farad [dict get $corner cap] [dict get $c w_um] [dict get $c l_um] \
         [dict get $c units]]
 }
@@ -409,7 +444,7 @@ proc ::towcap::poles::table {rows corners} {
     set out [list]
     foreach row $rows {
         set corner [dict get $corners [dict get $row corner]]
-        dict set row hand [model [dict get $row op] [creg_f $corner] [dict get $corner temp_c]]
+        dict set row hand [model [dict get $row op] [creg_mim_f $corner] [cf_f $corner] [dict get $corner temp_c]]
         lappend out $row
     }
     return $out
@@ -436,7 +471,7 @@ proc ::towcap::poles::report_lines {rows} {
     foreach row $rows {
         set key ldo.[dict get $row corner].[dict get $row vdc_v].[dict get $row load]
         set h [dict get $row hand]
-        foreach {fig fmt} {t0_db %.1f gbw_khz %.4g ugf_khz %.4g pm_deg %.1f px_khz %.4g pg_khz %.4g} {
+        foreach {fig fmt} {t0_db %.1f gbw_khz %.4g ugf_khz %.4g pm_deg %.1f px_khz %.4g pg_khz %.4g pf_khz %.4g pm_khz %.4g pf_over_pm %.4f px_over_ugf %.3f creg_pf %.1f} {
             lappend lines "$key.$fig = [format $fmt [dict get $h $fig]]"
         }
         if {[dict exists $row op vreg_v]} {
@@ -444,14 +479,23 @@ proc ::towcap::poles::report_lines {rows} {
                 "$key.idiv_na = [format %.4g [expr {[dict get $row op idiv_a] * 1e9}]]"
         }
     }
-    lappend lines "" "| corner | VDC | load | T0 dB | UGF kHz | p_x kHz | p_g kHz | PM deg |" \
-        "|---|---|---|---|---|---|---|---|"
+    lappend lines "" "| corner | VDC | load | T0 dB | UGF kHz | p_x kHz | p_g kHz | PM deg | p_f kHz | p_m kHz |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         set h [dict get $row hand]
-        lappend lines [format "| %s | %s | %s | %.1f | %.4g | %.4g | %.4g | %.1f |" \
+        lappend lines [format "| %s | %s | %s | %.1f | %.4g | %.4g | %.4g | %.1f | %.4g | %.4g |" \
             [dict get $row corner] [dict get $row vdc_v] [dict get $row load] \
             [dict get $h t0_db] [dict get $h ugf_khz] [dict get $h px_khz] [dict get $h pg_khz] \
-            [dict get $h pm_deg]]
+            [dict get $h pm_deg] [dict get $h pf_khz] [dict get $h pm_khz]]
+    }
+    # At 30 uA, per corner: the filter's corner against the mirror's pole,
+    # the X pole against the crossover
+    lappend lines "" "| corner | VDC | p_f / p_m at 30 uA | p_x / UGF at 30 uA |" "|---|---|---|---|"
+    foreach row $rows {
+        if {[dict get $row load] ne "30u"} { continue }
+        set h [dict get $row hand]
+        lappend lines [format "| %s | %s | %.3f | %.2f |" [dict get $row corner] [dict get $row vdc_v] \
+            [dict get $h pf_over_pm] [dict get $h px_over_ugf]]
     }
     set w [worst_pm $rows]
     lappend lines "" "ldo.worst_pm_deg = [format %.1f [dict get $w hand pm_deg]]" \

@@ -98,14 +98,27 @@ proc ::towcap::size::divider_fingers {fit corners budget_na} {
 }
 
 # The kit's Pelgrom coefficient for the threshold of DEVICE, in V um, read
-# from its mismatch library so that a new kit release is followed.
-proc ::towcap::size::pelgrom_vt {device} {
-    set text [::towcap::spice::kit_model_text sg13g2_moslv_mismatch.lib "mismatch library"]
-    set key [string map {sg13_ sg13g2_} $device]_delvto_mm
-    if {![regexp "\\.param\\s+$key\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
-        error "the kit's mismatch library sg13g2_moslv_mismatch.lib has no number for $key"
+# from the mismatch library of its oxide so that a new kit release is
+# followed; LIBRARY, a path, reads another file in its place.
+proc ::towcap::size::pelgrom_vt {device {library ""}} {
+    if {![regexp {^sg13_(lv|hv)_[np]mos$} $device -> oxide]} {
+        error "device '$device' is none of the kit's lv or hv MOS, which have a Pelgrom coefficient"
     }
-    return $v
+    if {$library eq ""} {
+        set where sg13g2_mos${oxide}_mismatch.lib
+        set text [::towcap::spice::kit_model_text $where "mismatch library"]
+    } else {
+        set where $library
+        set text [::towcap::spice::read_text $library "mismatch library"]
+    }
+    set key [string map {sg13_ sg13g2_} $device]_delvto_mm
+    if {![regexp -line "^\\.param\\s+$key\\s*=\\s*(\\S+)" $text -> v]} {
+        error "the mismatch library $where has no parameter $key"
+    }
+    if {![::towcap::spice::finite $v] || $v <= 0} {
+        error "the mismatch library $where gives $key = '$v', not a positive number"
+    }
+    return [expr {double($v)}]
 }
 
 # Standard deviation of the tap ratio in percent from threshold mismatch:

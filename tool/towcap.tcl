@@ -28,7 +28,7 @@
 # signoff extract write it) --out FILE.
 
 set towcap_dir [file dirname [file normalize [info script]]]
-foreach f {limits spice subvt fit size rect shunt bias ldo creg poles fe xschem opcheck model modelcheck merge} {
+foreach f {limits spice subvt fit size rect shunt bias ldo creg poles mismatch fe xschem opcheck model modelcheck merge} {
     source [file join $towcap_dir $f.tcl]
 }
 
@@ -149,7 +149,19 @@ proc ::towcap::cli::cmd_size {opts} {
     }
     ReportFront $front
     ReportShunt [sized_shunt $opts $front $in]
+    ReportMismatch $div $in $opts
     ReportPoles [dict get $in corners] $opts
+}
+
+# sigma(VREG) from the kit's Pelgrom coefficients on ngspice operating
+# points of the schematic netlists in build/spice (tool/mismatch.tcl).
+proc ::towcap::cli::ReportMismatch {div in opts} {
+    set design [::towcap::size::divider_design]
+    set sigma_tap_pct [::towcap::size::divider_mismatch [dict get $div l_um] [dict get $div ng]]
+    set pred [::towcap::mismatch::prediction [dict get $opts --config] [dict get $in corners] \
+        $design $sigma_tap_pct build/spice [dict get $opts --rundir] [dict get $opts --jobs]]
+    puts "# tc_ldo offset at [dict get $pred corner]: Pelgrom terms on ngspice operating points of build/spice/tc_ldo.spice; sigma(VREG) = sqrt(([format %g [dict get $pred gain]] Vos)^2 + divider^2)"
+    puts [join [::towcap::mismatch::report_lines $pred] \n]
 }
 
 # The LDO's pole table: the hand model on ngspice operating points of the

@@ -1,6 +1,20 @@
 #!/usr/bin/env python3
 """The LDO loop-and-offset study (docs/ldo.md, "Study"): candidates side by side on the schematic cells.
 
+Candidates (each a change of issue 9's tc_ldo, commit 77e5101, as its loop
+deck netlists it; `final` is today's schematic, build/spice/tc_ldo.spice):
+  baseline   issue 9's tc_ea and tc_ldo, mirror 2/0.5 um, CREG 90 MIM units
+  long       the mirror at 2/4 um for matching, CREG 40 MIM units over 288
+             hv MOS fingers of 10/10 um (about 170 pF): the crossover at
+             30 uA brought down by CREG alone
+  filtered   long, with the adaptive current low-passed: MAC copies MD at
+             1/58 into MAN and CF (1.35 pF), MAT and MAP scale it up again
+             into MA; MAL caps it at 12/0.5 um; MD at 0.435 um
+  xdiode     filtered, with MXL (0.3/4 um), a diode on X, and MX at 1/1 um
+  cascode    xdiode, with MXC (gate on T) under ML, so that MX's drain no
+             longer follows VDC
+  final      today's tc_ea and tc_ldo (tool/ldo.tcl), from `make netlists`
+
 Per candidate: the worst phase margin of the loop bench over loads 0, 10 nA,
 100 nA, 1, 10 and 30 uA and VDC 1.6 and 3.6 V at ss_cold, ss_hot, tt and
 ff_hot; VREG's standard deviation over 16 fixed seeds at tt (regdc, VDC 3.6 V,
@@ -9,6 +23,7 @@ identical parallel fingers merge. Each candidate is a cells file
 (tc_ldo, tc_ea, tc_div subcircuits) under build/ldo_study/cand/.
 
     python3 docs/probes/ldo_study.py CAND [CAND ...] [--jobs N] [--full]
+    python3 docs/probes/ldo_study.py all --jobs 2
 
 --full adds the loop at the other three corners and the regdc bench at every
 corner, load and VDC (VREG's range and the largest iq of tc_ldo).
@@ -113,6 +128,63 @@ echo "iq_na = $&iq_na"
 """
 
 
+BASE_COMMIT = "77e5101"
+CANDIDATES = ["baseline", "long", "filtered", "xdiode", "cascode", "final"]
+
+
+def baseline_cells():
+    """tc_ldo, tc_ea and tc_div as the baseline commit's loop deck netlists them."""
+    text = subprocess.run(["git", "show", f"{BASE_COMMIT}:benches/tb_loop.spice"],
+                          capture_output=True, text=True, check=True).stdout
+    i = text.find(".subckt tc_ldo ")
+    if i < 0:
+        raise SystemExit(f"ldo_study: {BASE_COMMIT}'s tb_loop.spice holds no tc_ldo")
+    return text[i:].replace("\n.end\n", "\n")
+
+
+def change(text, pattern, repl):
+    """One change of a device line; a pattern that matches nothing is an error."""
+    new, n = re.subn(pattern, repl, text, flags=re.M)
+    if n != 1:
+        raise SystemExit(f"ldo_study: pattern {pattern!r} matched {n} lines, not one")
+    return new
+
+
+def candidate(name):
+    if name == "final":
+        with open("build/spice/tc_ldo.spice") as fh:
+            return fh.read()
+    s = baseline_cells()
+    if name == "baseline":
+        return s
+    s = change(s, r"^(XMN1 D1 D1 VSS VSS sg13_hv_nmos) w=2u l=0.5u", r"\1 w=2u l=4u")
+    s = change(s, r"^(XMN2 X D1 VSS VSS sg13_hv_nmos) w=2u l=0.5u", r"\1 w=2u l=4u")
+    s = change(s, r"^XCREG VREG VSS cap_cmim w=30u l=30u m=90",
+               "XCREG VREG VSS cap_cmim w=30u l=30u m=40\nXCREGM VSS VREG VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=288")
+    if name == "long":
+        return s
+    s = change(s, r"^XMA T GATE TA VDC sg13_hv_pmos w=0.87u l=0.5u", "XMA T PA TA VDC sg13_hv_pmos w=0.87u l=0.5u")
+    s = change(s, r"^(XMAL TA PG VDC VDC sg13_hv_pmos) w=3u", r"\1 w=12u")
+    s = change(s, r"^(XMD GATE GATE VDC VDC sg13_hv_pmos) w=0.87u", r"\1 w=0.435u")
+    s = change(s, r"^(XMSS .*)$", "\\1\n"
+               "XMAC NA GATE VDC VDC sg13_hv_pmos w=0.3u l=10u ng=1 m=1\n"
+               "XMAN NA NA VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1\n"
+               "XCF NA VSS cap_cmim w=30u l=30u m=1\n"
+               "XMAT PA NA VSS VSS sg13_hv_nmos w=0.3u l=1.7u ng=1 m=1\n"
+               "XMAP PA PA VDC VDC sg13_hv_pmos w=0.3u l=1.7u ng=1 m=1")
+    if name == "filtered":
+        return s
+    s = change(s, r"^XMX XD X VSS VSS sg13_hv_nmos w=1u l=0.5u", "XMX XD X VSS VSS sg13_hv_nmos w=1u l=1u")
+    s = change(s, r"^(XMSS .*)$", "\\1\nXMXL X X VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1")
+    if name == "xdiode":
+        return s
+    s = change(s, r"^XMX XD X VSS VSS", "XMX XC X VSS VSS")
+    s = change(s, r"^(XMSS .*)$", "\\1\nXMXC XD T XC VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1")
+    if name == "cascode":
+        return s
+    raise SystemExit(f"ldo_study: no candidate '{name}'; they are {', '.join(CANDIDATES)}")
+
+
 def psp_instances(cells):
     """MOS instances once identical parallel fingers merge (tool/merge.tcl's rule)."""
     seen = set()
@@ -157,9 +229,7 @@ def run(path):
 
 
 def study(cand, jobs, full=False):
-    src = os.path.join("build/ldo_study/cand", cand + ".spice")
-    with open(src) as fh:
-        cells = fh.read()
+    cells = candidate(cand)
     d = os.path.join("build/ldo_study", cand)
     os.makedirs(d, exist_ok=True)
     subprocess.run(["cp", SPICEINIT, d])
@@ -263,6 +333,8 @@ def main():
         del args[i:i + 2]
     if not args:
         raise SystemExit(__doc__)
+    if args == ["all"]:
+        args = CANDIDATES
     print("| candidate | worst pm (deg) | at | UGF there (kHz) | pm at 30 uA, 1.6 V: ss_cold / ss_hot / tt / ff_hot | sigma VREG, 16 seeds (mV) | VREG range (V) | iq ss_cold 3.6 V (nA) | PSP |")
     print("|---|---|---|---|---|---|---|---|---|")
     for cand in args:

@@ -1,0 +1,75 @@
+#!/bin/sh
+# Second simulation of the loop bench's phase margin: tc_ldo's loop broken
+# at VSENSE by a large L and C instead of Tian's probe. The L (1 GH) closes
+# the loop at DC and opens it at every frequency of interest; the C (1 kF)
+# drives VSENSE from the AC source; T = -v(vreg)/v(vsense).
+#   sh docs/probes/ldo_pm_lc.sh CORNER VDC LOAD schematic|merged
+# schematic reads build/spice (`make netlists`), merged build/merged
+# (`make merged`). Prints pm_deg and ugf_khz; compare them with the loop
+# bench's at the same point. Writes build/ldo_pm_lc/.
+set -eu
+corner=$1 vdc=$2 load=$3 view=$4
+case $corner in
+    tt) p=tt c=typ r=typ t=27 ;;
+    ss_cold) p=ss c=bcs r=wcs t=-40 ;;
+    ss_hot) p=ss c=bcs r=wcs t=85 ;;
+    ff_cold) p=ff c=wcs r=bcs t=-40 ;;
+    ff_hot) p=ff c=wcs r=bcs t=85 ;;
+    sf) p=sf c=typ r=typ t=27 ;;
+    fs) p=fs c=typ r=typ t=27 ;;
+    *) echo "ldo_pm_lc: no corner '$corner'" >&2; exit 1 ;;
+esac
+case $view in
+    schematic) cells=build/spice/tc_ldo.spice ;;
+    merged) cells=build/merged/tc_ldo.spice ;;
+    *) echo "ldo_pm_lc: the view is schematic or merged, not '$view'" >&2; exit 1 ;;
+esac
+test -s "$cells" || { echo "ldo_pm_lc: $cells is missing" >&2; exit 1; }
+out=build/ldo_pm_lc/${corner}_${vdc}_${load}_$view
+rm -rf "$out"; mkdir -p "$out"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
+cat > "$out/lc.sp" <<EOF
+* tc_ldo loop broken by L and C at $corner, VDC $vdc V, $load, $view
+.lib cornerMOSlv.lib mos_$p
+.lib cornerMOShv.lib mos_$p
+.lib cornerCAP.lib cap_$c
+.lib cornerRES.lib res_$r
+.temp $t
+.include $(pwd)/$cells
+xdut vdc vref vreg vsense 0 tc_ldo
+vdd vdc 0 $vdc
+vref vref 0 0.4
+iload vreg 0 $load
+lb vreg vsense 1e9
+cb vsense vs 1e3
+vs vs 0 dc 0 ac 1
+.option gmin=1e-15 itl1=500 noopiter
+.nodeset v(vreg)=1.2
+.control
+set num_threads=1
+ac dec 20 1 1g
+let tloop = -v(vreg)/v(vsense)
+let tmag = abs(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ph_ugf find tph at=ugf_hz
+let pm_deg = 180 + ph_ugf
+while pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg <= -180
+  let pm_deg = pm_deg + 360
+end
+let ugf_khz = ugf_hz / 1e3
+echo "pm_deg = \$&pm_deg"
+echo "ugf_khz = \$&ugf_khz"
+.endc
+.end
+EOF
+(cd "$out" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b lc.sp > lc.out 2>&1) \
+    || { echo "ldo_pm_lc: ngspice failed, see $out/lc.out" >&2; exit 1; }
+for f in pm_deg ugf_khz; do
+    v=$(sed -n "s/^$f = \([-+0-9.eE]*\)\$/\1/p" "$out/lc.out" | tail -1)
+    test -n "$v" || { echo "ldo_pm_lc: the run printed no $f, see $out/lc.out" >&2; exit 1; }
+    echo "$f = $v"
+done

@@ -1,0 +1,89 @@
+#!/bin/sh
+# Load-step probe of tc_ldo alone (docs/ldo.md, "Load step"): VDC held, the
+# sink on VREG stepped 1 -> 30 uA in 100 ns at 100 us and back at 200 us.
+#   sh docs/probes/ldo_step.sh CORNER VDC schematic|merged
+# schematic reads build/spice (`make netlists`), merged build/merged
+# (`make merged`). Prints the undershoot and overshoot in mV, and for each
+# edge how many swings of VREG about its settled value pass 10% of the
+# first one. Writes build/ldo_step/.
+set -eu
+corner=$1 vdc=$2 view=$3
+case $corner in
+    tt) p=tt c=typ r=typ t=27 ;;
+    ss_cold) p=ss c=bcs r=wcs t=-40 ;;
+    ss_hot) p=ss c=bcs r=wcs t=85 ;;
+    ff_cold) p=ff c=wcs r=bcs t=-40 ;;
+    ff_hot) p=ff c=wcs r=bcs t=85 ;;
+    sf) p=sf c=typ r=typ t=27 ;;
+    fs) p=fs c=typ r=typ t=27 ;;
+    *) echo "ldo_step: no corner '$corner'" >&2; exit 1 ;;
+esac
+case $view in
+    schematic) cells="build/spice/tc_ldo.spice" ;;
+    merged) cells="build/merged/tc_ldo.spice" ;;
+    *) echo "ldo_step: the view is schematic or merged, not '$view'" >&2; exit 1 ;;
+esac
+for f in $cells; do
+    test -s "$f" || { echo "ldo_step: $f is missing" >&2; exit 1; }
+done
+out=build/ldo_step/${corner}_${vdc}_$view
+rm -rf "$out"; mkdir -p "$out"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
+cat > "$out/step.sp" <<EOF
+* tc_ldo load step at $corner, VDC $vdc V, $view
+.lib cornerMOSlv.lib mos_$p
+.lib cornerMOShv.lib mos_$p
+.lib cornerCAP.lib cap_$c
+.lib cornerRES.lib res_$r
+.temp $t
+.include $(pwd)/$cells
+xdut vdc vref vreg vreg 0 tc_ldo
+vdd vdc 0 $vdc
+vref vref 0 0.4
+iload vreg 0 pwl(0 1u 100u 1u 100.1u 30u 200u 30u 200.1u 1u)
+.option gmin=1e-15 itl1=500
+.nodeset v(vreg)=1.2
+.control
+set num_threads=1
+save v(vreg)
+tran 5n 300u 0 5n
+wrdata vreg.txt v(vreg)
+.endc
+.end
+EOF
+(cd "$out" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b step.sp > step.out 2>&1) \
+    || { echo "ldo_step: ngspice failed, see $out/step.out" >&2; exit 1; }
+python3 - "$out/vreg.txt" <<'EOF'
+import sys
+t, v = [], []
+for line in open(sys.argv[1]):
+    f = line.split()
+    if len(f) >= 2:
+        t.append(float(f[0])); v.append(float(f[1]))
+if not t or t[-1] < 299e-6:
+    sys.exit("ldo_step: the run ended early")
+def at(x):
+    return min(range(len(t)), key=lambda i: abs(t[i] - x))
+def edge(t0, t1):
+    i0, i1 = at(t0), at(t1)
+    before = v[at(t0 - 1e-6)]
+    settled = v[i1]
+    seg = v[i0:i1]
+    dev = [x - settled for x in seg]
+    peak = max(abs(x) for x in dev)
+    swings, last = 0, 0
+    for k in range(1, len(dev) - 1):
+        if (dev[k] - dev[k - 1]) * (dev[k + 1] - dev[k]) < 0 and abs(dev[k]) > 0.1 * peak:
+            if last == 0 or (dev[k] > 0) != (last > 0):
+                swings += 1
+                last = dev[k]
+    return before, min(seg), max(seg), settled, swings
+b, lo, hi, s, n = edge(100e-6, 199e-6)
+print(f"undershoot_mv = {(b - lo) * 1e3:.2f}")
+print(f"swings_up = {n}")
+print(f"vreg_30u_v = {s:.4f}")
+b, lo, hi, s, n = edge(200e-6, 299e-6)
+print(f"overshoot_mv = {(hi - b) * 1e3:.2f}")
+print(f"swings_down = {n}")
+print(f"vreg_1u_v = {s:.4f}")
+EOF
