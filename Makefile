@@ -129,10 +129,11 @@ fe-study: $(STUDY_PY) benches/tb_fe.spice
 	$(TOWCAP) fe-study --jobs 2
 	$(STUDY_PY) docs/front_end_plot.py build/fe_study docs/front-end.png
 
-# Bode plots of the LDO's loop gain at 0 and 30 uA (docs/ldo.md), drawn by
-# docs/ldo_bode_plot.py from its own ngspice runs of the schematic.
-ldo-bode: $(STUDY_PY) build/spice/tc_ldo.spice build/spice/tc_ea.spice build/spice/tc_div.spice
-	$(STUDY_PY) docs/ldo_bode_plot.py build/ldo_bode docs/ldo-bode.png 0 30e-6
+# Bode plots of the LDO's loop gain at the worst margin's point (docs/ldo.md),
+# drawn by docs/ldo_bode_plot.py from its own ngspice runs of the merged
+# extraction.
+ldo-bode: $(STUDY_PY) build/merged/tc_ldo.spice
+	$(STUDY_PY) docs/ldo_bode_plot.py build/ldo_bode docs/ldo-bode.png ss_cold 3.6 merged 0 10e-9 30e-6
 
 test:
 	$(TCLSH) tests/all.tcl

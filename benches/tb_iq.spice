@@ -42,7 +42,7 @@ xcreg VREG VSS tc_creg
 XMPP VREG GATE VDC VDC sg13_hv_pmos w=20u l=0.5u ng=2 m=1
 XMBL VREG NB VSS VSS sg13_hv_nmos w=1.2u l=10u ng=1 m=1
 XC1 TAP VSENSE cap_cmim w=11.3u l=11.3u m=1
-XC2 TAP VSS cap_cmim w=15.85u l=15.85u m=1
+XC2 TAP VSS cap_cmim w=15.6u l=15.6u m=1
 .ends
 
 

@@ -1,56 +1,4 @@
-# towcap_flat: the layout generator of a flat analog cell of hv devices
-# and MIM caps, drawn from its record in the sizes file (tc_bias, tc_ea).
-# A cell's generator (layout/<cell>.tcl) sources this file and calls
-#   towcap_layout::run CELL [list towcap_flat::generate SPEC]
-# with SPEC a dict: cell (its name), ports (signoff/towcap.toml's), sub_net
-# (the net of the substrate, which every NMOS body must be) and pair (1 when
-# the record names a common-centroid pair, else 0). It draws every device of
-# the record and nothing else: the nets, sizes and order are the record's,
-# so that the layout follows the tool.
-#
-# The record: dev (name -> {kind mos device D d g s b w_um l_um ng}, w_um
-# per finger, or {kind cap p m w_um l_um} with an optional units, the count
-# of equal MIM units drawn in parallel, 1 when absent), order (every name
-# once) and, with pair 1, pair: four PMOS names in their drawn order, two
-# halves of each of two devices, such as {MP1A MP2A MP2B MP1B}.
-#
-# Floorplan: the PMOS of one bulk net share one n-well inside one closed n+
-# ring tied to that net (a well per net; wells of different nets stand
-# NW.b1 apart); the NMOS, whose bodies are the substrate, stand together
-# inside a closed p+ ring on the substrate's net; each MIM unit is a block
-# of its own with its plates' pins beside it. Each block is one line of
-# devices; the blocks are packed into rows, tallest first, at the row width
-# that takes least area. A closed p+ ring on the substrate's net runs round
-# all of it (architecture section 6). In a line, a device whose drain is
-# the source of the one drawn before stands right of it, so that a series
-# chain is a row of devices and its inner nets stay short.
-#
-# The pair: its four devices stand in a well of their own, in one line in
-# the record's order, as instances of two cells <cell>_unit_<device> (one
-# cell for both halves of a device, named by their names' common prefix),
-# which is how checks/centroid.py finds the units. In the order A B B A and
-# of one size, the halves of each device lie symmetric about the line's
-# middle, so both devices' gate centroids fall on it. The pair's drains are
-# high-impedance nets, so the NMOS block stands right east of its well, one
-# block to the packer, with the NMOS chains on those drains at its west
-# end: the drains' tracks then span the pair and those NMOS only, not the
-# cell.
-#
-# Wiring: as in tc_rect, every source and drain stripe and every gate pad
-# climbs on a Metal2 riser to a Metal3 track of its net over its row; nets
-# whose spans do not overlap share a track. A net in more than one row
-# joins its rows' tracks with a Metal4 spine. A MIM's top plate reaches a
-# track through TopMetal1 and a TopVia1 stack west of the cap, its bottom
-# plate through a Metal5 tab and a Via4 stack east of it. Ports leave on
-# Metal3 at the cell's west or east edge, from the row whose track of the
-# net lies nearest that edge. Minimum wires throughout: these cells carry
-# nA to a few uA, far under the 0.2 mA that hv_frame sizes its wires for.
-#
-# TOWCAP_SIZES names the sizes file (default build/sizes.tcl) and
-# TOWCAP_BUILD the build folder (default build); a run writes
-# <build>/mag/<cell>.mag with its PCells (<cell>_*.mag) and
-# <build>/gds/<cell>.gds. Coordinates are microns on the kit's 5 nm grid;
-# the primitives are layout/lib.tcl's.
+# towcap_flat: the generator of a flat cell of hv devices and MIM caps
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -626,21 +574,50 @@ proc towcap_flat::cap_block {devs pcells key_of name inst} {
 # The blocks: one well per PMOS bulk net in the order the nets first
 # appear (the pair, PAIR's names, in a well of its own where its first
 # device appears, grouped with the NMOS block east of it), the NMOS on
-# SUB_NET, then each cap's units. SUB_GROUPS, when given, parts the NMOS
-# into blocks of their own, each in its own p+ ring: a list of glob
-# patterns per block (a chain's devices are NAME_1 ...); NMOS that no
-# group names form a last block. A cell whose NMOS line would be many
-# times its other blocks' width so keeps its outline near square.
-proc towcap_flat::blocks {devs order pcells key_of sub_net pair {sub_groups {}}} {
+# SUB_NET, then each cap's units. FLOOR holds the spec's floorplan
+# options, each a list of groups of glob patterns (a chain's devices are
+# NAME_1 ...): sub_groups parts the NMOS into blocks of their own, each in
+# its own p+ ring, and NMOS that no group names form a last block;
+# well_groups parts the PMOS of one bulk net into wells of their own, each
+# drawn in its patterns' order. A cell whose lines would be many times its
+# other blocks' width so keeps its outline near square. Caps named by
+# caps_over get no block: the cell draws them over its rows.
+proc towcap_flat::blocks {devs order pcells key_of sub_net pair {floor {}}} {
+    set sub_groups [option $floor sub_groups]
+    set well_groups [option $floor well_groups]
+    set caps_over [option $floor caps_over]
+    set pmos [lmap name $order {
+        set d [dict get $devs $name]
+        expr {[dict get $d kind] eq "mos" && [dict get $d device] eq "sg13_hv_pmos"
+            && $name ni $pair ? $name : [continue]}
+    }]
+    set group_of [dict create]
+    set k 0
+    foreach patterns $well_groups {
+        set part [group_names $pmos $patterns]
+        if {![llength $part]} {
+            error "a PMOS group of the floorplan ($patterns) names no PMOS of the cell"
+        }
+        set nets [lsort -unique [lmap name $part { dict get $devs $name b }]]
+        if {[llength $nets] > 1} {
+            error "a PMOS group of the floorplan ($patterns) holds PMOS of bulk nets [join $nets { and }]; a well is one net's"
+        }
+        foreach name $part { dict set group_of $name [list group [lindex $nets 0] $k $part] }
+        set pmos [lmap name $pmos { expr {$name in $part ? [continue] : $name} }]
+        incr k
+    }
     set wells [dict create]
     set nmos {}
     set caps {}
     foreach name $order {
         set d [dict get $devs $name]
         if {[dict get $d kind] eq "cap"} {
-            lappend caps $name
+            if {$name ni $caps_over} { lappend caps $name }
         } elseif {$name in $pair} {
             dict set wells [list pair [dict get $d b]] $pair
+        } elseif {[dict exists $group_of $name]} {
+            set key [lrange [dict get $group_of $name] 0 2]
+            dict set wells $key [lindex [dict get $group_of $name] 3]
         } elseif {[dict get $d device] eq "sg13_hv_pmos"} {
             dict lappend wells [list well [dict get $d b]] $name
         } else {
@@ -654,22 +631,14 @@ proc towcap_flat::blocks {devs order pcells key_of sub_net pair {sub_groups {}}}
     set near [lsort -unique [lmap name $pair { dict get $devs $name d }]]
     set sub ""
     set extra_subs {}
-    if {[llength $sub_groups]} {
-        set rest $nmos
-        foreach patterns $sub_groups {
-            set part {}
-            foreach name $rest {
-                foreach pat $patterns {
-                    if {[string match $pat $name]} { lappend part $name; break }
-                }
-            }
-            if {![llength $part]} {
-                error "an NMOS group of the floorplan ($patterns) names no NMOS of the cell"
-            }
-            set rest [lmap name $rest { expr {$name in $part ? [continue] : $name} }]
-            lappend extra_subs [sub_block $devs $pcells $key_of $sub_net $part $near]
+    foreach patterns $sub_groups {
+        set matched [group_names $nmos $patterns]
+        set part [lmap name $nmos { expr {$name in $matched ? $name : [continue]} }]
+        if {![llength $part]} {
+            error "an NMOS group of the floorplan ($patterns) names no NMOS of the cell"
         }
-        set nmos $rest
+        set nmos [lmap name $nmos { expr {$name in $part ? [continue] : $name} }]
+        lappend extra_subs [sub_block $devs $pcells $key_of $sub_net $part $near]
     }
     if {[llength $nmos]} {
         set sub [sub_block $devs $pcells $key_of $sub_net $nmos $near]
@@ -691,6 +660,22 @@ proc towcap_flat::blocks {devs order pcells key_of sub_net pair {sub_groups {}}}
     foreach name $caps {
         foreach inst [unit_names $name [dict get $devs $name units]] {
             lappend out [cap_block $devs $pcells $key_of $name $inst]
+        }
+    }
+    return $out
+}
+
+# A floorplan option of the spec's, empty when it gives none.
+proc towcap_flat::option {floor key} {
+    return [expr {[dict exists $floor $key] ? [dict get $floor $key] : {}}]
+}
+
+# The NAMES that the glob PATTERNS match, in the patterns' order.
+proc towcap_flat::group_names {names patterns} {
+    set out {}
+    foreach pat $patterns {
+        foreach name $names {
+            if {[string match $pat $name] && $name ni $out} { lappend out $name }
         }
     }
     return $out
@@ -721,13 +706,26 @@ proc towcap_flat::gap {a b} {
 }
 
 # Blocks into rows of at most width_um, tallest first (then widest), each
-# into the first row with room for it. Returns a list of rows, each a list
-# of {block x} with x the block's west edge from 0.
-proc towcap_flat::fill_rows {blocks width_um} {
+# into the first row with room for it, after the blocks of FIXED (a list
+# of rows from the bottom, each a list of blocks west to east). Returns a
+# list of rows, each a list of {block x} with x the block's west edge from
+# 0.
+proc towcap_flat::fill_rows {blocks width_um {fixed {}}} {
     set by_size [lsort -real -decreasing -index 2 [lsort -real -decreasing -index 1 \
         [lmap b $blocks { list $b [dict get $b x1] [expr {[dict get $b yhi] - [dict get $b ylo]}] }]]]
     set rows {}
     set ends {}
+    foreach line $fixed {
+        set row {}
+        set x 0.0
+        foreach b $line {
+            if {[llength $row]} { set x [expr {$x + [gap [lindex $row end 0] $b]}] }
+            lappend row [list $b $x]
+            set x [expr {$x + [dict get $b x1]}]
+        }
+        lappend rows $row
+        lappend ends $x
+    }
     foreach item $by_size {
         lassign $item b w
         set placed 0
@@ -768,21 +766,26 @@ proc towcap_flat::rows_area {rows} {
     return [expr {$w * $h}]
 }
 
-# The rows: no narrower than the widest block (a well is one line), and of
-# the widths tried up to row_stretch_max times that, the one whose rows
-# take least area; a tall block then shares its row with the other tall
-# ones where it can. Each block's x is moved to start at x0_um.
-proc towcap_flat::pack_rows {blocks x0_um} {
+# The rows: no narrower than the widest block (a well is one line) or
+# the widest row of FIXED (see fill_rows), and of the widths tried up to
+# row_stretch_max times that, the one whose rows take least area; a tall
+# block then shares its row with the other tall ones where it can. Each
+# block's x is moved to start at x0_um.
+proc towcap_flat::pack_rows {blocks x0_um {fixed {}}} {
     variable row_stretch_max
     variable row_stretch_step
     set widest 0.0
     foreach b $blocks {
         set widest [expr {max($widest, [dict get $b x1])}]
     }
+    foreach row [fill_rows {} 0.0 $fixed] {
+        lassign [lindex $row end] b x
+        set widest [expr {max($widest, $x + [dict get $b x1])}]
+    }
     set best ""
     set n [expr {round(($row_stretch_max - 1.0) / $row_stretch_step)}]
     for {set k 0} {$k <= $n} {incr k} {
-        set rows [fill_rows $blocks [expr {$widest * (1.0 + $k * $row_stretch_step)}]]
+        set rows [fill_rows $blocks [expr {$widest * (1.0 + $k * $row_stretch_step)}] $fixed]
         set area [rows_area $rows]
         if {$best eq "" || $area < [lindex $best 0] - 1e-6} {
             set best [list $area $rows]
@@ -792,6 +795,45 @@ proc towcap_flat::pack_rows {blocks x0_um} {
         lassign $item b x
         list $b [snap [expr {$x + $x0_um}]]
     }}]
+}
+
+# The devices a block holds, a group's parts' too.
+proc towcap_flat::block_devices {b} {
+    if {[dict get $b kind] eq "group"} {
+        return [concat {*}[lmap part [dict get $b parts] { block_devices [lindex $part 0] }]]
+    }
+    return [lmap dev [dict get $b devs] { dict get $dev name }]
+}
+
+# The spec's rows (lists of device names, from the bottom) as rows of the
+# blocks that hold them: {fixed rest}, the fixed rows for pack_rows and
+# the blocks no row names.
+proc towcap_flat::fixed_rows {cell blocks rows} {
+    set fixed {}
+    set taken {}
+    foreach line $rows {
+        set row {}
+        foreach name $line {
+            set k -1
+            for {set i 0} {$i < [llength $blocks]} {incr i} {
+                if {$name in [block_devices [lindex $blocks $i]]} { set k $i; break }
+            }
+            if {$k < 0} {
+                error "the floorplan of $cell names $name in its rows, which no block of the cell holds"
+            }
+            if {$k in $taken} {
+                error "the floorplan of $cell names the block of $name twice in its rows"
+            }
+            lappend taken $k
+            lappend row [lindex $blocks $k]
+        }
+        lappend fixed $row
+    }
+    set rest {}
+    for {set i 0} {$i < [llength $blocks]} {incr i} {
+        if {$i ni $taken} { lappend rest [lindex $blocks $i] }
+    }
+    return [list $fixed $rest]
 }
 
 # --- nets over the rows -----------------------------------------------------
@@ -840,14 +882,21 @@ proc towcap_flat::row_spans {row} {
 }
 
 # For each port, the row and edge it leaves by: of the rows whose track
-# holds the net, the one whose span lies nearest an edge. Extends that
-# span to the edge. Returns {spans exits}; exits: port -> {row side}.
-proc towcap_flat::port_exits {ports spans edge_w edge_e} {
+# holds the net, the one whose span lies nearest an edge; a port of BESIDE
+# (port -> {row x}, a device's row and centre) leaves from that row by the
+# edge nearer that x. Extends that span to the edge. Returns {spans
+# exits}; exits: port -> {row side}.
+proc towcap_flat::port_exits {ports spans edge_w edge_e {beside {}}} {
     set exits [dict create]
     foreach p $ports {
         set best ""
-        for {set r 0} {$r < [llength $spans]} {incr r} {
-            if {![dict exists [lindex $spans $r] $p]} { continue }
+        set rows [lsearch -all [lmap sp $spans { dict exists $sp $p }] 1]
+        if {[dict exists $beside $p]} {
+            lassign [dict get $beside $p] r x
+            set best [list $r [expr {$x - $edge_w <= $edge_e - $x ? "w" : "e"}]]
+            set rows {}
+        }
+        foreach r $rows {
             lassign [dict get [lindex $spans $r] $p] a b
             foreach {side len} [list w [expr {$a - $edge_w}] e [expr {$edge_e - $b}]] {
                 if {$best eq "" || $len < [lindex $best 2] - 1e-9} {
@@ -950,6 +999,40 @@ proc towcap_flat::track_heights {n top_um} {
     return $out
 }
 
+# Heights of N tracks in a row whose cores stand on y = 0 and whose
+# blocks reach up to hi_um: of the places over the cores, the one whose
+# risers from POINTS ({net x y0 y1}, on tracks TRACK_OF) are shortest in
+# sum, the lowest of equals: over the cores, off the rings' Metal1 under
+# them. A row whose tracks need more than that height takes
+# track_heights' instead.
+proc towcap_flat::riser_band {n hi_um points track_of} {
+    variable track_um
+    variable track_pitch_um
+    set first [expr {$track_um / 2.0}]
+    set last [expr {$hi_um - $track_um / 2.0 - ($n - 1) * $track_pitch_um}]
+    if {$last < $first} {
+        return [track_heights $n $hi_um]
+    }
+    set step [expr {10 * [grid_um]}]
+    set best ""
+    for {set y0 $first} {$y0 <= $last + 1e-9} {set y0 [expr {$y0 + $step}]} {
+        set sum 0.0
+        foreach p $points {
+            lassign $p net - py0 py1
+            set y [expr {$y0 + [dict get $track_of $net] * $track_pitch_um}]
+            set sum [expr {$sum + max(0.0, $py0 - $y, $y - $py1)}]
+        }
+        if {$best eq "" || $sum < [lindex $best 0] - 1e-9} {
+            set best [list $sum $y0]
+        }
+    }
+    set out {}
+    for {set t 0} {$t < $n} {incr t} {
+        lappend out [snap [expr {[lindex $best 1] + $t * $track_pitch_um}]]
+    }
+    return $out
+}
+
 # --- drawing ----------------------------------------------------------------
 
 # A block's devices, gate pads, ring and n-well at (x, y); a group's parts.
@@ -1034,10 +1117,122 @@ proc towcap_flat::draw_spine {x_um ys} {
     paint_um m4 [expr {$x_um - $h}] [expr {[lindex $ys 0] - $h}] [expr {$x_um + $h}] [expr {[lindex $ys end] + $h}]
 }
 
+# --- floorplan options ------------------------------------------------------
+
+# SPEC's port_beside (port -> device) and caps_over (caps) against the
+# record DEVS of PATH: each port one of the cell's, each device on its
+# port's net, each cap a cap of the record.
+proc towcap_flat::check_floor {spec path devs} {
+    set cell [dict get $spec cell]
+    dict for {p name} [option $spec port_beside] {
+        if {$p ni [dict get $spec ports]} {
+            error "the floorplan of $cell sets port $p beside $name, but $p is no port of $cell"
+        }
+        if {![dict exists $devs $name]} {
+            error "the floorplan of $cell sets port $p beside $name, which is no device of $path"
+        }
+        if {$p ni [terminals [dict get $devs $name]]} {
+            error "the floorplan of $cell sets port $p beside $name, which is not on $p in $path"
+        }
+    }
+    foreach name [option $spec caps_over] {
+        if {![dict exists $devs $name] || [dict get $devs $name kind] ne "cap"} {
+            error "the floorplan of $cell draws $name over its rows, but $name is no cap of $path"
+        }
+    }
+}
+
+# Each device's row and the x of its core's centre: name -> {row x}.
+proc towcap_flat::device_places {rows} {
+    set out [dict create]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        foreach item [lindex $rows $r] {
+            lassign $item b x
+            set parts [expr {[dict get $b kind] eq "group" ? [dict get $b parts] : [list [list $b 0.0]]}]
+            foreach part $parts {
+                lassign $part pb dx
+                foreach dev [dict get $pb devs] {
+                    set xc [expr {$x + $dx + [dict get $dev dx_um]}]
+                    if {[dict exists $dev core]} {
+                        lassign [dict get $dev core] c0 - c1 -
+                        set xc [expr {$xc + ($c0 + $c1) / 2.0}]
+                    }
+                    dict set out [dict get $dev name] [list $r $xc]
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# The caps NAMES drawn over ROW, the bottom row: each unit a cap block
+# marked over, side by side and ending at X_EAST_UM where they fit. Their
+# pins take the row's tracks; their plates stand on its cores' line and
+# may reach over the rows above, where only caps hold Metal5 and
+# TopMetal1. Returns {row x_east}.
+proc towcap_flat::over_row {row names devs pcells key_of x_east_um} {
+    variable sub_clear_um
+    variable cap_gap_um
+    set caps {}
+    foreach name $names {
+        foreach inst [unit_names $name [dict get $devs $name units]] {
+            set b [cap_block $devs $pcells $key_of $name $inst]
+            dict set b over 1
+            lappend caps $b
+        }
+    }
+    if {![llength $caps]} { return [list $row $x_east_um] }
+    set w [expr {-$cap_gap_um}]
+    foreach b $caps { set w [expr {$w + $cap_gap_um + [dict get $b x1]}] }
+    set x [snap [expr {max($sub_clear_um, $x_east_um - $w)}]]
+    foreach b $caps {
+        lappend row [list $b $x]
+        set x [snap [expr {$x + [dict get $b x1] + $cap_gap_um}]]
+    }
+    return [list $row [expr {max($x_east_um, $x - $cap_gap_um)}]]
+}
+
 # --- the cell ---------------------------------------------------------------
 
-# Draws the cell of SPEC (see the head of this file) from SIZES_FILE into
-# BUILD's mag and gds folders.
+# Draws the cell of SPEC from its record in SIZES_FILE into BUILD's mag
+# and gds folders: every device of the record and nothing else. A cell's
+# generator (layout/<cell>.tcl, tc_bias and tc_ea) calls it through
+# towcap_layout::run.
+#
+# The record: dev (name -> {kind mos device D d g s b w_um l_um ng}, w_um
+# per finger, or {kind cap p m w_um l_um} with an optional units, the
+# count of equal MIM units in parallel), order (every name once) and, with
+# pair 1, pair: four PMOS in their drawn order, two halves of each of two
+# devices, such as {MP1A MP2A MP2B MP1B}.
+#
+# SPEC: cell, ports (signoff/towcap.toml's), sub_net (the substrate's net,
+# every NMOS body's), pair (1 or 0) and the floorplan's options:
+#   sub_groups    NMOS blocks of their own (blocks)
+#   well_groups   PMOS wells of their own, one bulk net each (blocks)
+#   rows          rows from the bottom, each a list of devices whose
+#                 blocks stand first in it, west to east (fixed_rows)
+#   caps_over     caps drawn over the bottom row (over_row)
+#   quiet_nets    nets on a track of their own, an empty track beside
+#   port_beside   port -> device: the port leaves from the device's row by
+#                 the edge nearer it
+#   short_risers  1: each row's tracks where its risers are shortest
+#                 (riser_band), its quiet tracks under the others
+#
+# Floorplan: each block is one line of devices in a closed tap ring, a
+# well per PMOS bulk net and the NMOS in a p+ ring on sub_net, and each
+# MIM unit a block with its pins beside it; the blocks fill rows, tallest
+# first, at the width that takes least area, inside a p+ ring on sub_net.
+# The pair stands in a well of its own in the record's order, as
+# instances of <cell>_unit_<device>, which checks/centroid.py finds; the
+# NMOS block stands right east of it with the chains on the pair's drains
+# first, so that those high-impedance tracks stay short.
+#
+# Wiring: every stripe and gate pad rises on Metal2 to a Metal3 track of
+# its net over its row; nets whose spans do not overlap share a track; a
+# net in more than one row joins its tracks with a Metal4 spine. A cap's
+# top plate reaches its track through TopMetal1 and a TopVia1 stack west
+# of it, its bottom plate through a Metal5 tab east of it. Minimum wires
+# throughout: these cells carry nA to a few uA.
 proc towcap_flat::generate {spec sizes_file build} {
     variable track_um
     variable track_gap_um
@@ -1059,18 +1254,23 @@ proc towcap_flat::generate {spec sizes_file build} {
     lassign [read_sizes $spec $sizes_file] devs order pair
     lassign $pair pair_names pair_units
     load $cell -silent
+    check_floor $spec $sizes_file $devs
     lassign [stage_pcells $cell $devs $order $pair_units] pcells key_of
 
     # The p+ ring's inner edge is x = 0 and y = 0; the rows stand
     # sub_clear_um inside it.
-    set sub_groups [expr {[dict exists $spec sub_groups] ? [dict get $spec sub_groups] : {}}]
-    set quiet_nets [expr {[dict exists $spec quiet_nets] ? [dict get $spec quiet_nets] : {}}]
-    set rows [pack_rows [blocks $devs $order $pcells $key_of $sub_net $pair_names $sub_groups] $sub_clear_um]
+    set quiet_nets [option $spec quiet_nets]
+    set short_risers [expr {[option $spec short_risers] eq "1"}]
+    set blocks [blocks $devs $order $pcells $key_of $sub_net $pair_names $spec]
+    lassign [fixed_rows $cell $blocks [option $spec rows]] fixed blocks
+    set rows [pack_rows $blocks $sub_clear_um $fixed]
     set x_east 0.0
     foreach row $rows {
         lassign [lindex $row end] b x
         set x_east [expr {max($x_east, $x + [dict get $b x1])}]
     }
+    lassign [over_row [lindex $rows 0] [option $spec caps_over] $devs $pcells $key_of $x_east] row0 x_east
+    lset rows 0 $row0
     set x_in1 [snap_up [expr {$x_east + $sub_clear_um}]]
     # The cell's edges are where Magic's pSD ends round the p+ ring.
     set edge_w [expr {-$ring_diff_um - $psd_over_ring_um}]
@@ -1079,7 +1279,9 @@ proc towcap_flat::generate {spec sizes_file build} {
     # Spans, ports and spines over x first: they set each row's tracks,
     # and the tracks its height.
     set spans [lmap row $rows { row_spans $row }]
-    lassign [port_exits $ports $spans $edge_w $edge_e] spans exits
+    set places [device_places $rows]
+    set beside [dict map {p name} [option $spec port_beside] { dict get $places $name }]
+    lassign [port_exits $ports $spans $edge_w $edge_e $beside] spans exits
     set blocked {}
     foreach row $rows {
         foreach p [lindex [row_items $row 0] 2] {
@@ -1104,25 +1306,41 @@ proc towcap_flat::generate {spec sizes_file build} {
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]
         # A quiet net (the spec's quiet_nets, a high-impedance node that
-        # other nets must not couple into) takes a track of its own above
-        # the others, with an empty track between.
+        # other nets must not couple into) takes a track of its own with an
+        # empty track between it and the others: above them, or with
+        # short_risers below them.
         set row_spans [lindex $spans $r]
         set quiet [lmap q $quiet_nets { expr {[dict exists $row_spans $q] ? $q : [continue]} }]
         lassign [towcap_layout::pack_tracks [dict remove $row_spans {*}$quiet] $track_gap_um] track_of n
-        foreach q $quiet {
-            dict set track_of $q [expr {$n + 1}]
-            incr n 2
+        if {$short_risers} {
+            set track_of [dict map {net t} $track_of { expr {$t + 2 * [llength $quiet]} }]
+            set k 0
+            foreach q $quiet {
+                dict set track_of $q $k
+                incr k 2
+            }
+            incr n [expr {2 * [llength $quiet]}]
+        } else {
+            foreach q $quiet {
+                dict set track_of $q [expr {$n + 1}]
+                incr n 2
+            }
         }
         set top 0.0
         set lo 0.0
         set hi 0.0
         foreach item $row {
             set b [lindex $item 0]
+            if {[dict exists $b over]} { continue }
             set top [expr {max($top, [dict get $b top])}]
             set lo [expr {min($lo, [dict get $b ylo])}]
             set hi [expr {max($hi, [dict get $b yhi])}]
         }
-        set ty [track_heights $n $top]
+        if {$short_risers} {
+            set ty [riser_band $n $hi [lindex [row_items $row 0] 0] $track_of]
+        } else {
+            set ty [track_heights $n $top]
+        }
         set lo [expr {min($lo, [lindex $ty 0] - $track_um / 2.0)}]
         set hi [expr {max($hi, [lindex $ty end] + $track_um / 2.0)}]
         foreach p [lindex [row_items $row 0] 2] {
@@ -1139,7 +1357,14 @@ proc towcap_flat::generate {spec sizes_file build} {
         lappend row_track_y [lmap y $ty { expr {$y + $y_dev} }]
         set y_low [expr {$y_dev + $hi + $row_gap_um}]
     }
-    set y_in1 [snap_up [expr {$y_low - $row_gap_um + $sub_clear_um}]]
+    set y_top [expr {$y_low - $row_gap_um}]
+    foreach item [lindex $rows 0] {
+        lassign $item b
+        if {[dict exists $b over]} {
+            set y_top [expr {max($y_top, [lindex $row_y 0] + [dict get $b yhi])}]
+        }
+    }
+    set y_in1 [snap_up [expr {$y_top + $sub_clear_um}]]
 
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]

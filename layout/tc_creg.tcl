@@ -409,8 +409,10 @@ proc tc_creg::generate {sizes_file build} {
     lassign [draw_vss $unit $ring $gr $p $u0] x_vss y_vss
     lassign [draw_vreg $unit $strips $ring $gr $p $u0] x_vreg y_vreg
     lassign [edges $ring] ex0 ey0 ex1 ey1
-    port [dict get $sizes bottom] w $ex0 $x_vss $y_vss
+    # Ports in the symbol's order, top plate first: tc_ldo joins a
+    # sub-cell's ports to its nets by that order
     port [dict get $sizes top] e $ex1 $x_vreg $y_vreg
+    port [dict get $sizes bottom] w $ex0 $x_vss $y_vss
 
     towcap_layout::write_cell $cell [list $ex0 $ey0 $ex1 $ey1] $sizes_file $mag_dir $gds_dir
     set fingers [expr {$units * [dict get $sizes rows] * [dict get $sizes columns]}]

@@ -1,77 +1,33 @@
-# tc_ldo: layout generator for the LDO of TOWCAP. It draws the sizes
-# file's tc_ldo record: the sub-cells of its subcells entry (instance ->
-# {cell nets}, the nets on the cell's ports in port order) as instances of
-# their own generators' .mag files, and its own devices (dev and order, as
-# in tc_bias: MOS and MIM caps, a cap of `units` equal units in parallel).
+# tc_ldo: layout generator for the LDO
 #
-# Floorplan: one row of blocks over a channel of Metal3 tracks, and under
-# the channel the caps of more than one unit, each an array. A MOS block
-# whose gate is on a sub-cell's west or east port stands beside that edge
-# (today both: tc_ea's GATE and NB ports are on its west edge, GATE the
-# lower, so the pass device's well stands next to tc_ea), and a gate that
-# meets nothing else rises straight to its port (direct_joins):
-#
-#   +------------------------ p+ ring, VSS ------------------------+
-#   | [NMOS ring] [PMOS well] [tc_ea] [tc_div] [C1] [C2]   top row |
-#   | ====================== Metal3 tracks ======================= |
-#   | [CREG: units in rows under the channel]           bottom row |
-#   +--------------------------------------------------------------+
-#
-# A sub-cell block is the instance with the Metal4 drops of its ports
-# beside it: each port label (Metal3, at the cell's west, east or south
-# edge, lib.tcl's label_port) gets a Metal3 stub out of the cell and a
-# Metal4 drop down to its net's track. The PMOS of one bulk net share an
-# n-well inside an n+ ring tied to that net, the NMOS a p+ ring on VSS
-# (as in tc_bias); their stripes and gate pads reach the tracks on Metal2
-# risers, their rings on a riser from the ring's south-west corner. A cap
-# is an array of the kit's cap_cmim units at the MIM spacing, plates joined
-# as in tc_cin, with its top plate's pin west of it (TopMetal1 and a
-# TopVia1 stack) and its bottom plate's pin east of it (a Metal5 tab and a
-# Via4 stack), both on the row of units that faces the channel, which is
-# always a full row. Across the channel only Metal2, Metal4, Metal5 and
-# TopMetal1 run vertically, each on its own via at its own track; the
-# bottom row is moved east until its pins stand clear of the top row's
-# drops and pins. Nets whose spans do not overlap share a track. Ports
-# leave on Metal3 at the cell's west or east edge, whichever is nearer the
-# net's span; the p+ ring round everything is tied to VSS where VSS leaves.
-# The number of array columns is the one that gives the least area.
-#
-# Run from the project root, after the sub-cells are made:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tc_ldo.tcl
-# TOWCAP_SIZES names the sizes file (default build/sizes.tcl) and
-# TOWCAP_BUILD the build folder (default build); the sub-cells are read
-# from <build>/mag, and the script writes <build>/mag/tc_ldo.mag with its
-# PCells (tc_ldo_*.mag), leaving the sub-cells' files as they were, and
-# <build>/gds/tc_ldo.gds. Coordinates are microns on the kit's 5 nm grid;
-# the primitives are layout/lib.tcl's.
+#   +--------------------------- p+ ring, VSS ----------------------------+
+#   | [tc_div, C1 C2 over it] [MPP] [tc_ea] [MBL]                top row  |
+#   | ======================== Metal3 tracks ============================ |
+#   | [tc_creg]                                                bottom row |
+#   +---------------------------------------------------------------------+
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-# Its own devices' records are read and checked as flat cells' are.
 source [file join [file dirname [file normalize [info script]]] flat_cell.tcl]
 
 namespace eval tc_ldo {
     namespace import ::towcap_layout::*
     variable cell tc_ldo
-    # The cell's ports (signoff/towcap.toml), and the net of the substrate,
-    # which every NMOS body must be.
+    # The cell's ports (signoff/towcap.toml) and the substrate's net
     variable ports {VDC VREF VREG VSENSE VSS}
     variable sub_net VSS
 
-    # The rules, wires and rings of every hv cell (lib.tcl, hv_frame), and
-    # what this floorplan adds.
+    # Floorplan: the top row's sub-cells west to east, the sub-cell under
+    # the channel, and caps drawn over a sub-cell of the top row
+    variable top_cells {tc_div tc_ea}
+    variable bottom_cell tc_creg
+    variable caps_over {tc_div {C1 C2}}
+
+    # Rules, wires and rings of every hv cell, and this floorplan's
     towcap_layout::hv_frame [namespace current]
     variable dev_gap_um 0.30      ;# devices side by side in one line
-    # Between two blocks of the top row or of the bottom row: NW.b1, the
-    # widest rule between any two, which also keeps two blocks' TopMetal1
-    # TM1.b (1.64) apart.
+    # Between two blocks of a row: NW.b1, the widest rule between any two,
+    # which also keeps two blocks' TopMetal1 TM1.b (1.64) apart.
     variable block_gap_um 1.80
-    variable mim_space_um 0.60    ;# MIM.b
-    # A cap's pins, as in tc_bias: the top plate's stack stands
-    # cap_pin_gap_um west of the Metal5 plate (its Metal5 pad 0.64 from the
-    # plate, its TopVia1 past 1.117 from the Vmim), the bottom plate's
-    # cap_tab_um east of it (its Via4 1.0 from the MIM, MIM.i 0.81).
-    variable cap_pin_gap_um 0.95
-    variable cap_tab_um 0.40
     variable m6_width_um 1.64     ;# TM1.a
     variable m6_space_um 1.64     ;# TM1.b
     # Metal4 drops from a sub-cell's ports: 0.3 wide at 0.7 pitch (M4.b
@@ -83,12 +39,10 @@ namespace eval tc_ldo {
     variable south_stub_um 0.40
     # From the top row to the nearest track's centre: a TopMetal1 pad of a
     # pin (0.82 half) stays TM1.b from a sub-cell's TopMetal1 at least
-    # sub_clear_um plus a ring inside its edge. From the bottom row's plates
-    # to the nearest track: that pad stays TM1.b from the array's TopMetal1.
+    # sub_clear_um plus a ring inside its edge. From the bottom row to the
+    # nearest track: that pad stays TM1.b from tc_creg's plates.
     variable channel_top_um 1.60
     variable channel_bottom_um 2.00
-    # A bottom-row pin to a top-row drop or pin that crosses its tracks.
-    variable pin_clear_um 1.70
 }
 
 # --- the sizes --------------------------------------------------------------
@@ -104,6 +58,12 @@ proc tc_ldo::read_sizes {path} {
     set order [dict get $rec order]
     set spec [dict create cell $cell ports $ports sub_net $sub_net pair 0]
     set out [towcap_flat::read_devices $spec $path [dict get $rec dev] $order]
+    foreach name $order {
+        set d [dict get $out $name]
+        if {[dict get $d kind] eq "cap" && [dict get $d units] != 1} {
+            error "cap $name of $cell in $path has [dict get $d units] units; $cell draws each cap as one MIM"
+        }
+    }
     set subs [check_subcells $path [dict get $rec subcells]]
     set nets [concat {*}[lmap name $order { towcap_flat::terminals [dict get $out $name] }]]
     dict for {inst s} $subs {
@@ -114,7 +74,35 @@ proc tc_ldo::read_sizes {path} {
             error "port $p of $cell meets no device or sub-cell of $path"
         }
     }
+    check_floor $path $out $subs
     return [list $out $order $subs]
+}
+
+# The floorplan against the record: each sub-cell's cell has a place,
+# and each cap drawn over a sub-cell is a cap of the record over a cell
+# that the record places.
+proc tc_ldo::check_floor {path devs subs} {
+    variable cell
+    variable top_cells
+    variable bottom_cell
+    variable caps_over
+    set cells [lmap s [dict values $subs] { dict get $s cell }]
+    dict for {inst s} $subs {
+        set sc [dict get $s cell]
+        if {$sc ni $top_cells && $sc ne $bottom_cell} {
+            error "sub-cell $inst of $cell in $path is a $sc, which the floorplan places nowhere"
+        }
+    }
+    dict for {sc names} $caps_over {
+        foreach name $names {
+            if {![dict exists $devs $name] || [dict get $devs $name kind] ne "cap"} {
+                error "the floorplan draws $name over $sc, but $name is no cap of $cell in $path"
+            }
+            if {$sc ni $cells} {
+                error "the floorplan draws $name over $sc, which no sub-cell of $cell in $path is"
+            }
+        }
+    }
 }
 
 # The subcells entry: instance -> {cell {nets in port order}}. Returns
@@ -219,14 +207,11 @@ proc tc_ldo::port_side {sc p bbox} {
 # or cap. points are its ways to the tracks, each a list that starts with
 # its type and net:
 #   riser net x y0 y1     Metal2 already over y0..y1, risen to the track
-#   drop net x y side     a Metal4 drop from a via3 at y down to the track,
-#                         from a sub-cell's port on its side (w, e or s)
+#   drop net x y side     a Metal4 drop from a via3 at y to the track, from
+#                         a sub-cell's port on its side (w, e or s)
 #   tie net x y           a ring's Metal1 at (x, y), tied with ring_tie_m3
 #   pin net x side box    a cap's pin (side top or bottom) whose plate is
 #                         the TopMetal1 (top) or Metal5 (bottom) box
-# zones are the spans of x ({x0 x1}) where it crosses the channel on
-# Metal4, Metal5 or TopMetal1.
-
 
 # The MOS NAMES in one line inside one closed tap ring, CLEAR_UM from the
 # devices to the ring's inner edge and OVER_UM of well or implant past its
@@ -272,24 +257,9 @@ proc tc_ldo::mos_block {devs pcells key_of kind net names clear_um over_um} {
     lassign $inner ix0 iy0 ix1 iy1
     lappend points [list tie $net [expr {$ix0 - $ring_diff_um / 2.0}] [expr {$iy0 - $ring_diff_um / 2.0}]]
     set outer [list 0.0 0.0 [expr {$ix1 + $o}] [expr {$iy1 + $o}]]
-    return [dict create kind $kind net $net devs $placed points $points zones {} \
+    return [dict create kind $kind net $net devs $placed points $points \
         ring $inner nwell [expr {$kind eq "well" ? $outer : {}}] \
         x1 [lindex $outer 2] h [lindex $outer 3]]
-}
-
-# The rows of an array of UNITS in NCOLS columns, from the south: when the
-# channel is to the south (FACING s) the full rows come first and a short
-# row last; facing north the short row comes first.
-proc tc_ldo::array_rows {units ncols facing} {
-    set nrows [expr {($units + $ncols - 1) / $ncols}]
-    set per_row {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        lappend per_row [expr {min($ncols, $units - $r * $ncols)}]
-    }
-    if {$facing eq "n"} {
-        set per_row [lreverse $per_row]
-    }
-    return $per_row
 }
 
 # A box {x0 y0 x1 y1} moved by (dx, dy).
@@ -298,54 +268,59 @@ proc tc_ldo::moved {box dx dy} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# The cap NAME as an array of its units in NCOLS columns, its pins on the
-# row that faces the channel (FACING s: the channel is south of it). The
-# top plate's pin stands west of the array, the bottom plate's east.
-proc tc_ldo::cap_block {d pc name ncols facing} {
-    variable m6_width_um
-    variable m6_space_um
-    variable cap_pin_gap_um
-    variable cap_tab_um
-    variable mim_space_um
-    variable pad_um
-    set per_row [array_rows [dict get $d units] $ncols $facing]
-    lassign [dict get $pc mim] ix0 iy0 ix1 iy1
-    lassign [dict get $pc m5] mx0 my0 mx1 my1
-    set pitch_x [snap [expr {$ix1 - $ix0 + $mim_space_um}]]
-    set pitch_y [snap [expr {$iy1 - $iy0 + $mim_space_um}]]
-    set x_top [expr {$m6_width_um / 2.0}]
-    set dx [snap [expr {$x_top + $cap_pin_gap_um - $mx0}]]
-    set dy [snap [expr {-$my0}]]
-    set units {}
-    for {set r 0} {$r < [llength $per_row]} {incr r} {
-        for {set c 0} {$c < [lindex $per_row $r]} {incr c} {
-            lappend units [list $r $c [expr {$dx + $c * $pitch_x}] [expr {$dy + $r * $pitch_y}]]
-        }
+# The cap NAME, one MIM unit with its top plate's pin west of it and its
+# bottom plate's east, as flat_cell draws a cap: dev is the unit's placed
+# record, points its pins.
+proc tc_ldo::cap_block {devs pcells key_of name} {
+    set b [towcap_flat::cap_block $devs $pcells $key_of $name $name]
+    set dev [lindex [dict get $b devs] 0]
+    set points {}
+    foreach p [dict get $b pins] {
+        lassign $p net x side
+        set box [moved [dict get $dev [expr {$side eq "top" ? "tm1" : "m5"}]] \
+            [dict get $dev dx_um] [dict get $dev dy_um]]
+        lappend points [list pin $net $x $side $box]
     }
-    set nrows [llength $per_row]
-    set r_pin [expr {$facing eq "s" ? 0 : $nrows - 1}]
-    set k [lindex $per_row $r_pin]
-    set ry [expr {$dy + $r_pin * $pitch_y}]
-    set tm1 [moved [dict get $pc tm1] $dx $ry]
-    set m5 [moved [dict get $pc m5] [expr {$dx + ($k - 1) * $pitch_x}] $ry]
-    set x_bot [expr {[lindex $m5 2] + $cap_tab_um}]
-    set half_m4 [expr {ceil(sqrt([dict get $::towcap_layout::min_area_um2 m4]) / 0.01 - 1e-6) * 0.005}]
-    set x1 [expr {$x_bot + max($half_m4, $pad_um / 2.0)}]
-    set points [list [list pin [dict get $d p] $x_top top $tm1] [list pin [dict get $d m] $x_bot bottom $m5]]
-    set zones [list [list [expr {$x_top - $m6_width_um / 2.0}] [expr {[lindex $tm1 0] + $m6_width_um}]] \
-        [list [expr {[lindex $m5 2] - $pad_um}] [expr {$x_bot + [via_pad_um via5] / 2.0}]]]
-    set ncols_drawn [tcl::mathfunc::max {*}$per_row]
-    return [dict create kind cap name $name cell [dict get $pc cell] units $units \
-        per_row $per_row pitch_x $pitch_x pitch_y $pitch_y pc $pc dx $dx dy $dy \
-        points $points zones $zones ncols $ncols_drawn \
-        x1 $x1 h [expr {($nrows - 1) * $pitch_y + $my1 - $my0}]]
+    return [dict create kind cap name $name dev $dev points $points \
+        x1 [dict get $b x1] h [dict get $b yhi]]
+}
+
+# The caps CAPS (cap blocks) over the sub-cell block SB: side by side,
+# the last ending at the cell's east edge, their plates on its south
+# edge. Only Metal5 and up of theirs stand over the cell, and their pins'
+# plates reach down past it to the tracks. Returns SB with the caps
+# ({block dx dy} each) and their pins among its points.
+proc tc_ldo::with_caps {sb caps} {
+    variable block_gap_um
+    lassign [dict get $sb edges] edge_w edge_s edge_e
+    set w [expr {-$block_gap_um}]
+    foreach b $caps { set w [expr {$w + $block_gap_um + [dict get $b x1]}] }
+    if {$w > $edge_e - $edge_w + 1e-6} {
+        error "the caps [lmap b $caps { dict get $b name }] are [format %.2f $w] um wide side by side, wider than [dict get $sb cell]"
+    }
+    set x [snap [expr {$edge_e - $w}]]
+    set points [dict get $sb points]
+    set placed {}
+    foreach b $caps {
+        lappend placed [list $b $x $edge_s]
+        foreach p [dict get $b points] {
+            lassign $p type net px side box
+            lappend points [list pin $net [expr {$px + $x}] $side [moved $box $x $edge_s]]
+        }
+        set x [snap [expr {$x + [dict get $b x1] + $block_gap_um}]]
+    }
+    dict set sb caps $placed
+    dict set sb points $points
+    dict set sb h [expr {max([dict get $sb h], $edge_s + [tcl::mathfunc::max {*}[lmap b $caps { dict get $b h }]])}]
+    return $sb
 }
 
 # A sub-cell INST of cell SC (INFO: read_subcells' record), its port nets
 # NETS in port order, with its ports' stubs and drops. A port on the east
 # or west edge gets a Metal3 stub to its drop beside the cell, the lowest
 # port the drop nearest the cell; a south port a stub down to its drop
-# under the cell.
+# under the cell. A drop runs on Metal4 from the stub to its net's track,
+# down from the top row or up from the bottom row.
 proc tc_ldo::sub_block {inst sc nets info} {
     variable drop_um
     variable drop_pitch_um
@@ -373,7 +348,6 @@ proc tc_ldo::sub_block {inst sc nets info} {
     set edge_e [expr {$ox + $bx1 - $bx0}]
     set edge_s $oy
     set points {}
-    set zones {}
     set stubs {}
     foreach side {w e s} {
         set k 0
@@ -401,29 +375,47 @@ proc tc_ldo::sub_block {inst sc nets info} {
                 }
             }
             lappend points [list drop $net $x $y $side]
-            lappend zones [list [expr {$x - $drop_um / 2.0}] [expr {$x + $drop_um / 2.0}]]
             incr k
         }
     }
     return [dict create kind sub name $inst cell $sc at [list $ox $oy] stubs $stubs \
-        points $points zones $zones \
+        points $points caps {} edges [list $edge_w $edge_s $edge_e] \
         x1 [expr {$edge_e + [dict get $zone e] + $psd_over_ring_um}] \
         h [expr {$by1 - $by0 + 2 * $psd_over_ring_um}]]
 }
 
-# The top row's blocks: the sub-cells in the record's order, one well per
-# PMOS bulk net and the NMOS placed among them by beside_gates, then each
-# cap of one unit; the caps of more than one unit are the bottom row's.
-proc tc_ldo::top_blocks {devs order subs subinfo pcells key_of} {
+# The rows' blocks: {top bottom}. The top row holds the sub-cells of
+# top_cells in that order, the caps of caps_over over theirs, one well per
+# PMOS bulk net and the NMOS placed among them by beside_gates, then the
+# other caps; the bottom row the sub-cell of bottom_cell.
+proc tc_ldo::row_blocks {devs order subs subinfo pcells key_of} {
+    variable top_cells
+    variable bottom_cell
+    variable caps_over
     variable ring_clear_um
     variable nwell_over_tap_um
     variable sub_clear_um
     variable psd_over_ring_um
     variable sub_net
-    set out {}
+    set over [concat {*}[dict values $caps_over]]
+    set subs_top {}
+    foreach sc $top_cells {
+        dict for {inst s} $subs {
+            if {[dict get $s cell] ne $sc} { continue }
+            set sb [sub_block $inst $sc [dict get $s nets] [dict get $subinfo $sc]]
+            if {[dict exists $caps_over $sc]} {
+                set sb [with_caps $sb [lmap name [dict get $caps_over $sc] {
+                    cap_block $devs $pcells $key_of $name
+                }]]
+            }
+            lappend subs_top $sb
+        }
+    }
+    set bottom {}
     dict for {inst s} $subs {
-        set sc [dict get $s cell]
-        lappend out [sub_block $inst $sc [dict get $s nets] [dict get $subinfo $sc]]
+        if {[dict get $s cell] eq $bottom_cell} {
+            lappend bottom [sub_block $inst $bottom_cell [dict get $s nets] [dict get $subinfo $bottom_cell]]
+        }
     }
     set wells [dict create]
     set nmos {}
@@ -431,7 +423,7 @@ proc tc_ldo::top_blocks {devs order subs subinfo pcells key_of} {
     foreach name $order {
         set d [dict get $devs $name]
         if {[dict get $d kind] eq "cap"} {
-            if {[dict get $d units] == 1} { lappend caps $name }
+            if {$name ni $over} { lappend caps $name }
         } elseif {[dict get $d device] eq "sg13_hv_pmos"} {
             dict lappend wells [dict get $d b] $name
         } else {
@@ -445,22 +437,19 @@ proc tc_ldo::top_blocks {devs order subs subinfo pcells key_of} {
     if {[llength $nmos]} {
         lappend mos [mos_block $devs $pcells $key_of psub $sub_net $nmos $sub_clear_um $psd_over_ring_um]
     }
-    set out [beside_gates $out $mos $subs $subinfo]
+    set top [beside_gates $subs_top $mos $subs $subinfo]
     foreach name $caps {
-        set d [dict get $devs $name]
-        lappend out [cap_block $d [dict get $pcells [dict get $key_of $name]] $name 1 s]
+        lappend top [cap_block $devs $pcells $key_of $name]
     }
-    return $out
+    return [list $top $bottom]
 }
 
-# The sub-cell blocks SUB_BLOCKS (in the order of SUBS) with the MOS
-# blocks MOS among them: a MOS block whose gate net is on a sub-cell's
-# west or east port stands beside that edge, so that the gate's way from
-# the port is a short track and not one across the row (the pass gate,
-# driven from the amplifier's diode, lost the loop's phase margin at 10
-# and 30 uA to 98 fF of wiring that way, 56 fF of it outside tc_ea). Of the blocks on one edge, the one whose
-# port's drop is nearest the cell (the lowest port) stands nearest it.
-# Blocks that no such port calls for follow.
+# The sub-cell blocks SUB_BLOCKS, west to east, with the MOS blocks MOS
+# among them: a MOS block whose gate net is on a sub-cell's west or east
+# port stands beside that edge, the one whose port is lowest nearest it.
+# Blocks that no such port calls for follow. The pass gate, driven from
+# the amplifier's diode, lost the loop's phase margin at 10 and 30 uA to
+# 98 fF of wiring when it crossed the row.
 proc tc_ldo::beside_gates {sub_blocks mos subs subinfo} {
     set west [dict create]
     set east [dict create]
@@ -512,16 +501,16 @@ proc tc_ldo::beside_gates {sub_blocks mos subs subinfo} {
 # the port, in place of the port's drop and the riser's way down to a
 # track. The port must stand above the pad, and no other riser of the
 # block may reach above the pad's foot within a riser and a Metal2 space
-# of it, since the new riser runs up past them. Returns {top_row joins}: the row without those points, their
-# stubs and zones, and each join as a dict net x (the riser's, absolute)
-# y0 y1 (the gate pad's) y (the port's) and stub {x0 y0 x1 y1}, y over
-# the row's south.
+# of it, since the new riser runs up past them. Returns {top_row joins}:
+# the row without those points and their stubs, and each join as a dict
+# net x (the riser's, absolute) y0 y1 (the gate pad's) y (the port's) and
+# stub {x0 y0 x1 y1}, y over the row's south.
 proc tc_ldo::direct_joins {top_row other_points} {
     variable ports
     variable pad_um
     variable riser_um
     variable m2_space_um
-    lassign [row_items $top_row 0] top_points
+    set top_points [row_items $top_row 0]
     set count [dict create]
     foreach p [concat $top_points $other_points] {
         dict incr count [lindex $p 1]
@@ -568,7 +557,7 @@ proc tc_ldo::direct_joins {top_row other_points} {
                     set stub [list [expr {$sx0 + $xs}] $sy0 [expr {$xr + $h}] $sy1]
                 }
                 lappend joins [dict create net $net x $xr y0 $y0 y1 $y1 y $y stub $stub]
-                foreach key {points stubs zones} {
+                foreach key {points stubs} {
                     dict set sb $key [lreplace [dict get $sb $key] $j $j]
                 }
                 dict set mb points [lreplace $mpoints $k $k]
@@ -581,105 +570,44 @@ proc tc_ldo::direct_joins {top_row other_points} {
     return [list $top_row $joins]
 }
 
-# Blocks side by side from x0_um, block_gap_um apart: {block x} each, and
-# the east end.
+# Blocks side by side from x0_um: {block x} each, and the east end. A
+# sub-cell's block already holds its drops' clearance from its edge, so a
+# MOS block beside it stands only sub_clear_um from the drops; other
+# blocks stand block_gap_um apart.
 proc tc_ldo::side_by_side {blocks x0_um} {
     variable block_gap_um
+    variable sub_clear_um
     set x $x0_um
     set out {}
     foreach b $blocks {
-        if {[llength $out]} { set x [expr {$x + $block_gap_um}] }
+        if {[llength $out]} {
+            set kinds [lsort [list [dict get [lindex $out end 0] kind] [dict get $b kind]]]
+            set gap [expr {$kinds in {{psub sub} {sub well}} ? $sub_clear_um : $block_gap_um}]
+            set x [expr {$x + $gap}]
+        }
         lappend out [list $b [snap $x]]
         set x [expr {[snap $x] + [dict get $b x1]}]
     }
     return [list $out $x]
 }
 
-# The bottom row: each cap of more than one unit as an array, its column
-# count the one that makes the cell's area least, given the top row's
-# width and height and the channel's estimated height.
-proc tc_ldo::bottom_blocks {devs order pcells key_of w_top h_top h_channel} {
-    variable block_gap_um
-    set names {}
-    foreach name $order {
-        set d [dict get $devs $name]
-        if {[dict get $d kind] eq "cap" && [dict get $d units] > 1} { lappend names $name }
-    }
-    set cols [dict create]
-    foreach name $names { dict set cols $name 1 }
-    foreach name $names {
-        set d [dict get $devs $name]
-        set pc [dict get $pcells [dict get $key_of $name]]
-        set best ""
-        for {set n 1} {$n <= [dict get $d units]} {incr n} {
-            dict set cols $name $n
-            set w [expr {-$block_gap_um}]
-            set h 0.0
-            foreach other $names {
-                set b [cap_block [dict get $devs $other] [dict get $pcells [dict get $key_of $other]] \
-                    $other [dict get $cols $other] n]
-                set w [expr {$w + $block_gap_um + [dict get $b x1]}]
-                set h [expr {max($h, [dict get $b h])}]
-            }
-            set area [expr {max($w, $w_top) * ($h_top + $h_channel + $h)}]
-            if {$best eq "" || $area < [lindex $best 0] - 1e-6} {
-                set best [list $area $n]
-            }
-        }
-        dict set cols $name [lindex $best 1]
-    }
-    return [lmap name $names {
-        cap_block [dict get $devs $name] [dict get $pcells [dict get $key_of $name]] \
-            $name [dict get $cols $name] n
-    }]
-}
-
-# The placed row's points and zones moved to absolute x and to the row's
-# y, where the blocks' south extents stand: {points zones}.
+# The placed row's points moved to absolute x and to the row's y, where
+# the blocks' south extents stand.
 proc tc_ldo::row_items {row y_um} {
     set points {}
-    set zones {}
     foreach item $row {
         lassign $item b x
-        set y $y_um
         foreach p [dict get $b points] {
             set p [lreplace $p 2 2 [expr {[lindex $p 2] + $x}]]
             switch -- [lindex $p 0] {
-                riser { set p [lreplace $p 3 4 [expr {[lindex $p 3] + $y}] [expr {[lindex $p 4] + $y}]] }
-                drop - tie { set p [lreplace $p 3 3 [expr {[lindex $p 3] + $y}]] }
-                pin { set p [lreplace $p 4 4 [moved [lindex $p 4] $x $y]] }
+                riser { set p [lreplace $p 3 4 [expr {[lindex $p 3] + $y_um}] [expr {[lindex $p 4] + $y_um}]] }
+                drop - tie { set p [lreplace $p 3 3 [expr {[lindex $p 3] + $y_um}]] }
+                pin { set p [lreplace $p 4 4 [moved [lindex $p 4] $x $y_um]] }
             }
             lappend points $p
         }
-        foreach z [dict get $b zones] {
-            lappend zones [list [expr {[lindex $z 0] + $x}] [expr {[lindex $z 1] + $x}]]
-        }
     }
-    return [list $points $zones]
-}
-
-# The bottom row's offset east from x0_um at which none of its zones comes
-# within pin_clear_um of a zone of the top row's.
-proc tc_ldo::clear_offset {bottom x0_um top_zones} {
-    variable pin_clear_um
-    set off 0.0
-    for {set k 0} {$k < 10000} {incr k} {
-        lassign [side_by_side $bottom [expr {$x0_um + $off}]] row
-        lassign [row_items $row 0] - zones
-        set push 0.0
-        foreach z $zones {
-            lassign $z a b
-            foreach t $top_zones {
-                lassign $t c d
-                if {$a < $d + $pin_clear_um - 1e-6 && $c - $pin_clear_um < $b - 1e-6} {
-                    set push [expr {max($push, $d + $pin_clear_um - $a)}]
-                }
-            }
-        }
-        if {$push == 0.0} { return $off }
-        set off [snap_up [expr {$off + $push}]]
-    }
-    error "no place found for the bottom row clear of the top row's pins and drops"
+    return $points
 }
 
 # --- the channel --------------------------------------------------------------
@@ -775,6 +703,10 @@ proc tc_ldo::draw_block {b x_um y_um} {
                 paint_um m3 $x0 $y0 $x1 $y1
                 towcap_layout::via_stack m3 m4 [expr {$vx + $x_um}] [expr {$vy + $y_um}]
             }
+            foreach c [dict get $b caps] {
+                lassign $c cb dx dy
+                draw_block $cb [expr {$x_um + $dx}] [expr {$y_um + $dy}]
+            }
         }
         well - psub {
             foreach dev [dict get $b devs] {
@@ -791,41 +723,10 @@ proc tc_ldo::draw_block {b x_um y_um} {
                 draw_sub_ring {*}$box $ring_diff_um $ring_cont_um $ring_m1_um
             }
         }
-        cap { draw_array $b $x_um $y_um }
-    }
-}
-
-# A cap block's units, and its plates joined: each row's TopMetal1 and
-# Metal5 as one strip, and each row to the next across the gap over the
-# columns both hold (TopMetal1 between the top plates, Metal5 between the
-# MIMs), as in tc_cin.
-proc tc_ldo::draw_array {b x_um y_um} {
-    set pc [dict get $b pc]
-    set i 0
-    foreach u [dict get $b units] {
-        lassign $u r c ux uy
-        towcap_layout::place_cell [dict get $b cell] [dict get $b name]_U$i \
-            [expr {$ux + $x_um}] [expr {$uy + $y_um}]
-        incr i
-    }
-    set per_row [dict get $b per_row]
-    set px [dict get $b pitch_x]
-    set py [dict get $b pitch_y]
-    set ox [expr {[dict get $b dx] + $x_um}]
-    set oy [expr {[dict get $b dy] + $y_um}]
-    foreach {type key gap_key} {m6 tm1 tm1 m5 m5 mim} {
-        lassign [dict get $pc $key] x0 y0 x1 y1
-        lassign [dict get $pc $gap_key] - g0 - g1
-        for {set r 0} {$r < [llength $per_row]} {incr r} {
-            set k [lindex $per_row $r]
-            set yr [expr {$oy + $r * $py}]
-            paint_um $type [expr {$ox + $x0}] [expr {$yr + $y0}] \
-                [expr {$ox + ($k - 1) * $px + $x1}] [expr {$yr + $y1}]
-            if {$r > 0} {
-                set kk [expr {min($k, [lindex $per_row [expr {$r - 1}]])}]
-                paint_um $type [expr {$ox + $x0}] [expr {$yr - $py + $g1}] \
-                    [expr {$ox + ($kk - 1) * $px + $x1}] [expr {$yr + $g0}]
-            }
+        cap {
+            set dev [dict get $b dev]
+            towcap_layout::place_cell [dict get $dev cell] [dict get $b name] \
+                [expr {[dict get $dev dx_um] + $x_um}] [expr {[dict get $dev dy_um] + $y_um}]
         }
     }
 }
@@ -872,6 +773,7 @@ proc tc_ldo::generate {sizes_file build} {
     variable riser_min_um
     variable channel_top_um
     variable channel_bottom_um
+    variable caps_over
     # A run that fails leaves no earlier layout behind to be judged.
     lassign [towcap_layout::start_cell $build $cell [list ${cell}_*.mag]] mag_dir gds_dir
     lassign [read_sizes $sizes_file] devs order subs
@@ -879,38 +781,25 @@ proc tc_ldo::generate {sizes_file build} {
     load $cell -silent
     lassign [towcap_flat::stage_pcells $cell $devs $order {}] pcells key_of
 
-    # The p+ ring's inner edge is x = 0 and y = 0; the rows stand
-    # sub_clear_um inside it.
-    set top [top_blocks $devs $order $subs $subinfo $pcells $key_of]
+    # The rows: the p+ ring's inner edge is x = 0 and y = 0, the rows
+    # stand sub_clear_um inside it
+    lassign [row_blocks $devs $order $subs $subinfo $pcells $key_of] top bottom
     lassign [side_by_side $top $sub_clear_um] top_row x_top_end
+    lassign [side_by_side $bottom $sub_clear_um] bottom_row x_bot_end
     set h_top 0.0
     foreach b $top { set h_top [expr {max($h_top, [dict get $b h])}] }
-    set nets [dict create]
-    foreach item $top_row {
-        foreach p [dict get [lindex $item 0] points] { dict set nets [lindex $p 1] 1 }
-    }
-    set h_est [expr {$channel_top_um + $channel_bottom_um + ([dict size $nets] + 2) * $track_pitch_um}]
-    set bottom [bottom_blocks $devs $order $pcells $key_of [expr {$x_top_end - $sub_clear_um}] $h_top $h_est]
     set h_bot 0.0
     foreach b $bottom { set h_bot [expr {max($h_bot, [dict get $b h])}] }
-    lassign [direct_joins $top_row [concat {*}[lmap b $bottom { dict get $b points }]]] top_row joins
+    lassign [direct_joins $top_row [row_items $bottom_row 0]] top_row joins
 
-    # Over x first: the bottom row clear of the top row's crossings, the
-    # spans, the ports' exits; they set the tracks, and the tracks the
-    # heights. Points are taken at y = 0 here, where only x counts.
-    lassign [row_items $top_row 0] top_points top_zones
-    set bottom_row {}
-    set x_bot_end $sub_clear_um
-    if {[llength $bottom]} {
-        set off [clear_offset $bottom $sub_clear_um $top_zones]
-        lassign [side_by_side $bottom [expr {$sub_clear_um + $off}]] bottom_row x_bot_end
-    }
-    lassign [row_items $bottom_row 0] bot_points
+    # Over x first: the spans and the ports' exits set the tracks, and the
+    # tracks the heights; points are taken at y = 0 here
+    set points [concat [row_items $top_row 0] [row_items $bottom_row 0]]
     set x_in1 [snap_up [expr {max($x_top_end, $x_bot_end) + $sub_clear_um}]]
     # The cell's edges are where Magic's pSD ends round the p+ ring.
     set edge_w [expr {-$ring_diff_um - $psd_over_ring_um}]
     set edge_e [expr {$x_in1 + $ring_diff_um + $psd_over_ring_um}]
-    lassign [net_spans [concat $top_points $bot_points]] draw pack
+    lassign [net_spans $points] draw pack
     foreach p $ports {
         if {![dict exists $draw $p]} {
             error "port $p of $cell reaches no track: no block of the row meets it"
@@ -922,7 +811,7 @@ proc tc_ldo::generate {sizes_file build} {
     lassign [quiet_track $track_of $n_tracks TAP] track_of n_tracks
 
     # Heights from the south: the bottom row, the tracks (track 0 the
-    # northmost), the top row.
+    # northmost), the top row
     set y_bot $sub_clear_um
     if {[llength $bottom_row]} {
         set y_track_lo [snap_up [expr {$y_bot + $h_bot + $channel_bottom_um}]]
@@ -936,6 +825,7 @@ proc tc_ldo::generate {sizes_file build} {
     set y_row [snap_up [expr {[lindex $track_y 0] + $channel_top_um}]]
     set y_in1 [snap_up [expr {$y_row + $h_top + $sub_clear_um}]]
 
+    # The blocks, the joins, the tracks and every point's way to its track
     foreach item $top_row {
         lassign $item b x
         draw_block $b $x $y_row
@@ -954,14 +844,12 @@ proc tc_ldo::generate {sizes_file build} {
         set y [lindex $track_y [dict get $track_of $net]]
         paint_um m3 [lindex $span 0] [expr {$y - $track_um / 2.0}] [lindex $span 1] [expr {$y + $track_um / 2.0}]
     }
-    lassign [row_items $top_row $y_row] top_points
-    lassign [row_items $bottom_row $y_bot] bot_points
-    foreach p [concat $top_points $bot_points] {
+    foreach p [concat [row_items $top_row $y_row] [row_items $bottom_row $y_bot]] {
         draw_point $p [lindex $track_y [dict get $track_of [lindex $p 1]]]
     }
 
     # The p+ ring round everything, tied to the substrate's net where that
-    # net's port leaves.
+    # net's port leaves
     set ring [draw_sub_ring 0 0 $x_in1 $y_in1 $ring_diff_um $ring_cont_um $ring_m1_um]
     lassign $ring rx0 ry0 rx1 ry1
     set ys [lindex $track_y [dict get $track_of $sub_net]]
@@ -979,7 +867,7 @@ proc tc_ldo::generate {sizes_file build} {
     puts "tc_ldo.subcells = [dict size $subs]"
     puts "tc_ldo.devices = [llength $order]"
     puts "tc_ldo.top_blocks = [llength $top_row]"
-    puts "tc_ldo.arrays = [lmap b $bottom { list [dict get $b name] [dict get $b ncols] [llength [dict get $b per_row]] }]"
+    puts "tc_ldo.caps_over = $caps_over"
     puts "tc_ldo.tracks = $n_tracks"
     puts "tc_ldo.direct_joins = [lmap j $joins { dict get $j net }]"
 }

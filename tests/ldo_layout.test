@@ -1,11 +1,4 @@
-# layout/tc_ldo.tcl: the LDO is drawn from the sizes file's tc_ldo record
-# as tool/ldo.tcl writes it, with the error amplifier and the divider as
-# instances of their own layouts; a record it cannot take (none, no
-# subcells entry, a sub-cell entry that is not {cell nets}, a sub-cell
-# whose layout is missing or has another number of ports, a cap's units
-# garbled, both plates on one net, a port that nothing meets) stops it
-# with a sentence naming the sizes file, and leaves no GDS, not even one
-# from an earlier run.
+# layout/tc_ldo.tcl: today's record, and the records it refuses naming the sizes file
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -19,8 +12,8 @@ namespace eval ldo_layout_test {}
 # missing (a clean clone runs make test before make); a failed make fails
 # the case that needs them rather than skipping it.
 proc ldo_layout_test::subcells {} {
-    if {[catch {exec make -C $::root -s build/mag/tc_ea.mag build/mag/tc_div.mag 2>@1} out]} {
-        error "make could not draw tc_ea and tc_div: $out"
+    if {[catch {exec make -C $::root -s build/mag/tc_ea.mag build/mag/tc_div.mag build/mag/tc_creg.mag 2>@1} out]} {
+        error "make could not draw tc_ea, tc_div and tc_creg: $out"
     }
 }
 
@@ -82,7 +75,7 @@ proc ldo_layout_test::ports {d} {
     return [lsort $names]
 }
 
-test ldo-layout-today {today's record is drawn with both sub-cells, Magic finds nothing, the ports are VDC VREF VREG VSENSE VSS, and the sub-cells' files are left as they were} -body {
+test ldo-layout-today {today's record is drawn with its three sub-cells and C1 and C2 over tc_div, Magic finds nothing, the ports are VDC VREF VREG VSENSE VSS, and the sub-cells' files are left as they were} -body {
     ldo_layout_test::subcells
     set d [ldo_layout_test::folder today 1]
     set before [file mtime $d/mag/tc_div.mag]
@@ -90,9 +83,10 @@ test ldo-layout-today {today's record is drawn with both sub-cells, Magic finds 
     set path [write_file $d/sizes.tcl "[list set sizes [ldo_layout_test::today]]\n"]
     lassign [run_generator $path $d tc_ldo] rc out
     list $rc [file exists $d/gds/tc_ldo.gds] [string match "*tc_ldo.magic_drc_errors = 0*" $out] \
-        [string match "*tc_ldo.subcells = 2\n*" $out] [ldo_layout_test::ports $d] \
+        [string match "*tc_ldo.subcells = 3\n*" $out] [string match "*tc_ldo.caps_over = tc_div {C1 C2}\n*" $out] \
+        [ldo_layout_test::ports $d] \
         [expr {[file mtime $d/mag/tc_div.mag] == $before}]
-} -result {0 1 1 1 {VDC VREF VREG VSENSE VSS} 1}
+} -result {0 1 1 1 1 {VDC VREF VREG VSENSE VSS} 1}
 
 test ldo-layout-no-record {a sizes file without a tc_ldo record is refused} -body {
     ldo_layout_test::refused no_record [dict remove [ldo_layout_test::today] tc_ldo] \
@@ -134,9 +128,32 @@ test ldo-layout-subcell-ports {a sub-cell given more or fewer nets than its layo
 
 test ldo-layout-units-garbled {a cap's units that are not a whole number are refused} -body {
     set sizes [ldo_layout_test::today]
-    dict set sizes tc_ldo dev CREG units 2.5
+    dict set sizes tc_ldo dev C2 units 2.5
     ldo_layout_test::refused units_garbled $sizes \
-        "*CREG units of tc_ldo in @ is '2.5'; it must be a whole number of MIM units, 1 or more*"
+        "*C2 units of tc_ldo in @ is '2.5'; it must be a whole number of MIM units, 1 or more*"
+} -result {1 0 1}
+
+test ldo-layout-units-many {a cap of more than one unit is refused: the floorplan draws each as one MIM} -body {
+    set sizes [ldo_layout_test::today]
+    dict set sizes tc_ldo dev C2 units 2
+    ldo_layout_test::refused units_many $sizes \
+        "*cap C2 of tc_ldo in @ has 2 units; tc_ldo draws each cap as one MIM*"
+} -result {1 0 1}
+
+test ldo-layout-subcell-unplaced {a sub-cell of a cell that the floorplan has no place for is refused} -body {
+    set sizes [ldo_layout_test::today]
+    dict set sizes tc_ldo subcells xbias {tc_bias {VDC VREF VSS}}
+    ldo_layout_test::refused subcell_unplaced $sizes \
+        "*sub-cell xbias of tc_ldo in @ is a tc_bias, which the floorplan places nowhere*"
+} -result {1 0 1}
+
+test ldo-layout-cap-over-missing {a cap that the floorplan draws over tc_div and the record lacks is refused, naming it} -body {
+    set sizes [ldo_layout_test::today]
+    dict set sizes tc_ldo dev C9 [dict get $sizes tc_ldo dev C1]
+    dict unset sizes tc_ldo dev C1
+    dict set sizes tc_ldo order [string map {C1 C9} [dict get $sizes tc_ldo order]]
+    ldo_layout_test::refused cap_over_missing $sizes \
+        "*the floorplan draws C1 over tc_div, but C1 is no cap of tc_ldo in @*"
 } -result {1 0 1}
 
 test ldo-layout-cap-plates {a cap with both plates on one net is refused} -body {

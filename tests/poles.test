@@ -18,6 +18,7 @@ proc op_point {args} {
     }
     dict set op mx_cgg 1e-15
     dict set op mpp_cgg 1e-15
+    dict set op mn1_cgg 1e-15
     return [dict merge $op $args]
 }
 
@@ -75,7 +76,7 @@ test poles-adaptive-hand {the filter's corner and the mirror's pole by hand} -bo
     # p_f = gm(MAN) / CF = 1e-8 / 1e-12 = 1e4 rad/s. C_D1 = cgg(MN1) +
     # (1 + gm(MN2)/g_x) cgdol(MN2) = 1e-15 + (1 + 1e-6/2e-8) 1e-16 = 6.1e-15 F,
     # p_m = 1e-6 / 6.1e-15 = 1.639e8 rad/s.
-    set h [::towcap::poles::model [op_point mn1_cgg 1e-15 mn2_cgdol 1e-16] 1e-12 1e-12 27]
+    set h [::towcap::poles::model [op_point mn2_cgdol 1e-16] 1e-12 1e-12 27]
     list [format %.4g [dict get $h p_f_rad]] [format %.4g [dict get $h p_m_rad]] \
         [format %.4g [dict get $h pf_over_pm]]
 } -result {1e+04 1.639e+08 6.1e-05}

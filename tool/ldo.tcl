@@ -96,16 +96,19 @@ namespace eval ::towcap::ldo {
         MPP  {mos sg13_hv_pmos VREG GATE VDC VDC 10 0.5 2 1}
         MBL  {mos sg13_hv_nmos VREG NB VSS VSS 1.2 10 1 1}
         C1   {cap cap_cmim TAP VSENSE 11.3 11.3 1}
-        C2   {cap cap_cmim TAP VSS 15.85 15.85 1}
+        C2   {cap cap_cmim TAP VSS 15.6 15.6 1}
     }
     variable ldo_ports {VDC VREF VREG VSENSE VSS}
     # The tap's own capacitance to AC ground, fF, that C2 gives up so that
-    # VSENSE-tap : tap-VSS stays 1 : 2 at high frequency (R12): the pair's
-    # two gates on TAP, 2 x 4 x 1 um at about 2.3 fF/um2 (18 fF); the n-well
-    # of the divider unit whose bulk is TAP (45 fF, the review's estimate:
-    # Magic does not extract n-well capacitance on this kit); wiring, 12 fF.
-    # C2 = 2 C1 - 75 fF = 2 x 96 - 75 = 117 fF: 8.85 x 8.85 um at 1.5 fF/um2.
-    variable tap_parasitic_ff 75.0
+    # VSENSE-tap : tap-VSS is 1 : 2 at high frequency (R12): from the merged
+    # extraction, where TAP over VSENSE read 0.3264 at 3 MHz (ss_cold, 3.6 V,
+    # no load, the loop broken by L and C) with C2 at 15.85 um, 18 fF. The
+    # ratio must hold from the reset on: at ss_cold the divider's pA take
+    # milliseconds to correct the tap, and VREG is 0.4 V over the ratio
+    # until then. The n-well of the divider unit whose bulk is TAP adds to
+    # it on silicon but not in Magic's extraction (docs/ldo.md, Start-up).
+    # C2 = 2 C1 - 18 fF = 2 x 191.5 - 18 = 365 fF: 15.6 x 15.6 um.
+    variable tap_parasitic_ff 18.0
     variable mim_ff_per_um2 1.5
     variable ldo_subcells {
         xea  {tc_ea {VDC VREF TAP GATE NB VSS}}

@@ -100,6 +100,12 @@ meas ac ph_ugf find tph when tmag=1 fall=1
 let f_hi = 10 * ugf_hz
 meas ac ph_hi find tph at=$&f_hi
 let pm_deg = 180 + ph_ugf
+while pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg <= -180
+  let pm_deg = pm_deg + 360
+end
 if ph_hi - ph_ugf > 10
   let pm_deg = -90
 end

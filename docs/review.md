@@ -196,7 +196,7 @@ cells), "sim" a `signoff sim` of one bench.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| R2 | Nothing pulls VREG down at zero load or at start-up | tc_ea holds the pass gate at VDC until its bias charges SG (ML off, MD pulls the gate up), and VREFS follows SG through MSS (soft start); the bleed MBL on VREG, a mirror of the bias, 15 to 47 nA (schematic .op, tt, ss_cold, ff_hot). Probe docs/probes/ldo_startup_tt.sp (schematic, tt, VDC ramped to 3.6 V in 10 us): VREG peaks at 1.208 V, is 1.208 V at 95 us, and dips to 1.171 V on a 0 to 30 uA step at 150 us. The reg bench's rows vreg_peak and cold_start come with tc_top (pending) | start-up shown at one corner on the schematic |
+| R2 | Nothing pulls VREG down at zero load or at start-up | tc_ea holds the pass gate at VDC until its bias charges SG (ML off, MD pulls the gate up), and VREFS follows SG through MSS (soft start); the bleed MBL on VREG, a mirror of the bias, 15 to 47 nA (schematic .op, tt, ss_cold, ff_hot). A probe of issue 9 (schematic, tt, VDC ramped to 3.6 V in 10 us; its deck is replaced by the start bench of issue 20): VREG peaked at 1.208 V, was 1.208 V at 95 us, and dipped to 1.171 V on a 0 to 30 uA step at 150 us. The reg bench's rows vreg_peak and cold_start come with tc_top (pending) | start-up shown at one corner on the schematic |
 | R7 | Only the end loads are checked | rows vreg_dc_low, vreg_dc_high and pm at the six loads and VDC 1.6 and 3.6 V at every corner (signoff/towcap.toml, the locked rows); vreg_dc_low and vreg_dc_high met on the extracted cells, 1.1905 to 1.2111 V (make); pm not met (pending row towcap:spec:pm) | DC shown; pm not met |
 | R10 | lv MOS capacitors leak through the gate | tests/ldo.test, ldo-only-hv-and-mim: every device of tc_ea and tc_ldo is sg13_hv_nmos, sg13_hv_pmos or cap_cmim; CREG is 90 cap_cmim units; lvs matches that list | shown |
 | R11 | Ripple uses most of the +-60 mV window | the pass gate is referenced to VDC by the diode MD (tool/ldo.tcl), with no capacitor added at the gate (R16); the ripple itself is read by the reg bench (stretch row ripple, pending) | design only |
@@ -216,6 +216,53 @@ cells), "sim" a `signoff sim` of one bench.
 | iq against the tool's branch currents | not built: the tool has no model of the LDO's branch currents (pending row unbuilt:sizing:subthreshold) | open |
 | fault divider_tap_missized | tests/faults/divider_tap_missized.patch (M6 eight times wider through the tool's per-device widths; schematic, sizes and layout follow); on the schematic VREG rises by 81 to 151 mV over the corners, 1.281 to 1.353 V, against the tool's predicted 100 to 175 mV | caught: faults 5 of 5 passed in `make` of 05:01 (272 s) and in .ci/run of 05:20 (264 s): under the fault VREG at DC is 1.275 to 1.360 V on the extracted cells, all 84 points above 1.26 V |
 | R13: run times | `.ci/run` on a clean clone: 25 min 51 s on two cores (spec 1204 s, faults 237 s), 838 s on six; under the 60 minutes. The LDO adds 84 regdc sweeps, 160 mismatch sweeps, 14 iq sweeps and 84 AC runs, and the divider fault 84 regdc sweeps on one core | recorded |
+
+### The LDO's loop, offset and start-up (issue 20)
+
+docs/ldo.md gives the study, the design and the figures. Runs of 2026-12-21
+on this machine: "make" is the full `make` of 19:11 to 19:20 on the merged
+extracted cells; "sim" a `signoff sim` of one bench.
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| R11 | Ripple uses most of the +-60 mV window | the pass gate is a diode node referenced to VDC (MD), no capacitor at the gate; its wiring is 11.1 fF (tc_ea's GATE port beside MD, layout/flat_cell.tcl's port_beside; tests/ea_layout.test); the ripple itself is read by the reg bench with tc_top (stretch row ripple, pending) | design only |
+| R16 | A fixed 100 nA error amplifier cannot hold 45 deg from about 1 to 30 uA | the adaptive tail, now low-passed (MAC, MAN, CF, MAT, MAP into MA, capped by MAL); row pm on the merged cells: 51.4 to 84.8 deg over the 84 points, 65.4 to 77.2 deg at 30 uA (make); the study's `filtered` candidate shows the filter alone is not enough (X's pole), `xdiode` adds MXL (docs/ldo.md, The study) | met |
+| R24 | The budget counted devices, and the area needs MOS capacitors | tc_creg: 36 cap_cmim units over 324 hv NMOS fingers, merged into one MIM and one MOS instance (`make merged`; tests/merge.test, merge-mos-capacitor and merge-mos-capacitor-bulk; tests/creg.test); 34,515 um2 for 163 pF at tt, 1.2 V; tc_ldo 43,410 um2 (at most 45,000); drc, lvs and pex pass (make) | shown |
+| R25 | The soft start that the 34 uA interface pays for cannot also settle by 100 us | own rows ldo_t_start (every corner, 0 and 30 uA: 15.6 to 68.0 us) and ldo_t_start_mc (40 samples at tt: 15.9 to 18.0 us) on the start bench (make); the whole-block probe at ss_cold and tt: 12.1 to 34.1 us (docs/probes/block_startup.sh, 19:27 to 19:29). The tool's interface current from CREG over the shortest soft start comes with tc_top | rows met; the tool's figure open |
+| R29 | Adaptive bias in the tail sets margin against matching | the mirror at 2/4 um; sigma(VREG) predicted by `tclsh tool/towcap.tcl size` (tool/mismatch.tcl, tests/mismatch.test) at 9.2 to 12.2 mV against 9.6 to 11.3 mV over 40 seeds on the merged cells and 10.0 to 11.5 mV on Magic's netlist (sim regdc -D merged=, 19:22 to 19:26); rows vreg_dc_mc_low and vreg_dc_mc_high met, 1.1587 to 1.2329 V (make); the pole table's filter corner at 0.004 to 0.007 of the mirror's pole at 30 uA at every corner (`size`; tests/poles.test, poles-adaptive-hand) | met |
+| R33 | Moving the adaptive current out of the tail brings R16 back | the adaptive current stays in the tail, low-passed; the pole table prints X's pole against the crossover at 30 uA, 6.6 to 18 times (`size`, schematic); MXL keeps X's gain at 15 to 30 where the load is heavy (tests/poles.test, poles-mxl) | shown |
+| R36 | The whole-block budget was taken from a per-instance figure | tc_ldo as merged is 45 PSP instances against issue 9's 36 (MXL, MXC, the filter's four, the reset's three and CREG's MOS capacitor, less ML and MRV); at 0.6 to 0.8 CPU-s an instance per 150 us the whole-block run grows by 5 to 7 CPU-s; no leaner bias was found (docs/ldo.md, The study) | not met: 9 instances over |
+| R39 | The speed-up capacitors hold the tap's start-up charge | the reset: RST holds TAP (MRT) and X (MRX) at VSS until SG rises, CVR on VREFS, C2 = 2 C1 less the tap's 18 fF on the merged extraction (tests/ldo.test, ldo-reset-targets, ldo-speedup-ratio); start bench at ss_cold, no load: 17.3 us, VREG 1.1897 V at 120 us (make); the whole-block probe at ss_cold: 13.7 us, 1.191 V at 200 us with no load and 34.1 us, 1.168 V with 30 uA (the review read 0.79 V), TAP 0.000 V at 5 us | met on the merged cells; the n-well on TAP, not extracted, is a residual estimated at 1 to 3% at ss_cold for milliseconds |
+| case 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | own rows vreg_dc_mc_low and vreg_dc_mc_high read regdc at `.op` over 40 samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V (make) | met |
+
+Findings of the fourth round that other issues take: R28, R32 and R35
+(the clamp's DC window), R30, R34, R37 and R38 (the LDO's sizing, the
+crossings, the documents' places), R31 (vdc_max_mc with tc_top).
+
+| item | shown by | state |
+|---|---|---|
+| the study | docs/probes/ldo_study.py, six candidates from issue 9's cells, 19:27 to 19:31 (docs/ldo.md) | recorded |
+| benches | regdc and iq at `.op` by gmin stepping from a nodeset (a DC sweep lost its point at ss_cold, 30 uA, and agrees within 0.03 mV where it converges); the loop's margin taken in (-180, 180] (it printed 439.5 for 79.5 deg at ff_hot, 10 uA, 1.6 V); the start bench and its two rows | shown |
+| second simulation of pm | docs/probes/ldo_pm_lc.sh at the worst point (ss_cold, 3.6 V, no load): 51.63 deg at 71.8 kHz on the merged cells against Tian's 51.35 deg at 72.7 kHz | shown |
+| the pole table against the loop bench | `size` at ss_cold, 3.6 V, no load on the schematic: 49.8 deg, crossover 109 kHz, X's pole 254 kHz, the gate's 359 kHz, against the bench's 58.7 deg at 83.8 kHz (the tap's ratio, loaded by the pair's overlap times A1, is 0.23 at 30 kHz where the table holds 1/3) | shown |
+| load step | docs/probes/ldo_step.sh at the worst point: undershoot 70.1 (schematic) and 75.5 mV (merged), overshoot 20.2 and 20.3 mV, no ringing | probed; the step bench comes with tc_top |
+| fault divider_tap_missized | faults 6 of 6 passed (make): regdc at `.op` under the fault still fails vreg_dc_high | caught |
+
+**The run table's changed rows** (docs/probes/run_costs.sh on the decks of
+`make`, four at a time on a machine also running the study, 19:22 to
+19:26):
+
+| rows | bench | corners | at | samples | runs | CPU-s a run | CPU-s |
+|---|---|---|---|---|---|---|---|
+| vreg_dc_low, vreg_dc_high | regdc (`.op`) | 7 | six loads, VDC 1.6 and 3.6 V | | 84 | 0.37 to 1.03 | 57.1 |
+| vreg_dc_mc_low, vreg_dc_mc_high | regdc | tt | 0 and 30 uA, VDC 1.6 and 3.6 V | 40 | 160 | 0.37 to 1.05 | 110.9 |
+| iq | iq (`.op`) | 7 | VDC 1.6 and 3.6 V | | 14 | 0.82 to 1.56 | 16.7 |
+| pm, gbw (stretch) | loop (AC) | 7 | six loads, VDC 1.6 and 3.6 V | | 84 | 0.45 to 1.96 | 89.5 |
+| ldo_t_start | start (120 us at 10 ns) | 7 | 0 and 30 uA | | 14 | 9.54 to 14.72 | 176.6 |
+| ldo_t_start_mc | start | tt | 0 | 40 | 40 | 8.95 to 14.88 | 467.5 |
+
+The start bench adds 644 CPU-s, most of it the 40 samples. `make` took
+9 min 22 s on eight cores (51 CPU-min); the two-core `.ci/run` is below.
 
 ### The re-simulation budget (issue 14)
 
