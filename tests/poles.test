@@ -121,6 +121,16 @@ test poles-netlist-missing {a missing netlist is an error naming it} -body {
     ::towcap::poles::netlists [scratch poles_nonet]
 } -returnCodes error -match glob -result {*poles_nonet/tc_ldo.spice is missing*}
 
+test poles-cap-check {a capacitor of the design's size passes; one unit short, or none, is an error naming the netlist} -body {
+    set dev [dict create w_um 15 l_um 15 units 1]
+    set good [dict create tc_ea "XCF NA VSS cap_cmim w=15u l=15u m=1"]
+    set short [dict create tc_ea "XCF NA VSS cap_cmim w=15u l=15u m=0"]
+    set none [dict create tc_ea "XCSG SG VSS cap_cmim w=15u l=15u m=1"]
+    list [::towcap::poles::CheckCap $good d tc_ea CF $dev here] \
+        [catch {::towcap::poles::CheckCap $short d tc_ea CF $dev here} m1] $m1 \
+        [catch {::towcap::poles::CheckCap $none d tc_ea CF $dev here} m2] $m2
+} -result {{} 1 {netlist d/tc_ea.spice has XCF of 0 x 15 x 15 um, not here's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`} 1 {netlist d/tc_ea.spice has no capacitor XCF}}
+
 test poles-recovered {a recovered fallback is no failure; one that failed still is} -body {
     set ok "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nx = 1"
     set bad "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small"

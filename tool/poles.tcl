@@ -143,29 +143,25 @@ proc ::towcap::poles::check_netlists {blocks dir} {
             }
         }
     }
-    set cf [dict get $want tc_ea CF]
-    set re "(?im)^XCF\\s+(\\S+)\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+m=(\\d+)"
-    set where [file join $dir tc_ea.spice]
-    if {![regexp $re [dict get $blocks tc_ea] -> p m w l units]} {
-        error "netlist $where has no capacitor XCF"
+    CheckCap $blocks $dir tc_ea CF [dict get $want tc_ea CF] tool/ldo.tcl
+    CheckCap $blocks $dir tc_creg CMIM [dict get [::towcap::creg::design] groups CMIM] tool/creg.tcl
+}
+
+# Capacitor X<NAME> of CELL's netlist against its design group DEV (from
+# FROM): the same unit and unit count, or an error naming the netlist.
+proc ::towcap::poles::CheckCap {blocks dir cell name dev from} {
+    set re "(?im)^X$name\\s+(\\S+)\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+m=(\\d+)"
+    set where [file join $dir $cell.spice]
+    if {![regexp $re [dict get $blocks $cell] -> p m w l units]} {
+        error "netlist $where has no capacitor X$name"
     }
-    if {abs($w - [dict get $cf w_um]) > 1e-6 || abs($l - [dict get $cf l_um]) > 1e-6
-        || $units != [dict get $cf units]} {
-        error "netlist $where has XCF of $units x $w x $l um, not tool/ldo.tcl's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`"
-    }
-    set mim [dict get [::towcap::creg::design] groups CMIM]
-    set re "(?im)^XCMIM\\s+(\\S+)\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+m=(\\d+)"
-    set where [file join $dir tc_creg.spice]
-    if {![regexp $re [dict get $blocks tc_creg] -> p m w l units]} {
-        error "netlist $where has no capacitor XCMIM"
-    }
-    if {abs($w - [dict get $mim w_um]) > 1e-6 || abs($l - [dict get $mim l_um]) > 1e-6
-        || $units != [dict get $mim units]} {
-        error "netlist $where has XCMIM of $units x $w x $l um, not tool/creg.tcl's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`"
+    if {abs($w - [dict get $dev w_um]) > 1e-6 || abs($l - [dict get $dev l_um]) > 1e-6
+        || $units != [dict get $dev units]} {
+        error "netlist $where has X$name of $units x $w x $l um, not $from's design: run `tclsh tool/towcap.tcl schematics` and `make netlists`"
     }
 }
 
-# The three subcircuits from DIR (build/spice), checked against the design.
+# The four subcircuits from DIR (build/spice), checked against the design.
 proc ::towcap::poles::netlists {dir} {
     variable cells
     set blocks [dict create]

@@ -9,33 +9,15 @@
 # bench's at the same point. Writes build/ldo_pm_lc/.
 set -eu
 corner=$1 vdc=$2 load=$3 view=$4
-case $corner in
-    tt) p=tt c=typ r=typ t=27 ;;
-    ss_cold) p=ss c=bcs r=wcs t=-40 ;;
-    ss_hot) p=ss c=bcs r=wcs t=85 ;;
-    ff_cold) p=ff c=wcs r=bcs t=-40 ;;
-    ff_hot) p=ff c=wcs r=bcs t=85 ;;
-    sf) p=sf c=typ r=typ t=27 ;;
-    fs) p=fs c=typ r=typ t=27 ;;
-    *) echo "ldo_pm_lc: no corner '$corner'" >&2; exit 1 ;;
-esac
-case $view in
-    schematic) cells=build/spice/tc_ldo.spice ;;
-    merged) cells=build/merged/tc_ldo.spice ;;
-    *) echo "ldo_pm_lc: the view is schematic or merged, not '$view'" >&2; exit 1 ;;
-esac
-test -s "$cells" || { echo "ldo_pm_lc: $cells is missing" >&2; exit 1; }
+. "$(dirname "$0")/ldo_probe.sh"
+probe_corner "$corner"
+probe_view "$view"
 out=build/ldo_pm_lc/${corner}_${vdc}_${load}_$view
 rm -rf "$out"; mkdir -p "$out"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
 cat > "$out/lc.sp" <<EOF
 * tc_ldo loop broken by L and C at $corner, VDC $vdc V, $load, $view
-.lib cornerMOSlv.lib mos_$p
-.lib cornerMOShv.lib mos_$p
-.lib cornerCAP.lib cap_$c
-.lib cornerRES.lib res_$r
-.temp $t
-.include $(pwd)/$cells
+$(probe_models)
 xdut vdc vref vreg vsense 0 tc_ldo
 vdd vdc 0 $vdc
 vref vref 0 0.4

@@ -26,7 +26,8 @@ identical parallel fingers merge. Each candidate is a cells file
     python3 docs/probes/ldo_study.py all --jobs 2
 
 --full adds the loop at the other three corners and the regdc bench at every
-corner, load and VDC (VREG's range and the largest iq of tc_ldo).
+corner, load and VDC (VREG's range). The loop and regdc decks are the
+benches' own (benches/tb_loop.spice, tb_regdc.spice, their user code).
 
 Run from the project root; writes build/ldo_study/CAND/ and prints a
 markdown table. One thread per ngspice run.
@@ -74,64 +75,36 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-LOOP = """xdut vdc vref vreg vsense 0 tc_ldo
-vdd vdc 0 {vdc}
-vref vref 0 0.4
-iload vreg 0 {load}
-vi vreg vsense dc 0 ac 1
-ii 0 vreg dc 0 ac 0
-.option gmin=1e-15 itl1=500 noopiter
+IQ = """.option gmin=1e-15 itl1=500 noopiter
 .nodeset v(vreg)=1.2
 .control
 set num_threads=1
-ac dec 20 1 1g
-alter vi acmag=0
-alter ii acmag=1
-ac dec 20 1 1g
-let v1 = ac1.v(vreg)
-let i1 = ac1.i(vi)
-let v2 = ac2.v(vreg)
-let i2 = ac2.i(vi)
-let tloop = -1/(1-1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tmag = abs(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac ugf_hz when tmag=1 fall=1
-meas ac ph_ugf find tph when tmag=1 fall=1
-let f_hi = 10 * ugf_hz
-meas ac ph_hi find tph at=$&f_hi
-let pm_deg = 180 + ph_ugf
-while pm_deg > 180
-  let pm_deg = pm_deg - 360
-end
-while pm_deg <= -180
-  let pm_deg = pm_deg + 360
-end
-if ph_hi - ph_ugf > 10
-  let pm_deg = -90
-end
-let ugf_khz = ugf_hz / 1e3
-echo "pm_deg = $&pm_deg"
-echo "ugf_khz = $&ugf_khz"
-.endc
-.end
-"""
-
-REGDC = """xdut vdc vref vreg vreg 0 tc_ldo
-vdd vdc 0 {vdc}
-vref vref 0 0.4
-bload vreg 0 i = {load} * pwr(v(vdc) / {vdc}, 4)
-.option gmin=1e-15 itl1=500
-.control
-set num_threads=1
-dc vdd 0.3 {vdc} 0.1
-let last = length(v(vreg)) - 1
-let vreg = v(vreg)[last]
-let iq_na = -i(vdd)[last] * 1e9
-echo "vreg = $&vreg"
+op
+let iq_na = -i(vdd) * 1e9
 echo "iq_na = $&iq_na"
 .endc
-.end
 """
+
+
+def bench_block(bench):
+    """The deck text of benches/tb_BENCH.spice between xschem's user-code marks."""
+    path = f"benches/tb_{bench}.spice"
+    with open(path) as fh:
+        text = fh.read()
+    m = re.search(r"^\*\*\*\* begin user architecture code\n(.*?)^\*\*\*\* end user architecture code",
+                  text, re.S | re.M)
+    if not m:
+        raise SystemExit(f"ldo_study: {path} holds no user code block")
+    return m.group(1)
+
+
+def deck(corner, seed, cells_line, bench, vdc, load):
+    """One run: the corner, the cells, tc_ldo with VSENSE as the bench ties it, the bench's own lines."""
+    vsense = "vsense" if bench == "loop" else "vreg"
+    body = IQ if bench == "iq" else bench_block(bench)
+    return (header(corner, seed) + cells_line + f".param vdcf={vdc} iload={load}\n"
+            f"xdut vdc vref vreg {vsense} 0 tc_ldo\n"
+            + ("vdd vdc 0 {vdcf}\nvref vref 0 0.4\n" if bench == "iq" else "") + body + ".end\n")
 
 
 BASE_COMMIT = "77e5101"
@@ -251,41 +224,18 @@ def study(cand, jobs, full=False):
         wired.append(l)
     with open(os.path.join(d, "cells.spice"), "w") as fh:
         fh.write("\n".join(wired) + "\n")
-    decks = []
-    for c in PM_CORNERS:
-        for v in VDCS:
-            for ld in LOADS:
-                p = os.path.join(d, f"loop_{c}_{v}_{ld}.sp")
-                with open(p, "w") as fh:
-                    fh.write(header(c) + ".include cells.spice\n" + LOOP.format(vdc=v, load=ld))
-                decks.append(p)
     pm_corners = list(CORNERS) if full else PM_CORNERS
-    for c in pm_corners:
-        if c in PM_CORNERS:
-            continue
-        for v in VDCS:
-            for ld in LOADS:
-                p = os.path.join(d, f"loop_{c}_{v}_{ld}.sp")
-                with open(p, "w") as fh:
-                    fh.write(header(c) + ".include cells.spice\n" + LOOP.format(vdc=v, load=ld))
-                decks.append(p)
+    plan = [(f"loop_{c}_{v}_{ld}", c, None, "loop", v, ld) for c in pm_corners for v in VDCS for ld in LOADS]
     if full:
-        for c in CORNERS:
-            for v in VDCS:
-                for ld in LOADS:
-                    p = os.path.join(d, f"regdc_{c}_{v}_{ld}.sp")
-                    with open(p, "w") as fh:
-                        fh.write(header(c) + ".include cells.spice\n" + REGDC.format(vdc=v, load=ld))
-                    decks.append(p)
-    for s in SEEDS:
-        p = os.path.join(d, f"mc_{s}.sp")
+        plan += [(f"regdc_{c}_{v}_{ld}", c, None, "regdc", v, ld) for c in CORNERS for v in VDCS for ld in LOADS]
+    plan += [(f"mc_{n}", "tt", n, "regdc", "3.6", "0") for n in SEEDS]
+    plan += [("iq_ss_cold", "ss_cold", None, "iq", "3.6", "0")]
+    decks = []
+    for name, c, seed, bench, v, ld in plan:
+        p = os.path.join(d, name + ".sp")
         with open(p, "w") as fh:
-            fh.write(header("tt", s) + ".include cells.spice\n" + REGDC.format(vdc="3.6", load="0"))
+            fh.write(deck(c, seed, ".include cells.spice\n", bench, v, ld))
         decks.append(p)
-    p = os.path.join(d, "iq_ss_cold.sp")
-    with open(p, "w") as fh:
-        fh.write(header("ss_cold") + ".include cells.spice\n" + REGDC.format(vdc="3.6", load="0"))
-    decks.append(p)
     with ThreadPoolExecutor(jobs) as ex:
         res = dict(ex.map(run, decks))
     worst = None
@@ -316,12 +266,10 @@ def study(cand, jobs, full=False):
     if full:
         vr = [res[os.path.join(d, f"regdc_{c}_{v}_{ld}.sp")].get("vreg", float("nan"))
               for c in CORNERS for v in VDCS for ld in LOADS]
-        iqs = [res[os.path.join(d, f"regdc_{c}_{v}_0.sp")].get("iq_na", float("nan"))
-               for c in CORNERS for v in VDCS]
         ok = [x for x in vr if x == x]
         if not ok:
             raise SystemExit(f"ldo_study: {cand}: no regdc run printed vreg")
-        dc = (min(ok), max(ok), max(x for x in iqs if x == x), len(vr) - len(ok))
+        dc = (min(ok), max(ok), len(vr) - len(ok))
     return dict(cand=cand, worst=worst, dc=dc, failed=failed, sigma=statistics.stdev(vregs) * 1e3,
                 mean=statistics.mean(vregs), lo=min(vregs), hi=max(vregs), iq=iq,
                 psp=psp_instances(cells), pm30=pm30, res=res, d=d)
@@ -352,7 +300,7 @@ def main():
         if r["failed"]:
             print(f"|  | loop runs that printed no pm_deg (a failed operating point or no crossover): {', '.join(r['failed'])} |", flush=True)
         if r["dc"]:
-            print(f"|  | regdc every corner, load, VDC: {r['dc'][0]:.4f} to {r['dc'][1]:.4f} V, failed {r['dc'][3]}; iq at most {r['dc'][2]:.1f} nA |", flush=True)
+            print(f"|  | regdc every corner, load, VDC: {r['dc'][0]:.4f} to {r['dc'][1]:.4f} V, {r['dc'][2]} runs with no value |", flush=True)
 
 
 if __name__ == "__main__":

@@ -72,17 +72,17 @@ the loop bench over the six loads and VDC 1.6 and 3.6 V, the regdc bench over
 16 fixed seeds at tt (VDC 3.6 V, no load), iq at ss_cold and 3.6 V, and the
 PSP instances once identical parallel fingers merge. Each candidate is one
 change of issue 9's cells (commit 77e5101; the script's docstring names the
-changes). Run `python3 docs/probes/ldo_study.py all --jobs 3`, 19:27 to
-19:31:
+changes). The loop and regdc decks are the benches' own. Run
+`python3 docs/probes/ldo_study.py all --jobs 4`, 19:44 to 19:45:
 
 | candidate | worst pm (deg) | at | PM at 30 uA, 1.6 V: ss_cold / ss_hot / tt / ff_hot | sigma VREG, 16 seeds (mV) | iq, ss_cold, 3.6 V (nA) | PSP |
 |---|---|---|---|---|---|---|
 | baseline: issue 9's, mirror 2/0.5 um, CREG 90 MIM units | 26.3 | ss_cold, 1.6 V, 30 uA | 26.3 / 43.6 / 57.3 / 51.2 | 30.5 | 218.8 | 36 |
-| long: mirror 2/4 um, CREG of MIM over MOS (about 170 pF) | -90 (right-half-plane poles) | ss_cold, 1.6 V, 1 uA | -90 at all four | 10.8 | 218.8 | 37 |
+| long: mirror 2/4 um, CREG of MIM over MOS (about 170 pF) | -90 (right-half-plane poles) | ss_cold, 1.6 V, 1 uA | -90 at all four | 10.8 | 218.7 | 37 |
 | filtered: long, adaptive tail low-passed (MAC to MA) | -14.7 | ss_cold, 3.6 V, 30 uA | -12.8 / -9.7 / -10.2 / -7.6 | 11.0 | 217.7 | 41 |
 | xdiode: filtered, with MXL on X | 38.6 | ss_cold, 3.6 V, 100 nA | 65.8 / 72.8 / 70.8 / 75.1 | 10.2 | 217.7 | 42 |
 | cascode: xdiode, with MXC | 43.3 | ss_hot, 3.6 V, 0 | 67.2 / 74.2 / 72.2 / 76.4 | 9.5 | 217.7 | 43 |
-| final: today's tc_ldo (cascode, reset, C1 and C2 twice as large, CVR, MD at 0.6 um, CF at 15 um) | 42.9 | ss_cold, 3.6 V, 0 | 72.3 / 74.6 / 74.6 / 76.3 | 11.5 | 218.1 | 45 |
+| final: today's tc_ldo (cascode, reset, C1 and C2 twice as large, CVR, MD at 0.6 um, CF at 15 um) | 42.9 | ss_cold, 3.6 V, 0 | 72.3 / 74.6 / 74.6 / 76.3 | 11.6 | 218.0 | 45 |
 
 The filtered candidate had two loop runs with no operating point (ss_hot,
 1.6 V, 1 and 10 uA). The study's wiring is heavier than the layout's (the
@@ -168,12 +168,13 @@ docs/ldo-bode.png (`make ldo-bode`: merged, ss_cold, VDC 3.6 V, loads 0,
 **Second simulations at the worst point** (ss_cold, 3.6 V, no load):
 
 - the loop broken by 1 GH and 1 kF (docs/probes/ldo_pm_lc.sh, merged):
-  51.63 deg at 71.8 kHz, against Tian's probe's 51.35 deg at 72.7 kHz;
-  on the schematic 58.69 deg at 83.9 kHz against 58.71 deg at 83.8 kHz;
+  51.32 deg at 72.7 kHz, against Tian's probe's 51.35 deg at 72.7 kHz;
+  on the schematic 58.37 deg at 85.0 kHz against 58.40 deg at 85.0 kHz
+  (`signoff sim loop --schematic`, 19:50);
 - the pole table (tool/poles.tcl, printed by `size`, schematic): its worst
   point is the same one, 49.8 deg with the crossover at 109 kHz, X's pole
-  at 254 kHz and the gate's at 359 kHz, against the loop bench's 58.7 deg at
-  83.8 kHz on the schematic. The table holds the tap at VSENSE/3; at these
+  at 254 kHz and the gate's at 359 kHz, against the loop bench's 58.4 deg at
+  85.0 kHz on the schematic. The table holds the tap at VSENSE/3; at these
   frequencies the pair's drain overlap, multiplied by A1 of about 150, loads
   the tap and the ratio reads 0.23 at 30 kHz (the L/C probe), so the bench's
   loop gain is lower and its crossover earlier.
