@@ -1,55 +1,23 @@
-# The LDO: tc_ea, the error amplifier with its bias, and tc_ldo around it,
-# as groups of devices in tc_bias's form (tool/bias.tcl), from which the
-# tool writes xschem/tc_ea.sch and xschem/tc_ldo.sch (generated) and the
-# layout's sizes. docs/ldo.md gives the study that chose the topology.
-#
-# tc_ea:
-# - bias: a PMOS beta multiplier (MPB1, MPB2, MNB, the triode chain MPR,
-#   MPA, MNA) as in tc_bias; MS1 to MS3 start it. NB, its NMOS gate,
-#   leaves the cell for the bleed.
-# - the amplifier: a PMOS pair (the input common mode is VREF = 0.4 V, too
-#   low for NMOS), MP1A/MP1B on the reference, MP2A/MP2B on the tap, drawn
-#   A B B A in one well on their tail T (common centroid); the NMOS mirror
-#   MN1, MN2, long for matching; tail MPT from the bias.
-# - X's conductance: MXL, a diode on X sized against the mirror, sets the
-#   amplifier's gain where the load is heavy. The long mirror alone leaves
-#   X a gain of 130 to 160, which puts X's pole under the crossover; MXL's
-#   current follows MX's, so its conductance rises with the load and X's
-#   pole follows the crossover. Its current is the price: a systematic
-#   offset of MXL's current over the pair's gm.
-# - the gate drive, in current: X drives MX, whose current, through the
-#   cascode MXC (gate T), flows in the diode MD from VDC. The pass device
-#   in tc_ldo mirrors MD: the pass gate is a low-impedance node whose pole
-#   moves up with the load, referenced to VDC by MD itself. MXC holds MX's
-#   drain near T less a VGS at every VDC: with MX's drain near the gate,
-#   its DIBL moved X by tens of mV between 1.6 and 3.6 V, and MXL's current
-#   with it.
-# - adaptive bias, low-passed: MAC copies MD at about a 1/40 scale into
-#   the diode MAN, whose node NA carries CF; MAT and MAP scale it up again
-#   and MA feeds it into the tail, so the tail grows with the pass current
-#   at DC while above the filter's corner (gm(MAN)/CF, which tracks the
-#   load) the tail holds still. Unfiltered, the adaptive current is a
-#   common-mode input that the long mirror cancels only below its own pole,
-#   and above it the loop through X, MX, MD and MA is positive. MAL, a
-#   mirror of the bias in series with MA, caps the adaptive current.
-# - reset and soft start: SG is charged from VDC by MPS, a unit of the
-#   bias, into CSG. Until SG rises, RST, lifted with VDC by CRST, holds X
-#   (MRX: the pass stays off) and TAP (MRT) at VSS, so that the speed-up
-#   capacitors keep no charge from the rising tail and TAP = VREG / 3 when
-#   RST falls. As SG rises MRN pulls RST down, and MSS, a follower from the
-#   VREF pin, lets the pair's reference input VREFS rise behind SG; CVR
-#   keeps VREFS from riding up with the tail through the pair's gates. At
-#   DC SG sits at VDC, RST at VSS and VREFS at VREF.
-#
-# tc_ldo: tc_ea, the pass device MPP, tc_div with its speed-up capacitors
-# C1 (VSENSE to TAP) and C2 (TAP to VSS), 1 : 2 with their bottom plates
-# on VSENSE and VSS and C2 less the tap's own capacitance (R12), CREG as
-# the cell tc_creg (tool/creg.tcl: MIM over hv MOS capacitors), and the
-# bleed MBL, a unit mirror of NB on VREG (R2).
+# The LDO's designs, tc_ea and tc_ldo, and their generated views
 
 namespace eval ::towcap::ldo {
     # name {mos device d g s b w_um l_um ng nser} or
     # name {cap cap_cmim plus minus w_um l_um m}; plus is the top plate.
+    # In order: bias and its start-up; tail, pair (drawn A B B A), mirror;
+    # X's diode MXL; gate drive MX, MXC, MD; adaptive tail MAC to MA with
+    # its limit MAL; soft start MPS, CSG, MSS, CVR; reset MRN, CRST, MRT, MRX.
+    # MXL sets the amplifier's gain where the load is heavy: the long
+    # mirror alone leaves X a gain of 130 to 160, which puts X's pole under
+    # the crossover, while MXL's current follows MX's.
+    # MXC holds MX's drain at T less a VGS: with the drain near the gate,
+    # MX's DIBL moved X, and MXL's current, with VDC.
+    # The adaptive current is low-passed by CF on MAN's diode, whose
+    # corner follows the load: unfiltered, it enters the tail as a common
+    # mode that the long mirror cancels only below its own pole, and above
+    # it the loop through X, MX, MD and MA is positive.
+    # Until SG rises, RST holds X (the pass stays off) and TAP at VSS, so
+    # the speed-up capacitors come out of start-up with TAP = VREG / 3; CVR
+    # keeps VREFS from riding up with the tail through the pair's gates.
     variable ea_design {
         MPB1 {mos sg13_hv_pmos PG PG VDC VDC 0.3 10 1 1}
         MPB2 {mos sg13_hv_pmos PG2 PG2 PG PG 0.3 10 1 1}

@@ -1,39 +1,4 @@
-# The LDO's pole table (architecture section 3, steps 3 to 6): a hand model
-# of the loop read from ngspice operating points, printed by `size` before
-# anything is drawn.
-#
-# The runs: tc_ldo from the schematic netlists that `make netlists` wrote
-# (build/spice/tc_ldo.spice, tc_ea.spice, tc_div.spice; each file gives the
-# subcircuit of its own name), at every locked corner, VDC held at 1.6 and
-# 3.6 V, and six loads sunk from VREG with VSENSE on VREG and VREF at 0.4 V.
-# A plain .op does not converge at some corners, so VDC is swept up from
-# 0 V and the sweep's last point is the operating point; the devices'
-# small-signal figures are read there.
-#
-# The hand model, the output pole the lowest:
-#   g_x  = gds(MP2) + gds(MN2) + gm(MXL)              X's conductance
-#   A1   = gm(MP2) / g_x                              the pair into X
-#   the gate drive in current: gm(MX) / gm(MD) times gm(MPP)
-#   g_out = gds(MPP) + gds(MBL) + g_div                at VREG
-#   T0   = A1 gm(MX)/gm(MD) gm(MPP) / (3 g_out)        tap = VSENSE / 3
-#   p_o  = g_out / CREG,  GBW = T0 p_o                 CREG: MIM and MOS
-#   p_x  = g_x / C_x                                   X: MP2's, MN2's and
-#                                                      MXL's drains, MX's
-#                                                      and MXL's gates
-#   p_g  = gm(MD) / C_gate                             GATE: MPP's, MD's and
-#                                                      MAC's gates, MD's and
-#                                                      MXC's drains
-#   UGF  where |T| = 1 with all three poles, and
-#   PM   = 180 - atan(UGF/p_o) - atan(UGF/p_x) - atan(UGF/p_g)
-# Beside the loop, the adaptive path's two figures: the mirror's pole
-# p_m = gm(MN1) / C_D1 (both mirror gates, MN1's drain, and MN2's overlap
-# to X times 1 + gm(MN2)/g_x) and the filter's corner p_f = gm(MAN) / C_NA
-# (CF, MAN's and MAT's gates, MAC's drain), which must stay a tenth of p_m
-# or less at 30 uA.
-# PSP reports its intrinsic charges (cgg, cdd) apart from the overlaps
-# (cgsol, cgdol) and the junctions (cjd); a gate's capacitance is taken as
-# cgg + cgsol + cgdol and a drain's as cdd + cjd + cgdol. At the diode MD,
-# whose gate is its drain, both are counted: an upper bound by its overlap.
+# The LDO's pole table: a hand model of the loop on ngspice operating points
 
 namespace eval ::towcap::poles {
     variable vdc_v {1.6 3.6}
@@ -265,6 +230,12 @@ proc ::towcap::poles::judge {run} {
     return [::towcap::spice::Judge [file join $dir $name.sp] $name [without_recovered $out] $exit_note $expect]
 }
 
+# The runs: tc_ldo from the schematic netlists that `make netlists` wrote
+# (build/spice/tc_ldo.spice, tc_ea.spice, tc_div.spice, tc_creg.spice;
+# each gives the subcircuit of its own name), at every locked corner, VDC
+# held at 1.6 and 3.6 V, and six loads sunk from VREG with VSENSE on VREG
+# and VREF at 0.4 V. VDC is swept up from 0 V and the sweep's last point is
+# the operating point, where the devices' small-signal figures are read.
 # Runs every point, JOBS at a time, one folder per run under RUNDIR/poles,
 # the coldest corners first (their sweeps fall back most and take longest).
 # Returns a list of dicts {corner vdc_v load op} in the corners' order; any
@@ -339,6 +310,10 @@ proc ::towcap::poles::positive {what v} {
     return $v
 }
 
+# PSP reports its intrinsic charges (cgg, cdd) apart from the overlaps
+# (cgsol, cgdol) and the junctions (cjd); a gate's capacitance is taken as
+# cgg + cgsol + cgdol and a drain's as cdd + cjd + cgdol. At the diode MD,
+# whose gate is its drain, both are counted: an upper bound by its overlap.
 proc ::towcap::poles::gate_cap {op dev} {
     return [expr {[figure $op ${dev}_cgg] + [figure $op ${dev}_cgsol] + [figure $op ${dev}_cgdol]}]
 }
@@ -355,8 +330,28 @@ proc ::towcap::poles::g_div {idiv_a temp_c} {
     return [expr {$idiv_a / ($div_units * $div_n * $vt)}]
 }
 
-# The hand model of one point: OP the run's figures, CREG_F the output
-# capacitor in F, TEMP_C the corner's temperature. Returns a dict of the
+# The hand model, the output pole the lowest:
+#   g_x  = gds(MP2) + gds(MN2) + gm(MXL)              X's conductance
+#   A1   = gm(MP2) / g_x                              the pair into X
+#   the gate drive in current: gm(MX) / gm(MD) times gm(MPP)
+#   g_out = gds(MPP) + gds(MBL) + g_div                at VREG
+#   T0   = A1 gm(MX)/gm(MD) gm(MPP) / (3 g_out)        tap = VSENSE / 3
+#   p_o  = g_out / CREG,  GBW = T0 p_o                 CREG: MIM and MOS
+#   p_x  = g_x / C_x                                   X: MP2's, MN2's and
+#                                                      MXL's drains, MX's
+#                                                      and MXL's gates
+#   p_g  = gm(MD) / C_gate                             GATE: MPP's, MD's and
+#                                                      MAC's gates, MD's and
+#                                                      MXC's drains
+#   UGF  where |T| = 1 with all three poles, and
+#   PM   = 180 - atan(UGF/p_o) - atan(UGF/p_x) - atan(UGF/p_g)
+# Beside the loop, the adaptive path's two figures: the mirror's pole
+# p_m = gm(MN1) / C_D1 (both mirror gates, MN1's drain, and MN2's overlap
+# to X times 1 + gm(MN2)/g_x) and the filter's corner p_f = gm(MAN) / C_NA
+# (CF, MAN's and MAT's gates, MAC's drain), which must stay a tenth of p_m
+# or less at 30 uA.
+# One point: OP the run's figures, MIM_F CREG's MIM part and CF_F the
+# filter's capacitor in F, TEMP_C the corner's temperature. Returns a dict of the
 # model's figures (rad/s and kHz, dB, degrees).
 proc ::towcap::poles::model {op mim_f cf_f temp_c} {
     set pi [expr {acos(-1.0)}]

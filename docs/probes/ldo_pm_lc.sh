@@ -1,12 +1,6 @@
 #!/bin/sh
-# Second simulation of the loop bench's phase margin: tc_ldo's loop broken
-# at VSENSE by a large L and C instead of Tian's probe. The L (1 GH) closes
-# the loop at DC and opens it at every frequency of interest; the C (1 kF)
-# drives VSENSE from the AC source; T = -v(vreg)/v(vsense).
+# tc_ldo's loop broken by 1 GH and 1 kF at VSENSE: the loop bench's margin again
 #   sh docs/probes/ldo_pm_lc.sh CORNER VDC LOAD schematic|merged
-# schematic reads build/spice (`make netlists`), merged build/merged
-# (`make merged`). Prints pm_deg and ugf_khz; compare them with the loop
-# bench's at the same point. Writes build/ldo_pm_lc/.
 set -eu
 corner=$1 vdc=$2 load=$3 view=$4
 . "$(dirname "$0")/ldo_probe.sh"

@@ -1,11 +1,6 @@
 #!/bin/sh
-# Load-step probe of tc_ldo alone (docs/ldo.md, "Load step"): VDC held, the
-# sink on VREG stepped 1 -> 30 uA in 100 ns at 100 us and back at 200 us.
+# tc_ldo alone, VDC held, its sink stepped 1 -> 30 uA in 100 ns and back
 #   sh docs/probes/ldo_step.sh CORNER VDC schematic|merged
-# schematic reads build/spice (`make netlists`), merged build/merged
-# (`make merged`). Prints the undershoot and overshoot in mV, and for each
-# edge how many swings of VREG about its settled value pass 10% of the
-# first one. Writes build/ldo_step/.
 set -eu
 corner=$1 vdc=$2 view=$3
 . "$(dirname "$0")/ldo_probe.sh"

@@ -132,7 +132,9 @@ fixed-seed runs at tt (`make`, merged; and `signoff sim regdc -D merged=`,
 | 3.6 V, 0 | 0.869 | 2.25 | 3.04 | 2.88 | 11.71 | 10.91 | 11.14 | 1.1805 to 1.2325 |
 | 3.6 V, 30 uA | 0.525 | 2.25 | 1.84 | 2.88 | 9.18 | 9.62 | 10.04 | 1.1655 to 1.2113 |
 
-The prediction is within 10% of the 40-seed runs, which is about the
+The study's 16 seeds on the schematic with its wiring estimate (VDC 3.6 V,
+no load; The study) gave 11.6 mV against the predicted 11.71. The
+prediction is within 10% of the 40-seed runs, which is about the
 uncertainty of a standard deviation from 40 samples; at 30 uA it omits
 MXL's and MX's own thresholds (about 0.6 and 0.7 mV at the input at 1.6 V
 by hand). The merged netlist draws one sample per merged instance (the pair's
@@ -325,6 +327,7 @@ pass device carries the bleed and the divider.
 | cell | size (um) | area (um2) |
 |---|---|---|
 | tc_ea | 114.38 x 30.47 | 3,485 |
+| tc_div | 46.98 x 12.96 | 609 |
 | tc_creg | 186.49 x 185.08 | 34,515 |
 | tc_ldo | 192.42 x 225.60 | 43,410 (at most 45,000) |
 
@@ -332,7 +335,8 @@ tc_ldo places tc_creg under a channel of Metal3 tracks, and over it tc_div
 with C1 and C2 drawn over it, MPP, tc_ea and MBL. tc_ea's GATE port leaves
 its west edge beside MD (layout/flat_cell.tcl's port_beside) and MPP stands
 right there. Wiring in the merged extraction (fF): GATE 11.1 (issue 9's
-layout on this design 39.4), X 9.4 (28.0), TAP 50.6 (103.3, of which 27.5
+layout on this design 39.4; 7.0 of it to VDC, 4.7 of that inside tc_ea,
+more than the few fF aimed at, with the margin met at 51.4 deg), X 9.4 (28.0), TAP 50.6 (103.3, of which 27.5
 inside tc_div), T 31.2, D1 14.2, NA 28.5.
 
 ## Run cost
