@@ -1,0 +1,41 @@
+# docs/probes/step_figures.py: the load step's figures on hand-made waveforms
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc step_figures {name} {
+    set out [exec python3 [file join $::root docs probes step_figures.py] \
+        [file join $::root tests cases $name] 100e-6 200e-6 299e-6 2>@1]
+    set figs [dict create]
+    foreach {all k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] { dict set figs $k $v }
+    return $figs
+}
+
+test probes-step-ring {a dip of 100 mV that rings once past its settled value, and a release of 70 mV} -body {
+    # Up: VREG 1.20 before, least 1.10, settled 1.18; the 10 mV past 1.18
+    # is 12.5% of the 80 mV dip: two swings. Down: greatest 1.25 from 1.18,
+    # settled 1.20: one swing.
+    set f [step_figures step_ring.txt]
+    list [dict get $f undershoot_mv] [dict get $f undershoot_past_settled_mv] [dict get $f swings_up] \
+        [dict get $f overshoot_mv] [dict get $f overshoot_past_settled_mv] [dict get $f swings_down]
+} -result {100.00 80.00 2 70.00 50.00 1}
+
+test probes-step-order {the deepest dip and the highest peak are found in either order} -body {
+    set a [step_figures step_order_a.txt]
+    set b [step_figures step_order_b.txt]
+    list [dict get $a undershoot_mv] [dict get $b undershoot_mv] [dict get $a overshoot_mv] [dict get $b overshoot_mv]
+} -result {100.00 100.00 70.00 70.00}
+
+test probes-step-garbled {a garbled line is an error naming it} -body {
+    step_figures step_garbled.txt
+} -returnCodes error -match glob -result {*step_garbled.txt:2: '99e-6 1.2o' is not TIME VREG*}
+
+test probes-step-short {a run that does not cover both edges is an error} -body {
+    step_figures step_short_run.txt
+} -returnCodes error -match glob -result {*the run covers 0 to 0.00025 s*}
+
+test probes-step-missing {a missing file is an error} -body {
+    step_figures step_none.txt
+} -returnCodes error -match glob -result {step_figures: *step_none.txt*}
+
+cleanupTests

@@ -181,15 +181,25 @@ docs/ldo-bode.png (`make ldo-bode`: merged, ss_cold, VDC 3.6 V, loads 0,
   the tap and the ratio reads 0.23 at 30 kHz (the L/C probe), so the bench's
   loop gain is lower and its crossover earlier.
 
-**Load step** (docs/probes/ldo_step.sh at ss_cold, VDC 3.6 V: 1 to 30 uA in
-100 ns at 100 us and back at 200 us): undershoot 70.1 mV on the schematic,
-75.5 on the merged extraction; overshoot 20.2 and 20.3 mV; VREG passes its
-settled value once after the step (one swing above 10% of the first) and
-settles, with no ringing. At tt and 3.6 V the undershoot is 131 and 141 mV:
-the tail grows only after the filter's corner, so for the first
-microseconds the amplifier runs on its light-load current. The whole
-block's step bench (stretch rows undershoot and overshoot, 60 mV) comes with
-tc_top.
+**Load step** (docs/probes/ldo_step.sh, figures by docs/probes/step_figures.py,
+tests/probes.test): tc_ldo alone, VDC held at 3.6 V, the sink stepped 1 to
+30 uA in 100 ns at 100 us and back at 200 us, 19:58:
+
+| corner, view | dip from 1 uA's VREG (mV) | dip past 30 uA's settled VREG (mV) | swings after the step | rise from 30 uA's VREG (mV) | rise past 1 uA's settled VREG (mV) | swings after the release |
+|---|---|---|---|---|---|---|
+| ss_cold, schematic | 70.1 | 50.4 | 1 | 20.2 | 0.07 | 0 |
+| ss_cold, merged | 75.5 | 55.6 | 1 | 20.3 | 0.06 | 1 |
+| tt, schematic | 131.4 | 119.9 | 1 | 25.1 | 12.8 | 0 |
+| tt, merged | 140.6 | 129.0 | 1 | 25.3 | 12.8 | 0 |
+
+A swing is an extremum about the settled value that passes 10% of the
+largest: one means the first excursion and no ring back. At the worst
+margin's point VREG dips and recovers with no ringing, and after the
+release it only moves to its light-load value (the 20 mV is the load
+regulation). The dip is deeper at tt: the tail grows only after the
+filter's corner, so for the first microseconds the amplifier runs on its
+light-load current. The whole block's step bench (stretch rows undershoot
+and overshoot, 60 mV) comes with tc_top.
 
 ## Start-up (rows ldo_t_start, ldo_t_start_mc)
 

@@ -245,7 +245,7 @@ crossings, the documents' places), R31 (vdc_max_mc with tc_top).
 | benches | regdc and iq at `.op` by gmin stepping from a nodeset (a DC sweep lost its point at ss_cold, 30 uA, and agrees within 0.03 mV where it converges); the loop's margin taken in (-180, 180] (it printed 439.5 for 79.5 deg at ff_hot, 10 uA, 1.6 V); the start bench and its two rows | shown |
 | second simulation of pm | docs/probes/ldo_pm_lc.sh at the worst point (ss_cold, 3.6 V, no load): 51.32 deg at 72.7 kHz on the merged cells against Tian's 51.35 deg at 72.7 kHz | shown |
 | the pole table against the loop bench | `size` at ss_cold, 3.6 V, no load on the schematic: 49.8 deg, crossover 109 kHz, X's pole 254 kHz, the gate's 359 kHz, against the bench's 58.4 deg at 85.0 kHz (the tap's ratio, loaded by the pair's overlap times A1, is 0.23 at 30 kHz where the table holds 1/3) | shown |
-| load step | docs/probes/ldo_step.sh at the worst point: undershoot 70.1 (schematic) and 75.5 mV (merged), overshoot 20.2 and 20.3 mV, no ringing | probed; the step bench comes with tc_top |
+| load step | docs/probes/ldo_step.sh at the worst point (figures by docs/probes/step_figures.py, tests/probes.test): a dip of 70.1 (schematic) and 75.5 mV (merged) on 1 to 30 uA, no ringing; on the release VREG moves only to its light-load value (0.07 mV past it) | probed; the step bench comes with tc_top |
 | fault divider_tap_missized | faults 6 of 6 passed (make): regdc at `.op` under the fault still fails vreg_dc_high | caught |
 
 **The run table's changed rows** (docs/probes/run_costs.sh on the decks of
