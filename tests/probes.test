@@ -1,4 +1,4 @@
-# docs/probes/step_figures.py: the load step's figures on hand-made waveforms
+# docs/probes/step_figures.py and ldo_study.py: figures on hand-made inputs
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -37,5 +37,24 @@ test probes-step-short {a run that does not cover both edges is an error} -body 
 test probes-step-missing {a missing file is an error} -body {
     step_figures step_none.txt
 } -returnCodes error -match glob -result {step_figures: *step_none.txt*}
+
+proc study {code} {
+    set dir [file join $::root docs probes]
+    return [exec python3 -c "import sys; sys.path.insert(0, '$dir'); import ldo_study as L; $code" 2>@1]
+}
+
+test probes-study-worst {the least margin is picked in either order; a point with no margin is listed, not taken} -body {
+    set a [study {print(L.pick_worst([(('tt', '1.6', '0'), {'pm_deg': 50.0}), (('ss_cold', '3.6', '30u'), {'pm_deg': 44.9}), (('ff_hot', '1.6', '1u'), {})], 'x'))}]
+    set b [study {print(L.pick_worst([(('ss_cold', '3.6', '30u'), {'pm_deg': 44.9}), (('tt', '1.6', '0'), {'pm_deg': 50.0})], 'x'))}]
+    list $a $b
+} -result {{((44.9, 'ss_cold', '3.6', '30u', nan), ['ff_hot 1.6 V 1u'])} {((44.9, 'ss_cold', '3.6', '30u', nan), [])}}
+
+test probes-study-none {no point with a margin is an error} -body {
+    study {L.pick_worst([(('tt', '1.6', '0'), {})], 'x')}
+} -returnCodes error -match glob -result {*no loop run printed pm_deg*}
+
+test probes-study-seed-missing {a seed that printed no VREG is an error, never left out} -body {
+    study {L.seed_values([{'vreg': 1.2}, {}, {'vreg': 1.21}], 'x')}
+} -returnCodes error -match glob -result {*seed 2 printed no vreg*}
 
 cleanupTests

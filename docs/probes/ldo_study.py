@@ -207,6 +207,32 @@ def run(path):
     return path, figs
 
 
+def pick_worst(points, cand):
+    """The least pm_deg over POINTS ((corner, vdc, load), figures); points that printed none are listed apart."""
+    worst, failed = None, []
+    for (c, v, ld), f in points:
+        if "pm_deg" not in f:
+            failed.append(f"{c} {v} V {ld}")
+            continue
+        if worst is None or f["pm_deg"] < worst[0]:
+            worst = (f["pm_deg"], c, v, ld, f.get("ugf_khz", float("nan")))
+    if worst is None:
+        raise SystemExit(f"ldo_study: {cand}: no loop run printed pm_deg")
+    return worst, failed
+
+
+def seed_values(runs, cand):
+    """VREG of every seed's run; a run that printed none is an error."""
+    out = []
+    for n, f in enumerate(runs, 1):
+        if "vreg" not in f:
+            raise SystemExit(f"ldo_study: {cand} seed {n} printed no vreg")
+        out.append(f["vreg"])
+    if len(out) < 2:
+        raise SystemExit(f"ldo_study: {cand}: {len(out)} seeds give no spread")
+    return out
+
+
 def study(cand, jobs, full=False):
     cells = candidate(cand)
     d = os.path.join("build/ldo_study", cand)
@@ -238,26 +264,9 @@ def study(cand, jobs, full=False):
         decks.append(p)
     with ThreadPoolExecutor(jobs) as ex:
         res = dict(ex.map(run, decks))
-    worst = None
-    failed = []
-    for c in pm_corners:
-        for v in VDCS:
-            for ld in LOADS:
-                f = res[os.path.join(d, f"loop_{c}_{v}_{ld}.sp")]
-                if "pm_deg" not in f:
-                    failed.append(f"{c} {v} V {ld}")
-                    continue
-                pm = f["pm_deg"]
-                if worst is None or pm < worst[0]:
-                    worst = (pm, c, v, ld, f.get("ugf_khz", float("nan")))
-    if worst is None:
-        raise SystemExit(f"ldo_study: {cand}: no loop run printed pm_deg")
-    vregs = []
-    for s in SEEDS:
-        f = res[os.path.join(d, f"mc_{s}.sp")]
-        if "vreg" not in f:
-            raise SystemExit(f"ldo_study: {cand} seed {s} printed no vreg")
-        vregs.append(f["vreg"])
+    worst, failed = pick_worst([((c, v, ld), res[os.path.join(d, f"loop_{c}_{v}_{ld}.sp")])
+                                for c in pm_corners for v in VDCS for ld in LOADS], cand)
+    vregs = seed_values([res[os.path.join(d, f"mc_{n}.sp")] for n in SEEDS], cand)
     iq = res[os.path.join(d, "iq_ss_cold.sp")].get("iq_na")
     if iq is None:
         raise SystemExit(f"ldo_study: {cand}: the iq run printed no iq_na")
