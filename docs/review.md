@@ -262,7 +262,11 @@ crossings, the documents' places), R31 (vdc_max_mc with tc_top).
 | ldo_t_start_mc | start | tt | 0 | 40 | 40 | 8.95 to 14.88 | 467.5 |
 
 The start bench adds 644 CPU-s, most of it the 40 samples. `make` took
-9 min 22 s on eight cores (51 CPU-min); the two-core `.ci/run` is below.
+9 min 22 s on eight cores (51 CPU-min). `.ci/run` on a clean clone of
+1bf909b with an empty HOME, held to two cores with `taskset -c 0,1`
+(19:53 to 20:25): 32 min 5 s, `make test` 297 s (584 tests) and `make`
+1627 s (spec 1450 s, faults 170 s); issue 15's tree took 42 min 13 s on
+two cores (not measured side by side with this one).
 
 ### The re-simulation budget (issue 14)
 
