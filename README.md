@@ -43,7 +43,7 @@ not met yet. signoff/towcap.limits.toml is the locked specification.
 | shunt clamp tc_shunt: sized by a VSG sweep at every corner against the rectifier's surplus (`tclsh tool/towcap.tcl size`), schematic, layout, its planted gate fault | tool/shunt.tcl, xschem/tc_shunt.sch, layout/tc_shunt.tcl | built |
 | VPRO generator tc_bias (issue 15: specific-current reference, four-element stack with CZ, replicas and follower): design, generated schematic, layout, the bias bench at `.op` | tool/bias.tcl, xschem/tc_bias.sch (generated), layout/tc_bias.tcl, benches/tb_bias.sch | built; 39 PSP instances merged, 6165 um2; bias_off_30 not met at ff_hot (244.6 nA at VDC 2.81 V, at most 15): docs/front-end.md |
 | the front end from the source: the fe bench, the start-up plot (`make fe-study`), the study of tc_bias candidates (docs/probes/bias_study.sh), the second simulation of the settled clamp (`tclsh tool/towcap.tcl fe-clamp`) | benches/tb_fe.sch, tool/fe.tcl, tests/fe_clamp.test, docs/front-end.md, docs/front_end_plot.py, docs/front-end.png (generated) | built; VDC from t = 0 at most 3.53 V at the corners and 3.51 V over 40 samples |
-| the LDO (issue 20): error amplifier tc_ea (bias, common-centroid pair over a long mirror, X's diode MXL, current-mode gate drive through the cascode MXC, low-passed adaptive tail, reset of X and TAP, soft start) and tc_ldo (pass device, tc_div with speed-up capacitors, CREG as tc_creg, bleed): the study that chose it, generated schematics and symbols, layout, the regdc, iq, loop and start benches, the pole table, the divider fault, the load-step and L/C probes | tool/ldo.tcl, tool/poles.tcl, xschem/tc_ea.sch and xschem/tc_ldo.sch (generated), layout/flat_cell.tcl, layout/tc_ea.tcl, layout/tc_ldo.tcl, benches/tb_regdc.sch, benches/tb_iq.sch, benches/tb_loop.sch, benches/tb_start.sch, docs/ldo.md, docs/ldo_bode_plot.py, docs/probes/ldo_study.py, docs/probes/ldo_step.sh, docs/probes/ldo_pm_lc.sh, docs/probes/block_startup.sh | built; docs/ldo.md gives the figures |
+| the LDO (issue 20): error amplifier tc_ea (bias, common-centroid pair over a long mirror, X's diode MXL, current-mode gate drive through the cascode MXC, low-passed adaptive tail, reset of X and TAP, soft start) and tc_ldo (pass device, tc_div with speed-up capacitors, CREG as tc_creg, bleed): the study that chose it, generated schematics and symbols, layout, the regdc, iq, loop and start benches, the pole table, the divider fault, the load-step and L/C probes | tool/ldo.tcl, tool/poles.tcl, xschem/tc_ea.sch and xschem/tc_ldo.sch (generated), layout/flat_cell.tcl, layout/tc_ea.tcl, layout/tc_ldo.tcl, benches/tb_regdc.sch, benches/tb_iq.sch, benches/tb_loop.sch, benches/tb_start.sch, docs/ldo.md, docs/ldo_bode_plot.py, docs/probes/ldo_study.py, docs/probes/ldo_step.sh, docs/probes/ldo_pm_lc.sh, docs/probes/block_startup.sh | built; docs/ldo.md gives the figures; start-up holds from a fully discharged block, and a restart after an interrupted source fails (LDO document, Start-up) |
 | CREG tc_creg: cap_cmim units over hv NMOS capacitors, merged as one MIM and one MOS instance; its C-V probe | tool/creg.tcl, xschem/tc_creg.sch (generated), layout/tc_creg.tcl, docs/probes/moscap_cv.sp, tests/creg.test | built |
 | the LDO's offset: sigma(VREG) from the kit's Pelgrom coefficients on ngspice operating points of tc_ldo at tt, printed by `size` | tool/mismatch.tcl, tests/mismatch.test | built |
 | the re-simulation budget: Magic's extraction of each cell with identical parallel fingers merged into one instance with m (`make merged`, `tclsh tool/towcap.tcl merge CELL`), which signoff simulates; the run table | tool/merge.tcl, tests/merge.test, docs/review.md (issue 14), docs/probes/run_costs.sh | built; every drawn cell simulated merged since issue 15 |

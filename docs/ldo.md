@@ -212,8 +212,9 @@ tap and into the pair's reference input VREFS: the start bench on issue 9's
 cells overshot to 1.61 to 2.29 V at zero load at every corner, and in the
 whole block VREG stalled at 0.79 V at ss_cold with 30 uA.
 
-The reset makes the capacitive divider come out of start-up charge-exact.
-From power-up until the soft start begins, RST (lifted with VDC by CRST)
+The reset makes the capacitive divider come out of start-up charge-exact
+when the block starts fully discharged. From a power-up with every node at
+0 V until the soft start begins, RST (lifted with VDC by CRST)
 holds TAP at VSS through MRT and X at VSS through MRX, so the pass device
 stays off and VREG, VSENSE and TAP are all at 0 V. When the bias has charged
 SG past MRN's threshold, RST falls, and VREFS rises behind SG through MSS;
@@ -256,6 +257,17 @@ No run overshoots: VREG's peak is at most 1.2047 V. Over 40 fixed seeds at
 tt, zero load, t_settle is 15.9 to 18.0 us and VREG at 120 us 1.1812 to
 1.2323 V. At 30 uA VREG approaches its settled value from below, a slow
 last 20 mV as the tail adapts.
+
+Start-up is specified from a fully discharged block, with the source then
+held, and the start bench, the fe bench and the whole-block probe below all
+start with every node at 0 V. A restart after the source has been
+interrupted, before the block has discharged, is not covered, and it fails
+(a review measurement; no bench here runs it). With VDC left partly charged
+(seen at ss_cold with 30 uA), tc_ea's bias returns weak, and VREG stays near
+0 V for far longer than a cold start takes. At zero load, when VDC collapses
+while CREG still holds charge, the reset grounds TAP but not VREG, so VREG
+rises above 1.26 V (above 1.5 V after a collapse to 0 V) until the divider
+corrects the tap.
 
 **The whole-block probe** (docs/probes/block_startup.sh: the merged cells of
 today wired as the block with CDC of 74 MIM units, the 5 V, 1 MHz source,

@@ -233,6 +233,7 @@ extracted cells; "sim" a `signoff sim` of one bench.
 | R33 | Moving the adaptive current out of the tail brings R16 back | the adaptive current stays in the tail, low-passed; the pole table prints X's pole against the crossover at 30 uA, 6.6 to 18 times (`size`, schematic); MXL keeps X's gain at 15 to 30 where the load is heavy (tests/poles.test, poles-mxl) | shown |
 | R36 | The whole-block budget was taken from a per-instance figure | tc_ldo as merged is 45 PSP instances against issue 9's 36 (MXL, MXC, the filter's four, the reset's three and CREG's MOS capacitor, less ML and MRV); at 0.6 to 0.8 CPU-s an instance per 150 us the whole-block run grows by 5 to 7 CPU-s; no leaner bias was found (docs/ldo.md, The study) | not met: 9 instances over |
 | R39 | The speed-up capacitors hold the tap's start-up charge | the reset: RST holds TAP (MRT) and X (MRX) at VSS until SG rises, CVR on VREFS, C2 = 2 C1 less the tap's 18 fF on the merged extraction (tests/ldo.test, ldo-reset-targets, ldo-speedup-ratio); start bench at ss_cold, no load: 17.3 us, VREG 1.1897 V at 120 us (make); the whole-block probe at ss_cold: 13.7 us, 1.191 V at 200 us with no load and 34.1 us, 1.168 V with 30 uA (the review read 0.79 V), TAP 0.000 V at 5 us | met on the merged cells; open on silicon: the n-well on TAP, which Magic does not extract, holds VREG 1.7% high a 10 fF at ss_cold for milliseconds (R12's 45 fF: 7.8%), and its value is not known here |
+| restart | A restart after an interrupted source, before the block discharges | not specified: start-up is read from all nodes at 0 V; docs/ldo.md, Start-up, writes the restart as failing (issue 28) | open: fails, no bench runs it |
 | case 2 | The mismatch rows can read the speed-up capacitors' ratio instead of the divider's | own rows vreg_dc_mc_low and vreg_dc_mc_high read regdc at `.op` over 40 samples at tt, loads 0 and 30 uA, VDC 1.6 and 3.6 V (make) | met |
 
 Findings of the fourth round that other issues take: R28, R32 and R35
